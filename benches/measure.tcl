@@ -1,0 +1,187 @@
+# Bench measurements
+
+namespace eval measure {
+    namespace export read_columns cutoff_hz phase_margin thd_pct settle_time
+}
+
+# Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale set.
+# Returns a dict from column name to a list of numbers.
+proc measure::read_columns {path} {
+    if {![file readable $path]} {
+        error "measure: no table at $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "measure: $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "measure: $path line $row has [llength $fields] fields, not [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field]} {
+                error "measure: $path line $row has '$field' in column $name"
+            }
+            dict lappend columns $name $field
+        }
+    }
+    return $columns
+}
+
+# Interpolate y at x between two points
+proc measure::lerp {x0 y0 x1 y1 x} {
+    if {$x1 == $x0} {
+        return $y0
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Frequency at which the gain first falls 3.01 dB below its value at the reference frequency.
+proc measure::cutoff_hz {freq gain_db {reference_hz 1.0}} {
+    if {[llength $freq] < 2 || [llength $freq] != [llength $gain_db]} {
+        error "measure: cutoff needs matching frequency and gain lists"
+    }
+    set reference {}
+    foreach f0 [lrange $freq 0 end-1] f1 [lrange $freq 1 end] \
+            g0 [lrange $gain_db 0 end-1] g1 [lrange $gain_db 1 end] {
+        if {$f0 <= $reference_hz && $reference_hz <= $f1} {
+            set reference [lerp [expr {log($f0)}] $g0 [expr {log($f1)}] $g1 [expr {log($reference_hz)}]]
+            break
+        }
+    }
+    if {$reference eq ""} {
+        error "measure: the sweep does not reach $reference_hz Hz"
+    }
+    set target [expr {$reference - 10.0 * log10(2.0)}]
+    foreach f0 [lrange $freq 0 end-1] f1 [lrange $freq 1 end] \
+            g0 [lrange $gain_db 0 end-1] g1 [lrange $gain_db 1 end] {
+        if {$f1 <= $reference_hz} {
+            continue
+        }
+        if {$g0 >= $target && $g1 < $target} {
+            return [expr {exp([lerp $g0 [expr {log($f0)}] $g1 [expr {log($f1)}] $target])}]
+        }
+        if {$g0 < $target} {
+            error "measure: the gain is already below the -3 dB level at $f0 Hz"
+        }
+    }
+    error "measure: the gain never falls 3 dB below its value at $reference_hz Hz"
+}
+
+# Phase margin of a loop gain given as magnitude in dB and phase in degrees. A slower outer
+# loop can hold the gain below unity at low frequency, so every crossing from above unity to
+# below it is judged and the smallest margin is returned with its frequency.
+proc measure::phase_margin {freq mag_db phase_deg} {
+    if {[llength $freq] < 2 || [llength $freq] != [llength $mag_db] || [llength $freq] != [llength $phase_deg]} {
+        error "measure: phase margin needs matching lists"
+    }
+
+    # unwrap the phase
+    set unwrapped {}
+    set previous {}
+    foreach phase $phase_deg {
+        if {$previous ne ""} {
+            while {$phase - $previous > 180.0} {
+                set phase [expr {$phase - 360.0}]
+            }
+            while {$phase - $previous < -180.0} {
+                set phase [expr {$phase + 360.0}]
+            }
+        }
+        lappend unwrapped $phase
+        set previous $phase
+    }
+
+    # judge each downward unity crossing
+    set worst {}
+    foreach f0 [lrange $freq 0 end-1] f1 [lrange $freq 1 end] \
+            m0 [lrange $mag_db 0 end-1] m1 [lrange $mag_db 1 end] \
+            p0 [lrange $unwrapped 0 end-1] p1 [lrange $unwrapped 1 end] {
+        if {$m0 > 0.0 && $m1 <= 0.0} {
+            set crossing [lerp $m0 [expr {log($f0)}] $m1 [expr {log($f1)}] 0.0]
+            set margin [expr {180.0 + [lerp [expr {log($f0)}] $p0 [expr {log($f1)}] $p1 $crossing]}]
+            set margin [expr {$margin - 360.0 * round($margin / 360.0)}]
+            if {$worst eq "" || $margin < [lindex $worst 0]} {
+                set worst [list $margin [expr {exp($crossing)}]]
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "measure: the loop gain never falls through unity"
+    }
+    return $worst
+}
+
+# Total harmonic distortion in percent over the last whole periods of a waveform.
+proc measure::thd_pct {time value frequency {periods 1} {harmonics 5}} {
+    if {[llength $time] < 16 || [llength $time] != [llength $value]} {
+        error "measure: THD needs matching time and value lists"
+    }
+    set stop [lindex $time end]
+    set start [expr {$stop - $periods / double($frequency)}]
+    if {$start < [lindex $time 0]} {
+        error "measure: the record is shorter than $periods periods"
+    }
+    set pi [expr {acos(-1.0)}]
+
+    # integrate each harmonic by the trapezoid rule
+    set power 0.0
+    set fundamental 0.0
+    for {set order 1} {$order <= $harmonics} {incr order} {
+        set sine 0.0
+        set cosine 0.0
+        set omega [expr {2.0 * $pi * $order * $frequency}]
+        foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
+                v0 [lrange $value 0 end-1] v1 [lrange $value 1 end] {
+            if {$t1 <= $start} {
+                continue
+            }
+            if {$t0 < $start} {
+                set v0 [lerp $t0 $v0 $t1 $v1 $start]
+                set t0 $start
+            }
+            set step [expr {$t1 - $t0}]
+            set sine [expr {$sine + 0.5 * $step * ($v0 * sin($omega * $t0) + $v1 * sin($omega * $t1))}]
+            set cosine [expr {$cosine + 0.5 * $step * ($v0 * cos($omega * $t0) + $v1 * cos($omega * $t1))}]
+        }
+        set amplitude [expr {hypot($sine, $cosine)}]
+        if {$order == 1} {
+            set fundamental $amplitude
+        } else {
+            set power [expr {$power + $amplitude * $amplitude}]
+        }
+    }
+    if {$fundamental <= 0.0} {
+        error "measure: no fundamental at $frequency Hz"
+    }
+    return [expr {100.0 * sqrt($power) / $fundamental}]
+}
+
+# Time from which a waveform stays within a tolerance of its target.
+proc measure::settle_time {time value target tolerance} {
+    if {[llength $time] < 2 || [llength $time] != [llength $value]} {
+        error "measure: settling needs matching time and value lists"
+    }
+    set settled {}
+    foreach t $time v $value {
+        if {abs($v - $target) > $tolerance} {
+            set settled {}
+        } elseif {$settled eq ""} {
+            set settled $t
+        }
+    }
+    if {$settled eq "" || $settled == [lindex $time end]} {
+        error "measure: not within $tolerance of $target by the end of the record"
+    }
+    return $settled
+}

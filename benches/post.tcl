@@ -1,0 +1,50 @@
+#!/usr/bin/env tclsh
+# Bench figures from the tables that a deck wrote
+
+source [file join [file dirname [info script]] measure.tcl]
+
+proc table {name} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "post: SIGNOFF_DIR is not set"
+    }
+    return [measure::read_columns [file join $env(SIGNOFF_DIR) $name]]
+}
+
+proc margin_of {name} {
+    set columns [table $name]
+    return [measure::phase_margin [dict get $columns frequency] [dict get $columns mag_db] [dict get $columns phase_deg]]
+}
+
+switch -- [lindex $argv 0] {
+    thd {
+        set columns [table thd.dat]
+        set value [measure::thd_pct [dict get $columns time] [dict get $columns output] 10.0 2]
+        puts "thd_pct = [format %.4f $value]"
+    }
+    loop {
+        foreach code {0 31} {
+            lassign [margin_of loop_differential_$code] margin crossing
+            puts "pm_deg = [format %.2f $margin]"
+            puts "follower_unity_hz_code$code = [format %.4g $crossing]"
+            lassign [margin_of loop_common_$code] margin crossing
+            puts "cmfb_pm_deg = [format %.2f $margin]"
+            puts "cmfb_unity_hz_code$code = [format %.4g $crossing]"
+        }
+    }
+    rail {
+        lassign [margin_of rail.dat] margin crossing
+        puts "pm_deg = [format %.2f $margin]"
+        puts "rail_unity_hz = [format %.4g $crossing]"
+    }
+    startup {
+        set columns [table startup.dat]
+        set time [dict get $columns time]
+        set common [measure::settle_time $time [dict get $columns common] 0.0 0.005]
+        set differential [measure::settle_time $time [dict get $columns differential] 0.0 0.005]
+        puts "settle_ms = [format %.3f [expr {1e3 * max($common, $differential)}]]"
+    }
+    default {
+        error "post: unknown figure set '[lindex $argv 0]'"
+    }
+}

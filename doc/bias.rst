@@ -1,0 +1,154 @@
+Bias block
+==========
+
+The bias block (``circuits/bias.sp``, subcircuit ``bias``) turns the 10 nA
+reference from the bench into the four DDCC bias currents, makes the
+mid-supply voltage ``vcm``, and regulates the DDCC input-stage rail ``vsrc``
+at about 0.1 V above ``vcm``. Nothing in it is self-biased, so it starts with
+the supply and the reference and has no state that can hold it at zero.
+
+Ports
+-----
+
+======================= ====== =============================================
+Port                    Dir    Function
+======================= ====== =============================================
+``vdd``                 supply 0.55 V to 0.9 V
+``vss``                 supply ground
+``iref``                in     10 nA into the pin, about 0.2 V at typical
+``ib1`` to ``ib4``      out    10 nA each, sourced into a DDCC ``ibias``
+                               diode
+``vcm``                 out    half the supply, no DC load allowed
+``vsrc``                out    input-stage rail, ``vcm`` + 0.1 V, 0 to
+                               250 nA
+``vsrc_sense``          in     rail feedback input, tied to ``vsrc`` by the
+                               level above
+======================= ====== =============================================
+
+``vsrc_sense`` is the gate of the error amplifier's sense device. The biquad
+or the top level must connect it to ``vsrc``. A bench opens the rail loop by
+driving it instead (see `Rail loop`_).
+
+Reference and mirrors
+---------------------
+
+The reference current flows into an NMOS diode and is copied by NMOS mirrors
+into a PMOS diode, the error amplifier tail and a floor load on ``vsrc``. The
+PMOS diode drives the four PMOS outputs from ``vdd``. Every NMOS is a stack of
+a narrow long device (0.5/20 um) under a device with ten times its W/L, both
+on the same gate. The stack fixes the drain of the lower device at the same
+voltage in the diode and in each output, so the mirrors hold their ratio
+when their output voltage moves with the supply. The PMOS devices are 8/20 um,
+wide enough to leave the NMOS output saturated at 0.55 V on the slow corner.
+
+Mid-supply divider
+------------------
+
+Two equal rhigh resistors (0.5 um wide, about 65 Mohm each) divide the supply,
+and a 3.8 pF cap_cmim holds ``vcm`` against kickback and resistor noise. The
+divider draws 4.6 nA at 0.6 V. Any DC load on ``vcm`` moves it by about
+32 mV per nA.
+
+Rail regulator
+--------------
+
+A PMOS pass device (40/1 um in four fingers) feeds ``vsrc`` from ``vdd``. The
+error amplifier is an NMOS pair with a PMOS mirror load and an NMOS tail of
+about 5 nA. Its sense device is one unit wide and its ``vcm`` device twenty
+units, so the pair balances when ``vsrc_sense`` is n Ut ln 20 above ``vcm``.
+The offset therefore follows temperature (it is proportional to absolute
+temperature) but not the supply, and it needs no reference resistor. A
+5.4 pF Miller capacitor from the pass gate to ``vsrc`` sets the dominant pole,
+and a 5.4 pF capacitor holds ``vsrc`` to ground. A 20 nA floor sink keeps
+the pass device conducting when the DDCCs draw nothing, so the rail pole stays
+above the loop's unity-gain frequency.
+
+Current budget
+--------------
+
+The block's own current is the supply current less the four bias outputs and
+the rail load:
+
+========================== =========
+Branch                     Current
+========================== =========
+PMOS diode                 10 nA
+error amplifier tail       5 nA
+rail floor                 20 nA
+``vcm`` divider at 0.6 V   4.6 nA
+========================== =========
+
+Results
+-------
+
+Every figure below comes from the schematic, with the estimated wire loads.
+The supply sweep (``benches/blocks/bias_dc.sp``) loads each output with an
+sg13_lv_nmos 2/20 um diode and the rail with a resistor that draws 160 nA at
+0.6 V, and sweeps the supply from 0.55 V to 0.9 V. The loop run
+(``benches/blocks/bias_loop.sp``) uses resistive rail loads of 200 nA and
+20 nA, and a third run with no external load. The start-up run
+(``benches/blocks/bias_startup.sp``) ramps the supply from 0 V in 100 us and
+reports when ``vcm``, the rail offset and ``ib1`` are within 5 mV, 5 mV and
+1 % of their final values.
+
+================================= ============ ============ ============
+Figure                            tt           slow         fast
+================================= ============ ============ ============
+``ib1``, 0.55 V to 0.9 V          9.98-10.09   9.94-10.04   10.28-10.43
+                                  nA           nA           nA
+``vcm`` at 0.6 V                  0.300 V      0.300 V      0.300 V
+``vsrc`` - ``vcm``, sweep         92-93 mV     84-85 mV     105-106 mV
+own current at 0.6 V              40.8 nA      38.1 nA      45.4 nA
+own current, highest (0.9 V)      43.3 nA      40.0 nA      49.1 nA
+loop phase margin, 200 nA         86.8 deg     87.7 deg     85.9 deg
+loop phase margin, 20 nA          79.8 deg     82.3 deg     77.5 deg
+loop phase margin, no load        70.7 deg     75.6 deg     68.0 deg
+unity-gain frequency, 200 nA      2.6 kHz      2.0 kHz      3.3 kHz
+start-up settling                 0.85 ms      1.15 ms      0.61 ms
+================================= ============ ============ ============
+
+The corners are the project's tt, slow and fast. The loop run was also made
+at the crossings of the specification's ranges, with these lowest phase
+margins and offset spans over the three loads:
+
+======================================= ============ ================
+Crossing                                Lowest PM    Offset
+======================================= ============ ================
+slow process, 70 C, 0.55 V              75.6 deg     102-110 mV
+fast process, 70 C, 0.55 V              69.2 deg     106-112 mV
+fast process, 0 C, 0.9 V                65.7 deg     84-86 mV
+slow process, 0 C, 0.9 V                74.9 deg     84-85 mV
+======================================= ============ ================
+
+With an output pin held at 0.3 V instead of the diode, ``ib1`` stays within
+9.92 nA to 10.41 nA over the three corners. Swept down to 0.45 V, the offset
+stays between 79 mV and 107 mV and ``ib1`` falls to 9.44 nA on the slow
+corner.
+
+Running the decks
+-----------------
+
+The decks carry the typical kit lines and include the block by a path
+relative to ``benches/blocks``. Run them from that folder, or from a copy of
+the tree with the same layout, with the kit's ``.spiceinit`` beside the deck
+and ``PDK=ihp-sg13g2``. For the slow and fast corners, change the three
+``.lib`` sections, ``.temp`` and ``vdd`` as listed in the specification's
+corners.
+
+Rail loop
+---------
+
+``bias_loop.sp`` breaks the loop at ``vsrc_sense``. A 1 GH inductor from
+``vsrc`` to ``vsrc_sense`` closes the loop for the operating point, and a 1 F
+capacitor injects the AC signal into ``vsrc_sense``. The loop gain is
+-v(vsrc)/v(vsrc_sense), and the phase margin is 180 degrees plus its phase
+where its magnitude crosses 0 dB. A bench at a level above can open the same
+loop in the same way, because ``vsrc_sense`` is a port of the block and the
+DDCC rail stays on ``vsrc``.
+
+Limits
+------
+
+The mismatch of the pair sets the spread of the rail offset. It was not run
+here. Nor was a rail load that behaves like the DDCC input stages rather than
+a resistor.

@@ -1,0 +1,140 @@
+Calibration path
+================
+
+The calibration path sets the shared 5-bit capacitor trim at start-up. A replica RC
+charges through R_rep for 32 clock cycles, and a StrongARM comparator compares the
+ramp with a resistive fraction of the supply. The search logic keeps a bit when the
+ramp ends above the threshold. Every figure below comes from the schematic, with the
+deck and corner named beside it.
+
+Blocks
+------
+
+========== ============================================ =====================================
+block      ports                                        contents
+========== ============================================ =====================================
+trim_bank  vdd vss top t0 t1 t2 t3 t4                   16 fixed cmim units, binary 1 to 16
+                                                        units with switched bottom plates
+replica    vdd vss charge discharge t0..t4 ramp         R_rep, charge and discharge switches,
+                                                        14 fixed units and one trim bank
+threshold  vdd vss enable vth                           rhigh divider, 40 lower and 27 upper
+                                                        units, pmos header, two hold units
+comparator vdd vss clk inp inm out                      input isolation, StrongARM latch,
+                                                        nor set-reset latch, output buffer
+========== ============================================ =====================================
+
+Trim bank
+~~~~~~~~~
+
+A unit is a 26.2 um square cap_cmim, 1.034 pF in the kit model with its sidewall
+term. The bottom plate of each binary group is switched to vss by an nmos of 0.3 um a
+unit at minimum length. In this kit the minimum-length lv nmos leaks least for its
+on-resistance, because the halo raises its threshold.
+
+The switch source is not tied to vss. An inverter drives it, so it is at vss when the
+bit is set and at vdd when the bit is clear. The bottom plate of a clear group then
+rests high, the switch gate sits below both its terminals, and the unit floats
+instead of reaching vss through the leakage. See the failure note on the trim switch
+leakage for the reason.
+
+Replica
+~~~~~~~
+
+R_rep is ten rhigh segments, w = 0.5 um and l = 772 um, 2.5 Mohm each at typical. A
+2 um pmos connects it to vdd while charge is high. The discharge nmos (1 um) has the
+same lifted source as the trim switches. The capacitor is 14 fixed units plus one
+trim bank on ramp. The fifteenth fixed unit is the hold unit at the comparator's inp,
+which sits behind 1 Mohm and is therefore part of the replica capacitor. If you use
+the replica without the comparator, add one unit on ramp.
+
+Threshold
+~~~~~~~~~
+
+The divider is 40 units of 2.5 Mohm below vth and 27 units above, behind a 1 um pmos
+header that enable turns on. With fraction = 0.597 the upper units are stretched by
+0.004 %, so the ratio is 0.597 of vdd within the head resistance. To move vth, set
+fraction on the instance (for example ``xthreshold vdd vss enable vth threshold
+fraction=0.599``). The unit counts stay fixed, so the two strings remain matched. The
+string is 167.5 Mohm, so the divider draws 3.6 nA at 0.6 V while enabled (computed
+from the unit count, not simulated separately). Two hold units sit on vth.
+
+Comparator
+~~~~~~~~~~
+
+Each input reaches its gate through a 1 Mohm rhigh resistor onto its own cmim unit.
+The kickback of the input pair then lands on two equal local nodes while the latch
+decides, and vth sees it only afterwards, through the resistor. The input pair is
+14/5 um (70 um2) for the offset budget. The latch outputs are buffered by equal
+inverters before a nor set-reset latch. Precharge holds every internal node at vdd
+while clk is low, and the tail is off, so nothing but leakage flows between strobes.
+
+Results
+-------
+
+Trim bank capacitance, deck cal_trim_bank.sp (ac at 150 Hz, top at vdd/2). The ratio
+is taken with the replica's 15 further units, so its ideal value is (31 + code)/31.
+
+======================== ========== ========== ========== ==================
+figure                   tt         slow       fast       fast hot, 0.55 V
+======================== ========== ========== ========== ==================
+code 0, pF               16.57      18.22      14.93      14.93
+code 31, pF              48.59      53.43      43.76      43.76
+ratio error code 1, %    -0.012     -0.011     -0.013     -0.014
+ratio error code 16, %   -0.081     -0.075     -0.089     -0.090
+ratio error code 31, %   -0.132     -0.121     -0.146     -0.146
+loss at code 0, Gohm     308        20000      24.5       26.4
+======================== ========== ========== ========== ==================
+
+Replica, threshold and comparator over one search step, deck cal_replica.sp
+(discharge 2 cycles, charge 32 cycles, strobe 1 cycle). The margin is the ramp minus
+vth at the strobe edge. The kickback is the move of vth between the strobe edge and
+the output edge (or 100 ns after the strobe when out does not change).
+
+=========== ==== ============= =========== =========== ======= ============
+corner      code ramp / vdd    vth / vdd   margin, mV  out     kickback, mV
+=========== ==== ============= =========== =========== ======= ============
+tt          9    0.6065        0.5970      +5.70       1       -0.17
+tt          10   0.5976        0.5970      +0.33       1       -0.32
+tt          11   0.5889        0.5970      -4.90       0       -2.28
+slow        0    0.5599        0.5970      -20.4       0       -0.72
+slow        1    0.5486        0.5970      -26.6       0       -0.72
+fast        30   0.6342        0.5971      +33.4       1       -9.94
+fast        31   0.6283        0.5971      +28.0       1       -0.14
+=========== ==== ============= =========== =========== ======= ============
+
+At typical the decision flips between codes 10 and 11 as intended. The slow corner
+ends at code 0 and the fast corner at code 31, as the RC spread predicts. After the
+decision vth is pulled down by 24 mV at typical (64 mV at fast) and recovers with
+the divider time constant of about 0.2 ms, well before the next strobe 35 cycles
+later.
+
+Comparator, deck cal_comparator.sp (a ramp of 0.05 mV a strobe up and back down,
+then 1 mV steps).
+
+=================== ========= ================== ==================
+figure              tt        slow, 0.55 V, 0 C  slow, 0.45 V, 0 C
+=================== ========= ================== ==================
+offset, mV          0.040     0.003              0.000
+hysteresis, mV      0.018     0.117              0.117
+decision time, ns   19        63                 497
+=================== ========= ================== ==================
+
+These offsets are systematic only. The mismatch offset of the 70 um2 pair has not
+been simulated yet.
+
+Supply current with enable, charge and discharge low (deck cal_replica.sp, average
+over cycles 40 to 46, trim bank drivers included): 0.61 nA at tt, 0.014 nA at slow
+and 30 nA at fast (0.9 V, 70 C).
+
+Open points
+-----------
+
+* The kickback measure at code 11 and at fast code 30 is taken at a fixed 100 ns, or
+  at an output edge that comes early, and reads above the 0.5 mV target. At the
+  decisions that form normally it stays within 0.72 mV, and at typical within
+  0.32 mV.
+* The leakage error of the replica has not been separated from its other effects.
+  At typical the ramp at code 10 ends at 0.5976 of vdd against 0.602 in the ideal RC,
+  which also contains the comparator gate, the rhigh body capacitance and the switch
+  junctions. The threshold is centred later from a loaded filter run.
+* No mismatch run of the comparator or the divider has been made.

@@ -1,0 +1,145 @@
+Calibration logic
+=================
+
+The trim search (``rtl/taifilt_cal.sv``, module ``taifilt_cal``) is a
+successive-approximation state machine that sets the shared 5-bit capacitor
+trim. It runs from the IP's own supply and the 32.768 kHz bench clock, and it
+starts every time ``rst_n`` is released.
+
+Ports
+-----
+
+==================== ====== =================================================
+Port                 Dir    Function
+==================== ====== =================================================
+``clk``              in     32.768 kHz clock
+``rst_n``            in     asynchronous reset, active low
+``compare``          in     comparator output, high when the replica ramp is
+                            above the threshold
+``trim[4:0]``        out    trim code for the replica and every capacitor bank
+``charge``           out    replica charge switch
+``discharge``        out    replica discharge switch
+``strobe``           out    comparator clock
+``threshold_enable`` out    threshold divider enable
+``preset``           out    DDCC bulk preset, high while ``rst_n`` is low
+``done``             out    search finished, code valid
+==================== ====== =================================================
+
+Operation
+---------
+
+While ``rst_n`` is low the trim holds code 16, ``preset`` is high, and every
+other output is low. Code 16 is the first trial code of the search, so the
+replica and the filter see a valid mid-range trim during reset and the first
+bit needs no extra cycle to set it.
+
+The release of ``rst_n`` passes through two synchronising flip-flops, so the
+search starts on the third clock edge after release. Each bit then takes 35
+cycles, MSB first:
+
+========== ================= ================================================
+Cycles     Signal            Action
+========== ================= ================================================
+0 to 1     ``discharge``     replica discharged, trial code applied
+2 to 33    ``charge``        replica charged through its resistor for exactly
+                             32 cycles (976.6 us)
+34         ``strobe``        comparator decides, replica floating
+next edge                    bit kept if ``compare`` is high, else cleared,
+                             and the next trial bit set
+========== ================= ================================================
+
+Because a ramp above the threshold means a short RC, the search ends at the
+largest code whose RC is still short. ``done`` rises on clock edge 178 after
+release (175 cycles of search plus the synchroniser), against the 224 cycles
+of the specification's calibration row. ``threshold_enable`` is high from the
+release of ``rst_n`` until ``done``.
+
+After ``done`` the code holds, ``charge``, ``discharge``, ``strobe`` and
+``threshold_enable`` are low, and no flip-flop changes state, so the clock
+only loads the clock pins.
+
+Special cases
+-------------
+
+A comparator stuck high ends at code 31 and one stuck low at code 0, both
+with ``done``. A low pulse on ``rst_n`` at any time resets the search, which
+starts again from code 16 when the pulse ends. Without a clock, ``done``
+stays low and the trim stays at code 16. ``compare`` is only sampled on the
+edge that ends a strobe cycle, so an unknown comparator state before its first
+strobe never reaches the outputs.
+
+Tests
+-----
+
+``tests/logic/run.tcl`` compiles and runs both Icarus testbenches and prints
+``failures = N`` and ``unknowns = N``. It exits with status 2 when a tool is
+missing or a testbench does not finish::
+
+    tclsh tests/logic/run.tcl [build folder]
+
+The self-checking testbench (``taifilt_cal_tb.sv``) models the replica as an
+RC charged and discharged by the search outputs and the comparator as a latch
+against a threshold of 0.597 of the supply. It checks the sequence of every
+bit (2 discharge, 32 charge and 1 strobe cycles, never two at once), and that
+``done`` rises by cycle 180. The cases are:
+
+============================== ==============================================
+Case                           Expected
+============================== ==============================================
+true codes 0 to 31             exactly the true code
+codes between steps            the nearest code, within 1
+codes beyond both ends         0 and 31
+reset pulse mid-search         a clean search from the new release
+comparator stuck high and low  31 and 0, with ``done``
+no clock after release         ``done`` low, code 16
+after ``done``                 no output or state change for 60 cycles
+============================== ==============================================
+
+The reset test (``taifilt_cal_reset_tb.sv``) samples every output on both
+clock edges and on every output change, from the assertion of reset through
+two searches and a reset pulse mid-search, and counts each sample with an x
+or z. Its comparator output stays unknown until the first strobe.
+
+Both testbenches run on Icarus Verilog 12 and 13.
+
+Co-simulation
+-------------
+
+``rtl/taifilt_cal_cosim.sv`` wraps the search in one input vector and one
+output vector for the ngspice ``d_cosim`` model, because vlnggen reorders
+scalar ports. ``d_cosim`` lists each vector MSB first:
+
+============= =========================================================
+Vector        Bits, MSB first
+============= =========================================================
+``in[2:0]``   ``compare``, ``rst_n``, ``clk``
+``out[10:0]`` ``done``, ``preset``, ``threshold_enable``, ``strobe``,
+              ``discharge``, ``charge``, ``trim[4:0]``
+============= =========================================================
+
+Build the shared library with Verilator through the vlnggen script of
+ngspice. The script names its output after the first ``.v`` file, and finds
+none among ``.sv`` files, so rename it::
+
+    mkdir -p build/cosim
+    cd build/cosim
+    ngspice -b /usr/local/share/ngspice/scripts/vlnggen ../../rtl/taifilt_cal.sv ../../rtl/taifilt_cal_cosim.sv
+    mv .so taifilt_cal_cosim.so
+
+Note that vlnggen exits with status 0 even when Verilator fails, so the
+``mv`` is the check.
+
+``benches/blocks/logic_cosim.sp`` runs the library in ngspice with adc
+bridges at half the supply, dac bridges with 20 ns edges, a 32.768 kHz clock
+with 100 ns edges through 10 kohm, ``rst_n`` released at 100 us, and a square
+wave on ``compare`` that is low at the decisions of bits 4, 2 and 0. The deck
+refers to the library as ``$ROOT/build/cosim/taifilt_cal_cosim.so``. The
+signoff tool replaces ``$ROOT`` itself. For a run by hand, replace it first::
+
+    sed "s|\$ROOT|$PWD|g" benches/blocks/logic_cosim.sp > RUN/logic_cosim.sp
+    ngspice -b RUN/logic_cosim.sp
+
+The run at 0.6 V prints ``code = 10`` and ``cycles = 178``, and so do runs
+with ``vdd`` set to 0.55 V and 0.9 V. Before release
+the trim reads code 16 with ``preset`` high, and after ``done`` no strobe,
+charge or enable pulse follows.
