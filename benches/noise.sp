@@ -19,8 +19,9 @@ xload 0 outp outn output_load
 set num_threads=1
 
 * integrate the noise of the band
-noise v(outp,outn) vd dec 20 1 150
+noise v(outp,outn) vd dec 20 1 150 1
 setplot noise2
+print all > noise_summary.txt
 let in_uvrms = inoise_total*1e6
 echo "in_uvrms = $&in_uvrms"
 .endc

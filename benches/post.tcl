@@ -37,6 +37,19 @@ switch -- [lindex $argv 0] {
         puts "pm_deg = [format %.2f $margin]"
         puts "rail_unity_hz = [format %.4g $crossing]"
     }
+    tracking {
+        # the replica's RC grows as 31 + code, so the filter's cutoff times that must hold
+        set reference {}
+        foreach code {10 1 2 4 8 16} {
+            set columns [table tracking_$code]
+            set product [expr {(31 + $code) * [measure::cutoff_hz [dict get $columns frequency] [dict get $columns gain_db] 1.0]}]
+            if {$reference eq ""} {
+                set reference $product
+                continue
+            }
+            puts "error_pct = [format %.3f [expr {100.0 * ($product / $reference - 1.0)}]]"
+        }
+    }
     startup {
         set columns [table startup.dat]
         set time [dict get $columns time]

@@ -9,56 +9,64 @@
 * y1 is scaled by weight and vcm by 2-weight, so both bulks keep the same total
 xcb1 y1 bulka cap_cmim w={cb_side} l={cb_side*weight} $ 4 pF, C_TOT/C_B near 2.4
 xcb3 vcm bulka cap_cmim w={cb_side} l={cb_side*(2-weight)} $ complement keeps the bulk total
-xrl1 y1 rlg bulka bulka sg13_lv_pmos w={rl_w*weight} l=10u $ about 100 Gohm at 27 C with gate at vcm
-xrl3 vcm rlg bulka bulka sg13_lv_pmos w={rl_w*(2-weight)} l=10u $ conductance scaled by 2-weight
+xrl1 y1 rlg bulka bulka sg13_lv_pmos w={rl_w*weight} l=20u $ about 200 Gohm at 27 C with gate at vcm
+xrl3 vcm rlg bulka bulka sg13_lv_pmos w={rl_w*(2-weight)} l=20u $ conductance scaled by 2-weight
 
 * bulk B inputs (y2 and fb)
 xcb2 y2 bulkb cap_cmim w={cb_side} l={cb_side} $ 4 pF
 xcbf fb bulkb cap_cmim w={cb_side} l={cb_side} $ 4 pF, also loads x by about 2.3 pF
-xrl2 y2 rlg bulkb bulkb sg13_lv_pmos w={rl_w} l=10u $ same as y1 at weight 1
-xrlf fb rlg bulkb bulkb sg13_lv_pmos w={rl_w} l=10u $ same as y1 at weight 1
+xrl2 y2 rlg bulkb bulkb sg13_lv_pmos w={rl_w} l=20u $ same as y1 at weight 1
+xrlf fb rlg bulkb bulkb sg13_lv_pmos w={rl_w} l=20u $ same as y1 at weight 1
 
 * non-tailed bulk-driven pair, wells on the bulk nodes
-xm1 n1 gatea vsrc bulka sg13_lv_pmos w=20u l=10u $ 200 um2 for flicker, 7.5 nA
-xm2 gatea gatea vsrc bulkb sg13_lv_pmos w=20u l=10u $ replica of xm1 on the other bulk
-xm3 n2 gateb vsrc bulkb sg13_lv_pmos w=20u l=10u $ 200 um2 for flicker, 7.5 nA
-xm4 gateb gateb vsrc bulka sg13_lv_pmos w=20u l=10u $ replica of xm3 on the other bulk
-xm5 gatea nb vss vss sg13_lv_nmos w=0.3u l=20u m=3 $ 7.5 nA, long so the sink stays saturated
-xm6 gateb nb vss vss sg13_lv_nmos w=0.3u l=20u m=3 $ 7.5 nA
+xm1 n1 gatea vsrc bulka sg13_lv_pmos w=40u l=10u ng=4 $ 400 um2 for flicker, 10 um fingers, 7.5 nA
+xm2 gatea gatea vsrc bulkb sg13_lv_pmos w=40u l=10u ng=4 $ replica of xm1 on the other bulk
+xm3 n2 gateb vsrc bulkb sg13_lv_pmos w=40u l=10u ng=4 $ 400 um2 for flicker, 7.5 nA
+xm4 gateb gateb vsrc bulka sg13_lv_pmos w=40u l=10u ng=4 $ replica of xm3 on the other bulk
+xm5 gatea nb sinka vss sg13_lv_nmos w=0.3u l=20u m=6 $ stack of two, 7.5 nA with four times the area for flicker
+xm5s sinka nb vss vss sg13_lv_nmos w=0.3u l=20u m=6 $ lower half of the stack
+xm6 gateb nb sinkb vss sg13_lv_nmos w=0.3u l=20u m=6 $ 7.5 nA, same stack
+xm6s sinkb nb vss vss sg13_lv_nmos w=0.3u l=20u m=6 $ lower half
 
 * cross-coupled load, m = 0.5
-xm9 n1 n1 vss vss sg13_lv_nmos w=0.5u l=8u m=2 $ 5 nA diode
-xm10 n2 n2 vss vss sg13_lv_nmos w=0.5u l=8u m=2 $ 5 nA diode
-xm7 n1 n2 vss vss sg13_lv_nmos w=0.5u l=8u $ half of xm9 sets m = 0.5
-xm8 n2 n1 vss vss sg13_lv_nmos w=0.5u l=8u $ half of xm10
+xm9 n1 n1 vss vss sg13_lv_nmos w=1u l=16u m=2 $ 5 nA diode, 32 um2 for flicker
+xm10 n2 n2 vss vss sg13_lv_nmos w=1u l=16u m=2 $ 5 nA diode
+xm7 n1 n2 vss vss sg13_lv_nmos w=1u l=16u $ half of xm9 sets m = 0.5
+xm8 n2 n1 vss vss sg13_lv_nmos w=1u l=16u $ half of xm10
 
 * mirrors onto the gain node
-xm12 mirror n1 vss vss sg13_lv_nmos w=0.5u l=8u m=2 $ 1:1 with xm9
-xm11 mirror mirror vdd vdd sg13_lv_pmos w=1u l=4u m=2 $ 5 nA diode
-xm13 gain mirror vdd vdd sg13_lv_pmos w=1u l=4u m=2 $ 1:1 with xm11
-xm14 gain n2 vss vss sg13_lv_nmos w=0.5u l=8u m=2 $ 1:1 with xm10
+xm12 m12d n1 vss vss sg13_lv_nmos w=1u l=16u m=2 $ 1:1 with xm9
+xm12c mirror vbnc m12d vss sg13_lv_nmos w=8u l=1u $ matches the drain of xm14
+xm11 m11d mirror vdd vdd sg13_lv_pmos w=2u l=8u m=2 $ 5 nA, 32 um2 for flicker
+xm11c mirror vbpc m11d vdd sg13_lv_pmos w=4u l=1u $ matches the drain of xm13
+xm13 m13d mirror vdd vdd sg13_lv_pmos w=2u l=8u m=2 $ 1:1 with xm11
+xm13c gain vbpc m13d vdd sg13_lv_pmos w=4u l=1u $ cascode raises the DC gain
+xm14 m14d n2 vss vss sg13_lv_nmos w=1u l=16u m=2 $ 1:1 with xm10
+xm14c gain vbnc m14d vss sg13_lv_nmos w=8u l=1u $ cascode
 
 * Miller compensation and class-AB coupling to the sinks
-xcc gain x cap_cmim w=32u l=32u $ 1.5 pF sets the follower bandwidth
+xcc gain x cap_cmim w=36u l=36u $ 1.9 pF for 60 deg with the cascoded gain node
 xcq gain quasi cap_cmim w=26u l=26u $ 1 pF drives the sinks from the gain node
 xmq quasi nb nb vss sg13_lv_nmos w=1u l=2u $ tens of Mohm at Vgs = 0, so gate leakage cannot shift the sink bias
 xmqs quasi preset nb vss sg13_lv_nmos w=0.3u l=2u $ shorts the coupling node during preset
 
 * class-AB x stage
-xmp xsp gain vddx vddx sg13_lv_pmos w=1u l=4u m=6 $ 15 nA, 6 units of 2.5 nA
-xmpc x vbpc xsp vddx sg13_lv_pmos w=4u l=1u $ wide so xsp keeps 0.1 V
-xmnc x vbnc xsn vss sg13_lv_nmos w=8u l=1u $ wide so xsn keeps 0.1 V
+xmp xsp gain vddx vddx sg13_lv_pmos w=1u l=4u m=6 $ 14 nA, nominal class-AB Iq is 28 nA a half (x and z)
+xmpc x vbpc xsp vddx sg13_lv_pmos w=16u l=4u ng=2 $ long for the z copy accuracy, wide so xsp keeps 0.1 V
+xmnc x vbnc xsn vss sg13_lv_nmos w=16u l=2u $ long for the z copy accuracy, wide so xsn keeps 0.1 V
 xmn xsn quasi vss vss sg13_lv_nmos w=0.3u l=20u m=6 $ 15 nA, 6 units from the reference
 
 * z copy
 xmpz zsp gain vddx vddx sg13_lv_pmos w=1u l=4u m=6 $ copy of xmp
-xmpzc z vbpc zsp vddx sg13_lv_pmos w=4u l=1u $ copy of xmpc
-xmnzc z vbnc zsn vss sg13_lv_nmos w=8u l=1u $ copy of xmnc
+xmpzc z vbpc zsp vddx sg13_lv_pmos w=16u l=4u ng=2 $ copy of xmpc
+xmnzc z vbnc zsn vss sg13_lv_nmos w=16u l=2u $ copy of xmnc
 xmnz zsn quasi vss vss sg13_lv_nmos w=0.3u l=20u m=6 $ copy of xmn
 
 * common-mode correction into z
-xmcp z vbcp vdd vdd sg13_lv_pmos w=0.5u l=8u $ 2.5 nA fixed
-xmcz z vcmfb vss vss sg13_lv_nmos w=0.3u l=20u $ 2.5 nA at balance
+xmcp czp vbcp vdd vdd sg13_lv_pmos w=0.5u l=8u $ 2.5 nA fixed
+xmcpc z vbpc czp vdd sg13_lv_pmos w=4u l=1u $ cascode for the z resistance
+xmcz czn vcmfb vss vss sg13_lv_nmos w=0.3u l=20u $ 2.5 nA at balance
+xmczc z vbnc czn vss sg13_lv_nmos w=8u l=1u $ cascode
 
 * estimated wire loads
 cw_bulka bulka vss 5f
@@ -74,6 +82,14 @@ cw_xsp xsp vss 1f
 cw_xsn xsn vss 1f
 cw_zsp zsp vss 1f
 cw_zsn zsn vss 1f
+cw_sinka sinka vss 1f
+cw_sinkb sinkb vss 1f
+cw_m11d m11d vss 1f
+cw_m12d m12d vss 1f
+cw_m13d m13d vss 1f
+cw_m14d m14d vss 1f
+cw_czp czp vss 1f
+cw_czn czn vss 1f
 .ends ddcc_half
 
 .subckt ddcc vdd vsrc vss ibias vcm cms preset y1p y1n y2p y2n fbp fbn xp xn zp zn vddxp vddxn weight=1

@@ -22,14 +22,23 @@ and at signal frequencies.
 The input stage runs from vsrc. It is the non-tailed pair of the paper: xm1
 and xm3 are driven at bulks A and B, and their gates come from the diode
 replicas xm2 (bulk B) and xm4 (bulk A), so both the bulk and the gate of each
-input device carry the difference signal. The cross-coupled NMOS load has
-m = 0.5. The two load currents are mirrored onto one gain node, which drives
+input device carry the difference signal. The input devices are drawn with
+10 um fingers, because a single sg13_lv_pmos finger wider than about 15 um
+loses current per micrometre in the kit model. The cross-coupled NMOS load
+has m = 0.5. The two load currents are mirrored onto one cascoded gain node,
+which drives
 the PMOS of the x stage directly and the NMOS sink through a 1 pF coupling
 capacitor (class-AB action above a few hundred hertz). The DC bias of the
 sink gate comes from the reference diode through an NMOS at Vgs = 0, which is
 a few tens of megohms and so cannot be shifted by gate leakage. The z stage
-is a copy of the x stage on the same gate nodes. Both stages are cascoded so
-that the z copy does not depend on the x and z voltages.
+is a copy of the x stage on the same gate nodes. Both stages have long
+cascodes (16/4 um PMOS, 16/2 um NMOS), because the devices below them run
+with only about 0.1 V across them and a short cascode lets the x voltage
+reach their drains (see ``doc/failures/ddcc-copy-cascode.rst``).
+
+The loads, mirrors and input sinks are drawn with four times the area of the
+first cut at the same W/L, for flicker noise. The input sinks are stacks of
+two 0.3/20 um units so that they keep the unit of the reference.
 
 Every R_L sits in the n-well of the input devices it feeds, so its junctions
 see no bias. Its gate is held at vcm in operation. A gate 0.1 V above the
@@ -38,8 +47,8 @@ leakage pin the bulks instead (see ``doc/failures/ddcc-bulk-resistor-gate.rst``)
 
 The CMFB amplifier is an NMOS pair (cms against vcm, 5 nA tail). Its output
 current is mirrored into an NMOS sink on each z node, balanced by a fixed
-2.5 nA PMOS source on each z node. When cms rises above vcm, both z nodes
-sink more.
+2.5 nA PMOS source on each z node, both cascoded. When cms rises above vcm,
+both z nodes sink more.
 
 Preset
 ~~~~~~
@@ -77,18 +86,19 @@ Sizes
 ========================== ================ ===========================
 device                     size             current, reason
 ========================== ================ ===========================
-input pair xm1 to xm4      20/10 um         7.5 nA each, 200 um2 for flicker
+input pair xm1 to xm4      40/10 um, 4 fgr  7.5 nA each, 400 um2 for flicker
 C_B (four a half)          52 x 52 um       4 pF
-R_L (four a half)          0.5/10 um        about 100 Gohm at 27 C
-input sinks xm5, xm6       3 x 0.3/20 um    7.5 nA
-loads xm9, xm10            2 x 0.5/8 um     5 nA diodes
-cross-coupled xm7, xm8     0.5/8 um         m = 0.5
-mirrors xm11 to xm14       2 units          5 nA
-Miller capacitor xcc       32 x 32 um       1.5 pF
+R_L (four a half)          0.5/20 um        about 200 Gohm at 27 C
+input sinks xm5, xm6       2 x 6 x 0.3/20   7.5 nA, stack of two
+loads xm9, xm10            2 x 1/16 um      5 nA diodes
+cross-coupled xm7, xm8     1/16 um          m = 0.5
+NMOS mirrors xm12, xm14    2 x 1/16 um      5 nA, 8/1 um cascodes
+PMOS mirrors xm11, xm13    2 x 2/8 um       5 nA, 4/1 um cascodes
+Miller capacitor xcc       36 x 36 um       1.9 pF
 coupling capacitor xcq     26 x 26 um       1 pF
 x and z PMOS               6 x 1/4 um       14 nA each at tt
 x and z NMOS sinks         6 x 0.3/20 um    14 nA each at tt
-cascodes                   4/1 um, 8/1 um   0.1 V across the device below
+x and z cascodes           16/4 um, 16/2 um copy accuracy, 0.1 V below
 CMFB pair                  2/4 um           2.5 nA each
 reference diode xmb        4 x 0.3/20 um    10 nA, Vgs near 5 UT
 ========================== ================ ===========================
@@ -109,63 +119,52 @@ section A (R2 = 26.9 Mohm on x, Rq = 27 Mohm and the trim load on z).
 ================================== ========== ========== ========== ================== ===========
 figure                             tt         slow       fast       deck               target
 ================================== ========== ========== ========== ================== ===========
-supply current, without ibias      160 nA     133 nA     201 nA     ddcc_dc            180 nA
-current from vsrc                  60.5 nA    55.8 nA    72.6 nA    ddcc_dc            60 nA
-class-AB Iq, half p / nominal      1.00       0.70       1.18       ddcc_dc            0.5 to 2
-follower loop gain at 1 Hz         45.5 dB    45.2 dB    34.2 dB    ddcc_loop          46 dB
-follower unity-gain frequency      8.3 kHz    6.8 kHz    6.5 kHz    ddcc_loop          10 kHz
-follower phase margin              62.4 deg   62.8 deg   71.4 deg   ddcc_loop          55 deg
-follower gain at 10 Hz             0.9949     0.9955     0.9646     ddcc_noise         1 +/- 0.5 %
-follower gain at DC (op)           0.980      0.958      0.935      ddcc_dc            1 +/- 0.5 %
-CMFB phase margin, code 0 / 31     91 / 92    91 / 91    91 / 91    ddcc_cmfb          55 deg
-CMFB unity-gain, code 0 / 31       385/134 Hz 387/134 Hz 403/140 Hz ddcc_cmfb
-z resistance a side                0.71 Gohm  0.82 Gohm  0.82 Gohm  ddcc_dc            5 Gohm
-current gain z over x              1.0085     1.0070     1.0056     ddcc_dc            1 +/- 0.3 %
-bulk level above vcm               9.6 mV     10.3 mV    8.0 mV     ddcc_dc            30 mV
-x offset from vcm                  0.3 mV     0.8 mV     1.5 mV     ddcc_dc
-noise, 1 Hz to 150 Hz, own input   176 uV     168 uV     350 uV     ddcc_noise         75 uV (tt)
-start-up error 10 ms to 12 ms      0.22 mV    0.85 mV    0.62 mV    ddcc_startup       5 mV
+supply current, without ibias      158 nA     134 nA     191 nA     ddcc_dc            250 nA
+current from vsrc                  59.9 nA    56.8 nA    70.6 nA    ddcc_dc            60 nA
+class-AB Iq, half p / nominal      1.02       0.72       1.19       ddcc_dc            0.5 to 2
+follower loop gain at 1 Hz         68.7 dB    69.6 dB    38.1 dB    ddcc_loop
+follower unity-gain frequency      5.3 kHz    4.9 kHz    3.7 kHz    ddcc_loop          10 kHz
+follower phase margin              63.6 deg   62.5 deg   72.5 deg   ddcc_loop          55 deg
+follower gain at DC (op)           0.999      0.996      0.969      ddcc_dc            1 +/- 0.5 %
+CMFB phase margin, code 0 / 31     90 / 90    90 / 90    90 / 90    ddcc_cmfb          55 deg
+CMFB unity-gain, code 0 / 31       363/126 Hz 362/126 Hz 379/132 Hz ddcc_cmfb
+z resistance a side                5.0 Gohm   7.1 Gohm   3.6 Gohm   ddcc_dc            5 Gohm
+current gain z over x              1.0025     1.0021     1.0031     ddcc_dc            1 +/- 0.3 %
+bulk level above vcm               18.7 mV    19.2 mV    15.0 mV    ddcc_dc            30 mV
+x offset from vcm                  0.003 mV   0.06 mV    0.54 mV    ddcc_dc
+noise, 1 Hz to 150 Hz, own input   126 uV     112 uV     401 uV     ddcc_noise         75 uV (tt)
+start-up error, worst after 1 ms   0.98 mV                          ddcc_startup       5 mV
 ================================== ========== ========== ========== ================== ===========
 
-The crossings, run with ``ddcc_dc`` and ``ddcc_loop``:
-
-============================= ========== ========= ========= ============ ==========
-case                          bulk level Iq ratio  DC gain   phase margin current
-============================= ========== ========= ========= ============ ==========
-mos_ff, 0.55 V, 70 C          13.4 mV    1.17      0.924     74.2 deg     190 nA
-mos_ss, 0.55 V, 70 C          27.2 mV    1.03      0.842     64.8 deg     159 nA
-mos_tt, 0.55 V, 70 C          22.4 mV    1.07      0.908                  167 nA
-mos_tt, 0.9 V, 70 C           12.4 mV    1.07      0.908                  177 nA
-mos_tt, 0.45 V, 27 C          10.8 mV    0.99      0.983                  154 nA
-============================= ========== ========= ========= ============ ==========
+In the filter at tt the ``loop`` bench gives a follower phase margin of
+66.7 deg to 71.4 deg and a CMFB phase margin of 72 deg to 89 deg over the four
+stages, and the ``ac`` bench gives a cutoff of 186 Hz, 155 Hz and 113 Hz at
+codes 0, 10 and 31. The filter noise from the ``noise`` bench at tt is
+526 uV at the input.
 
 The start-up deck ramps vdd from 0 V in 100 us, holds preset for 1 ms and
 releases it with y1p 5 mV off y1n. The error is the sum of the differential
-and common-mode distance of x from its operating point. It stays within
-5 mV from 1.002 ms on at every corner (the largest step at release is 5.4 mV
-at fast and lasts about 1 us).
+and common-mode distance of x from its operating point. At tt the largest
+error after release is 0.98 mV, and it settles within 5 mV at 0.53 ms,
+while preset is still high.
 
 Open items
 ----------
 
-The first cut misses these targets:
+These targets are still missed:
 
-- Noise is 176 uV against 75 uV. The load, mirror and sink devices dominate,
-  because their noise current is referred to the input through the small
-  bulk transconductance (about 21 nS after the C_B divider). Larger input
-  devices alone will not close the gap. The loads and sinks need low gm/I
-  and large area, and C_B must grow against the bulk parasitics.
-- The unity-gain frequency is 6.5 kHz to 8.3 kHz against 10 kHz. The replica
-  gate node (xm1 and xm2 gates) has a pole near 6 kHz and the x stage adds
-  phase from 15 kHz on, so the Miller capacitor was sized for margin first.
-- Loop gain is 45 dB at tt and 29 dB to 34 dB at 70 C. At DC the R_L
-  conductances compete with the forward-biased source junctions, so the true
-  DC follower gain is 0.93 to 0.98. A cascoded gain node is the next step.
-- z resistance is 0.6 Gohm to 0.9 Gohm against 5 Gohm, set by the
-  uncascoded CMFB source and sink on z. The current gain error (0.5 % to
-  1.2 %) follows from the same devices.
-- The vsrc current reaches 73 nA at fast.
+- Noise is 126 uV at tt and 401 uV at fast against 75 uV. The input devices
+  now dominate through the small bulk transconductance. A 6 pF C_B lowers it
+  to 113 uV but costs trim range in the filter (see
+  ``doc/failures/ddcc-fb-capacitor-load.rst``).
+- The unity-gain frequency is 3.7 kHz to 5.3 kHz against 10 kHz. The Miller
+  capacitor was sized for margin with the cascoded gain node and the larger
+  loads (see ``doc/failures/ddcc-grounded-compensation.rst``).
+- At fast the DC follower gain is 0.969 and the loop gain 38 dB, because the
+  R_L conductances compete with the source junctions at 70 C.
+- The z resistance is 3.6 Gohm at fast, and the vsrc current 70.6 nA.
 
-Note that the fb capacitor current is part of the x current, so the z copy
-carries it too (about 15 % of the R2 current, in quadrature, at 150 Hz).
-The biquad centring must include it.
+The fb capacitor current and the Miller current are part of the x current,
+so the z copy carries them too. In the filter at tt the cutoff follows
+K/(31 + code + 17.3) instead of K/(31 + code), so the trim spans 1.64 times
+instead of 2 times. The biquad centring must include it.

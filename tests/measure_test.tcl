@@ -196,5 +196,52 @@ expect_error "short line" {measure::read_columns [file join $scratch short.dat]}
 write_table [file join $scratch empty.dat] {frequency gain} {}
 expect_error "empty table" {measure::read_columns [file join $scratch empty.dat]} "*no data*"
 
+# Tracking figures from tables of the filter at each code
+puts "tracking"
+proc write_response {folder code fc} {
+    set rows {}
+    foreach f [log_sweep 0.5 2000 40] {
+        lappend rows [list $f [expr {-10.0 * log10(1.0 + pow($f / $fc, 8))}]]
+    }
+    write_table [file join $folder tracking_$code] {frequency gain_db} $rows
+}
+proc run_post {folder} {
+    global env
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join [file dirname [info script]] .. benches post.tcl] tracking 2>@1} output]
+    return [list $status [regexp -all -inline -line {^error_pct = \S+$} $output]]
+}
+set folder [file join $scratch tracking_good]
+file mkdir $folder
+foreach code {10 1 2 4 8 16} {
+    write_response $folder $code [expr {6200.0 / (31 + $code)}]
+}
+lassign [run_post $folder] status lines
+set values {}
+foreach line $lines {
+    lappend values [lindex $line 2]
+}
+set worst 0.0
+foreach value $values {
+    set worst [expr {max($worst, abs($value))}]
+}
+check "ideal bank tracks" [expr {$status == 0 && [llength $values] == 5 && $worst < 0.2}] "status $status, $values"
+set folder [file join $scratch tracking_swapped]
+file mkdir $folder
+foreach code {10 1 2 8} {
+    write_response $folder $code [expr {6200.0 / (31 + $code)}]
+}
+write_response $folder 4 [expr {6200.0 / (31 + 16)}]
+write_response $folder 16 [expr {6200.0 / (31 + 4)}]
+lassign [run_post $folder] status lines
+set values {}
+foreach line $lines {
+    lappend values [lindex $line 2]
+}
+check "swapped bits 2 and 4 show with their signs" [expr {$status == 0 && [lindex $values 2] < -20.0 && [lindex $values 4] > 20.0}] "status $status, $values"
+file delete [file join $folder tracking_8]
+lassign [run_post $folder] status lines
+check "missing table fails" [expr {$status != 0}] "status $status"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
