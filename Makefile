@@ -6,7 +6,7 @@ COSIM := build/cosim/taifilt_cal_cosim.so
 RTL := rtl/taifilt_cal.sv rtl/taifilt_cal_cosim.sv
 MAIN := build/signoff/taifilt.sim.cutoff/spec/cutoff/tt
 
-.PHONY: all cosim main test unit signoff blocks clean
+.PHONY: all cosim main centre test unit signoff blocks clean
 
 all: main
 
@@ -26,6 +26,11 @@ main: $(COSIM)
 	mkdir -p build/plots
 	gnuplot -e "table='$(MAIN)/response.dat'; image='build/plots/response_tt.png'" doc/plots/response.gp
 	@echo "Bode plot in build/plots/response_tt.png"
+
+# Sweep the filter's cutoff over the code, for centring against the replica
+centre:
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt --at trim_code=0,10,20,31
+	tclsh benches/centre.tcl
 
 # Test the measurements and the logic
 unit:

@@ -35,6 +35,18 @@ echo "vcm_v = $&vcm_v"
 echo "rail_offset_v = $&rail_v"
 echo "out_cm_offset_v = $&out_cm_v"
 
+* report each DDCC's bulks against vcm
+foreach section a b
+  foreach position 1 2
+    foreach half p n
+      foreach bulk a b
+        let bulk_mv = 1000*(v(xfilter.x{$section}.xd{$position}.xhalf{$half}.bulk{$bulk}) - v(vcm))
+        echo "bulk_{$section}{$position}_{$half}{$bulk}_mv = $&bulk_mv"
+      end
+    end
+  end
+end
+
 * sweep the response for the datasheet
 ac dec 20 0.1 10k
 let gain_db = db(v(outp)-v(outn))

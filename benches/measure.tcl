@@ -185,3 +185,71 @@ proc measure::settle_time {time value target tolerance} {
     }
     return $settled
 }
+
+# Input-referred noise of each group of devices, from ngspice's noise summary (print all of
+# the noise2 plot). Groups map a name pattern to a label; devices that match none are "other".
+# The device totals must add up to the printed total, which catches a summary read wrongly.
+proc measure::noise_groups {path groups} {
+    if {![file readable $path]} {
+        error "measure: no noise summary at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set total {}
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^inoise_total = (\S+)$} [string trim $line] -> value]} {
+            set total $value
+        } elseif {[regexp {^inoise_total_(\S+) = (\S+)$} [string trim $line] -> name value]} {
+            if {![string is double -strict $value]} {
+                error "measure: noise summary has '$value' for $name"
+            }
+            dict set values $name $value
+        }
+    }
+    if {$total eq "" || ![string is double -strict $total]} {
+        error "measure: noise summary has no total"
+    }
+
+    # keep device totals, drop their parts (a name that extends another with an underscore)
+    set power [dict create]
+    foreach {label pattern} $groups {
+        dict set power $label 0.0
+    }
+    dict set power other 0.0
+    foreach name [dict keys $values] {
+        set part 0
+        set index [string last _ $name]
+        while {$index > 0} {
+            if {[dict exists $values [string range $name 0 [expr {$index - 1}]]]} {
+                set part 1
+                break
+            }
+            set index [string last _ $name [expr {$index - 1}]]
+        }
+        if {$part} {
+            continue
+        }
+        set label other
+        foreach {candidate pattern} $groups {
+            if {[string match $pattern $name]} {
+                set label $candidate
+                break
+            }
+        }
+        dict set power $label [expr {[dict get $power $label] + [dict get $values $name] ** 2}]
+    }
+
+    set sum 0.0
+    set result [dict create]
+    dict for {label value} $power {
+        set sum [expr {$sum + $value}]
+        dict set result $label [expr {sqrt($value)}]
+    }
+    if {abs(sqrt($sum) - $total) > 0.01 * $total} {
+        error "measure: device noise adds to [expr {sqrt($sum)}], not the total $total"
+    }
+    return $result
+}
+

@@ -37,6 +37,15 @@ switch -- [lindex $argv 0] {
         puts "pm_deg = [format %.2f $margin]"
         puts "rail_unity_hz = [format %.4g $crossing]"
     }
+    noise {
+        global env
+        set groups {a1 *.xfilter.xa.xd1.* a2 *.xfilter.xa.xd2.* b1 *.xfilter.xb.xd1.* b2 *.xfilter.xb.xd2.*
+            resistors *.xfilter.*.xrc.* bias *.xbias.*}
+        set contributions [measure::noise_groups [file join $env(SIGNOFF_DIR) noise_summary.txt] $groups]
+        dict for {label value} $contributions {
+            puts "in_uvrms_$label = [format %.2f [expr {1e6 * $value}]]"
+        }
+    }
     tracking {
         # the replica's RC grows as 31 + code, so the filter's cutoff times that must hold
         set reference {}

@@ -34,7 +34,7 @@ a few tens of megohms and so cannot be shifted by gate leakage. The z stage
 is a copy of the x stage on the same gate nodes. Both stages have long
 cascodes (16/4 um PMOS, 16/2 um NMOS), because the devices below them run
 with only about 0.1 V across them and a short cascode lets the x voltage
-reach their drains (see ``doc/failures/ddcc-copy-cascode.rst``).
+reach their drains (see the failure note "DDCC z copy through short cascodes").
 
 The loads, mirrors and input sinks are drawn with four times the area of the
 first cut at the same W/L, for flicker noise. The input sinks are stacks of
@@ -43,7 +43,7 @@ two 0.3/20 um units so that they keep the unit of the reference.
 Every R_L sits in the n-well of the input devices it feeds, so its junctions
 see no bias. Its gate is held at vcm in operation. A gate 0.1 V above the
 inputs leaves R_L in the teraohm range at 27 C, where junction and gate
-leakage pin the bulks instead (see ``doc/failures/ddcc-bulk-resistor-gate.rst``).
+leakage pin the bulks instead (see the failure note "DDCC bulk resistor gate").
 
 The CMFB amplifier is an NMOS pair (cms against vcm, 5 nA tail). Its output
 current is mirrored into an NMOS sink on each z node, balanced by a fixed
@@ -156,10 +156,10 @@ These targets are still missed:
 - Noise is 126 uV at tt and 401 uV at fast against 75 uV. The input devices
   now dominate through the small bulk transconductance. A 6 pF C_B lowers it
   to 113 uV but costs trim range in the filter (see
-  ``doc/failures/ddcc-fb-capacitor-load.rst``).
+  the failure note "DDCC fb capacitor load on x").
 - The unity-gain frequency is 3.7 kHz to 5.3 kHz against 10 kHz. The Miller
   capacitor was sized for margin with the cascoded gain node and the larger
-  loads (see ``doc/failures/ddcc-grounded-compensation.rst``).
+  loads (see the failure note "DDCC compensation to vdd").
 - At fast the DC follower gain is 0.969 and the loop gain 38 dB, because the
   R_L conductances compete with the source junctions at 70 C.
 - The z resistance is 3.6 Gohm at fast, and the vsrc current 70.6 nA.

@@ -78,3 +78,47 @@ First review
      - None within the specification, whose trim range is fixed. The centring balances the two
        misses, and the row stays pending.
      - cutoff at slow and fast (prints the code)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Holding every bulk at vcm during preset opens the follower loop, so x saturates and C_B
+       stores an offset that decays only with R_L C_B, seconds after release.
+     - serious
+     - Fixed at the cause in the DDCC: preset pulls the R_L gates low, so each bulk settles to
+       the average of its own inputs with the loop closed. The startup bench now compares the
+       output with the DC operating point of the same run. Without mismatch it settles in 3.4
+       to 7.7 ms. Under mismatch the differential output is still 18 to 53 mV from its
+       operating point at 12 ms, because the true DC point is set by the R_L conductances and
+       junction currents, so the case is still open.
+     - startup; the project's own row startup_mismatch (4 samples), listed as pending
+   * - The cutoff runs end near code 10 and at the end stops, so a swapped trim bit or a replica
+       that does not track the filter over the code goes unseen.
+     - serious
+     - The project's own row replica_tracking compares the filter's cutoff times (31 + code)
+       at codes 1, 2, 4, 8 and 16 with code 10. It reads -21 to +14 % today, because the DDCC
+       copies the capacitive x current to z, which acts like about 17 fixed units. A run with
+       slow or fast transistors and typical passives is not built.
+     - tracking at every corner, listed as pending
+   * - No configuration checks the drawn DDCC or simulates its extracted netlist, so the cutoff
+       row could be reported on the schematic as if it were extracted.
+     - serious
+     - Not built yet. The DDCC layout and its configuration of kind analog are listed as
+       pending, and the cutoff row stays pending until the cutoff bench runs on the extracted
+       netlist.
+     - pending list (ddcc_layout)
+   * - The search logic's supply is not defined, and its timing would be checked only in the
+       kit's 1.2 V libraries.
+     - serious
+     - The logic runs from the IP's own vdd (Calibration logic, Operation). Its flip-flops and
+       the comparator interface are not yet simulated as transistors at 0.55 V, 0 C, slow and at
+       0.9 V, 70 C, fast.
+     - pending list (logic_supply)

@@ -196,6 +196,34 @@ expect_error "short line" {measure::read_columns [file join $scratch short.dat]}
 write_table [file join $scratch empty.dat] {frequency gain} {}
 expect_error "empty table" {measure::read_columns [file join $scratch empty.dat]} "*no data*"
 
+# Noise summary grouped by block
+puts "noise groups"
+proc write_summary {path first second total} {
+    set handle [open $path w]
+    puts $handle "inoise_total = $total"
+    puts $handle "inoise_total_n.xfilter.xa.xd1.xm1.nsg13_lv_pmos = $first"
+    puts $handle "inoise_total_n.xfilter.xa.xd1.xm1.nsg13_lv_pmos_flicker = [expr {0.8 * $first}]"
+    puts $handle "inoise_total_n.xfilter.xa.xd1.xm1.nsg13_lv_pmos_idid = [expr {0.6 * $first}]"
+    puts $handle "inoise_total_n.xfilter.xb.xd2.xm2.nsg13_lv_nmos = $second"
+    puts $handle "inoise_total_n.xfilter.xb.xd2.xm2.nsg13_lv_nmos_flicker = $second"
+    puts $handle "inoise_total_n.xfilter.xa.xrc.xr1.xs1.nr1_body thermal noise = 1e-9"
+    puts $handle "inoise_total_r.xinput.rsourcep = 1e-9"
+    puts $handle "inoise_total_r.xinput.rsourcep_thermal = 1e-9"
+    close $handle
+}
+set groups {a1 *.xfilter.xa.xd1.* b2 *.xfilter.xb.xd2.*}
+foreach {first second} {3e-4 4e-4 4e-4 3e-4} {
+    set path [file join $scratch noise_$first.txt]
+    write_summary $path $first $second 5e-4
+    set result [measure::noise_groups $path $groups]
+    check "groups $first and $second" [expr {[near [dict get $result a1] $first 1e-9] && [near [dict get $result b2] $second 1e-9] && [dict get $result other] < 2e-9}] "found $result"
+}
+write_summary [file join $scratch noise_wrong.txt] 3e-4 4e-4 1e-3
+expect_error "parts counted twice or a total mismatch" {measure::noise_groups [file join $scratch noise_wrong.txt] $groups} "*not the total*"
+expect_error "missing summary" {measure::noise_groups [file join $scratch noise_absent.txt] $groups} "*no noise summary*"
+write_summary [file join $scratch noise_garbled.txt] 3e-4 nan? 5e-4
+expect_error "garbled summary" {measure::noise_groups [file join $scratch noise_garbled.txt] $groups} "*has 'nan?'*"
+
 # Tracking figures from tables of the filter at each code
 puts "tracking"
 proc write_response {folder code fc} {
