@@ -6,7 +6,7 @@ COSIM := build/cosim/taifilt_cal_cosim.so
 RTL := rtl/taifilt_cal.sv rtl/taifilt_cal_cosim.sv
 MAIN := build/signoff/taifilt.sim.cutoff/spec/cutoff/tt
 
-.PHONY: all cosim main centre test unit signoff blocks clean
+.PHONY: all cosim main centre flow test unit signoff blocks clean
 
 all: main
 
@@ -31,6 +31,10 @@ main: $(COSIM)
 centre:
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --at trim_code=0,10,20,31
 	tclsh benches/centre.tcl
+
+# Place and route the search logic with the kit's stock flow
+flow:
+	tclsh flow/run.tcl
 
 # Test the measurements and the logic
 unit:

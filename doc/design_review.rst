@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the
-requirement and the plan alone. A second reading of the plan added four more cases. Each case
+Before design work, the plan was read against the requirement alone to find faults that can be
+shown with a concrete case. A second reading of the plan added four more cases. Each case
 below gives the failing case, its severity, what the design does about it and the run that
 covers it. Bench names are those of the sign-off configuration (signoff/taifilt.toml), run with
 ``signoff sim signoff/taifilt.toml BENCH --corner CORNER`` or as part of ``make test``.
