@@ -2,42 +2,9 @@
 # Calibrated cutoff of the whole circuit
 
 source [file join [file dirname [info script]] measure.tcl]
-
-proc need {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "cutoff: $name is not set"
-    }
-    return $env($name)
-}
-
-# Run one deck in ngspice and return its output
-proc simulate {deck} {
-    puts "cutoff: running [file tail $deck]"
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        puts [exec tail -n 20 $log]
-        error "cutoff: ngspice failed on [file tail $deck]"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^.*(Error|error:).*$} $text line]} {
-        error "cutoff: ngspice reported '$line' in [file tail $deck]"
-    }
-    return $text
-}
-
-# Pick a printed figure out of a run's output
-proc figure {text name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-        error "cutoff: the run printed no $name"
-    }
-    return $value
-}
+source [file join [file dirname [info script]] simulate.tcl]
 
 set root [pwd]
-set work [need SIGNOFF_DIR]
 set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set vdd [need SIGNOFF_VDD]
@@ -45,9 +12,7 @@ set library [file join $root build cosim taifilt_cal_cosim.so]
 if {![file exists $library]} {
     error "cutoff: $library is missing, run make first"
 }
-file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $work .spiceinit]
-set env(PDK) ihp-sg13g2
-cd $work
+enter_run_folder
 
 # Clock and reset of the testbench
 set period [expr {1.0 / 32768}]
@@ -126,42 +91,16 @@ wrdata response.dat gain_db
 .end"
 close $deck
 
-# Write the deck for the corner's replica unit values
-set deck [open units.sp w]
-puts $deck "taifilt replica units at the corner
-.include $header
-.include $root/circuits/biquad.sp
-vresistor r 0 dc 0.1
-xresistor r 0 0 rhigh_string units=4
-vcapacitor c 0 dc 0 ac 1
-xcapacitor c 0 cap_cmim w=26.2u l=26.2u
-.control
-set num_threads=1
-op
-let resistance = -0.1/i(vresistor)
-echo \"resistance = \$&resistance\"
-ac lin 1 1k 1k
-let capacitance = abs(i(vcapacitor))/(2*pi*1e3)
-echo \"capacitance = \$&capacitance\"
-.endc
-.end"
-close $deck
-
 # Search, then measure
 set text [simulate calibrate.sp]
 set code [expr {int([figure $text code])}]
 set done_time [figure $text done_time]
-set first_edge [expr {(floor(($release - $period / 2) / $period) + 1) * $period + $period / 2}]
-set cycles [expr {int(round(($done_time - $first_edge) / $period)) + 1}]
+set cycles [cycles_to_done $release $done_time $period]
 set columns [measure::read_columns response.dat]
 set fc [measure::cutoff_hz [dict get $columns frequency] [dict get $columns gain_db] 1.0]
 
 # Work out the code that the corner's units ask for
-set text [simulate units.sp]
-set resistance [figure $text resistance]
-set capacitance [figure $text capacitance]
-set ideal [expr {1.0 / (2 * acos(-1.0) * 150.0 * $resistance * $capacitance) - 31}]
-set expected [expr {max(0, min(31, int(round($ideal))))}]
+lassign [expected_code $header $root] ideal expected
 
 puts "fc_hz = [format %.3f $fc]"
 puts "code = $code"

@@ -118,7 +118,8 @@ Second reading
    * - The search logic's supply is not defined, and its timing would be checked only in the
        kit's 1.2 V libraries.
      - serious
-     - The logic runs from the IP's own vdd (Calibration logic, Operation). Its flip-flops and
-       the comparator interface are not yet simulated as transistors at 0.55 V, 0 C, slow and at
-       0.9 V, 70 C, fast.
-     - pending list (logic_supply)
+     - The logic runs from the IP's own vdd (Calibration logic, Operation). The gates bench runs
+       the routed netlist as the kit's standard cells with the calibration path at each corner's
+       own supply, but ngspice does not yet get past the release of rst_n, so the case is still
+       open.
+     - gates at every corner (project rows gates_cycles and gates_code), listed as pending

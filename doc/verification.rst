@@ -54,6 +54,17 @@ Benches
    * - logic
      - Tcl command
      - The Icarus self-checking testbench and the reset test of the search logic.
+   * - flow
+     - Tcl command
+     - The search logic through the kit's stock OpenROAD flow (``flow/config.mk``), then
+       OpenSTA on the routed netlist with its parasitics at the kit's slow (1.08 V, 125 C) and
+       fast (1.32 V, -40 C) libraries with a 5 % derate, and the route and antenna counts.
+   * - gates
+     - Tcl command
+     - The routed logic turned into a netlist of the kit's standard cells
+       (``flow/netlist.tcl``), run as transistors with the replica, threshold and comparator at
+       the corner's own supply and temperature. Prints the code, the cycles and the expected
+       code.
 
 A deck feeds its inputs through 10 kohm a side, holds the code through 1 kohm a bit, takes a
 10 nA reference with 50 Gohm output resistance, and loads the output with 1 pF a side. The
@@ -64,6 +75,12 @@ signals with known answers.
 Every run uses ``rshunt=1e15``. Without it, mismatch samples of the whole circuit stopped at
 the first clock edge with a timestep too small on the internal nodes of the rhigh strings. A
 1e15 ohm shunt is four orders above the bulk resistors and changes no figure.
+
+The flow's libraries are characterised at 1.08 V to 1.32 V, not at the IP's 0.55 V to 0.9 V,
+so its slack says nothing about the logic at the IP's supply. The gates bench is there to show
+the logic at the IP's supply. It does not finish yet: ngspice stops on a timestep too small at
+the release of rst_n inside the standard cells, at typical and at slow, and this is listed as
+pending.
 
 Runs outside CI
 ---------------

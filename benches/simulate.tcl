@@ -1,0 +1,75 @@
+# Shared steps of the command benches
+
+proc need {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "bench: $name is not set"
+    }
+    return $env($name)
+}
+
+# Run one deck in ngspice and return its output
+proc simulate {deck} {
+    puts "bench: running [file tail $deck]"
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        puts [exec tail -n 20 $log]
+        error "bench: ngspice failed on [file tail $deck]"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^.*(Error|error:).*$} $text line]} {
+        error "bench: ngspice reported '$line' in [file tail $deck]"
+    }
+    return $text
+}
+
+# Pick a printed figure out of a run's output
+proc figure {text name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        error "bench: the run printed no $name"
+    }
+    return $value
+}
+
+# Prepare the run folder for hand-written decks
+proc enter_run_folder {} {
+    global env
+    set work [need SIGNOFF_DIR]
+    file copy -force [file join [need PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $work .spiceinit]
+    set env(PDK) ihp-sg13g2
+    cd $work
+}
+
+# Code that the corner's replica units ask for, rounded and clamped
+proc expected_code {header root} {
+    set deck [open units.sp w]
+    puts $deck "taifilt replica units at the corner
+.include $header
+.include $root/circuits/biquad.sp
+vresistor r 0 dc 0.1
+xresistor r 0 0 rhigh_string units=4
+vcapacitor c 0 dc 0 ac 1
+xcapacitor c 0 cap_cmim w=26.2u l=26.2u
+.control
+set num_threads=1
+op
+let resistance = -0.1/i(vresistor)
+echo \"resistance = \$&resistance\"
+ac lin 1 1k 1k
+let capacitance = abs(i(vcapacitor))/(2*pi*1e3)
+echo \"capacitance = \$&capacitance\"
+.endc
+.end"
+    close $deck
+    set text [simulate units.sp]
+    set ideal [expr {1.0 / (2 * acos(-1.0) * 150.0 * [figure $text resistance] * [figure $text capacitance]) - 31}]
+    return [list $ideal [expr {max(0, min(31, int(round($ideal))))}]]
+}
+
+# Clock edges from the release of rst_n up to and including the one that raised done
+proc cycles_to_done {release done_time period} {
+    set first_edge [expr {(floor(($release - $period / 2) / $period) + 1) * $period + $period / 2}]
+    return [expr {int(round(($done_time - $first_edge) / $period)) + 1}]
+}
