@@ -3,20 +3,27 @@
 * One half: MIBD input pair, cross-coupled load, gain node, class-AB x and z
 .subckt ddcc_half vdd vsrc vss vddx vcm y1 y2 fb x z rlg preset nb vbnc vbpc vbcp vcmfb weight=1
 .param cb_side=52u
-.param rl_w=0.5u
+.param rl_w=0.5u rld_w=0.8u
 
 * bulk A inputs (y1 and vcm)
-* y1 is scaled by weight and vcm by 2-weight, so both bulks keep the same total
+* y1 is scaled by weight and vcm by 2-weight, so both bulks keep the same total.
+* Every input has two cut-off PMOS to its bulk. The one with its gate at vcm conducts less as the
+* input falls below the bulk, and the diode with its gate on the input conducts more. Together they
+* keep the input weights at DC when the inputs sit at different DC levels.
 xcb1 y1 bulka cap_cmim w={cb_side} l={cb_side*weight} $ 4 pF, C_TOT/C_B near 2.4
 xcb3 vcm bulka cap_cmim w={cb_side} l={cb_side*(2-weight)} $ complement keeps the bulk total
 xrl1 y1 rlg bulka bulka sg13_lv_pmos w={rl_w*weight} l=20u $ about 200 Gohm at 27 C with gate at vcm
+xrd1 y1 y1 bulka bulka sg13_lv_pmos w={rld_w*weight} l=20u $ width from a 70 C run with the input 22 mV off the output
 xrl3 vcm rlg bulka bulka sg13_lv_pmos w={rl_w*(2-weight)} l=20u $ conductance scaled by 2-weight
+xrd3 vcm vcm bulka bulka sg13_lv_pmos w={rld_w*(2-weight)} l=20u $ scaled by 2-weight
 
 * bulk B inputs (y2 and fb)
 xcb2 y2 bulkb cap_cmim w={cb_side} l={cb_side} $ 4 pF
 xcbf fb bulkb cap_cmim w={cb_side} l={cb_side} $ 4 pF, also loads x by about 2.3 pF
 xrl2 y2 rlg bulkb bulkb sg13_lv_pmos w={rl_w} l=20u $ same as y1 at weight 1
+xrd2 y2 y2 bulkb bulkb sg13_lv_pmos w={rld_w} l=20u $ same as y1 at weight 1
 xrlf fb rlg bulkb bulkb sg13_lv_pmos w={rl_w} l=20u $ same as y1 at weight 1
+xrdf fb fb bulkb bulkb sg13_lv_pmos w={rld_w} l=20u $ same as y1 at weight 1
 
 * non-tailed bulk-driven pair, wells on the bulk nodes
 xm1 n1 gatea vsrc bulka sg13_lv_pmos w=40u l=10u ng=4 $ 400 um2 for flicker, 10 um fingers, 7.5 nA
@@ -51,19 +58,19 @@ xmq quasi nb nb vss sg13_lv_nmos w=1u l=2u $ tens of Mohm at Vgs = 0, so gate le
 xmqs quasi preset nb vss sg13_lv_nmos w=0.3u l=2u $ shorts the coupling node during preset
 
 * class-AB x stage
-xmp xsp gain vddx vddx sg13_lv_pmos w=1u l=4u m=6 $ 14 nA, nominal class-AB Iq is 28 nA a half (x and z)
+xmp xsp gain vddx vddx sg13_lv_pmos w=4u l=16u m=6 $ 14 nA, nominal class-AB Iq is 28 nA a half (x and z), 384 um2 for flicker
 xmpc x vbpc xsp vddx sg13_lv_pmos w=16u l=4u ng=2 $ long for the z copy accuracy, wide so xsp keeps 0.1 V
 xmnc x vbnc xsn vss sg13_lv_nmos w=16u l=2u $ long for the z copy accuracy, wide so xsn keeps 0.1 V
 xmn xsn quasi vss vss sg13_lv_nmos w=0.3u l=20u m=6 $ 15 nA, 6 units from the reference
 
 * z copy
-xmpz zsp gain vddx vddx sg13_lv_pmos w=1u l=4u m=6 $ copy of xmp
+xmpz zsp gain vddx vddx sg13_lv_pmos w=4u l=16u m=6 $ copy of xmp, W/L kept for headroom at 0.55 V
 xmpzc z vbpc zsp vddx sg13_lv_pmos w=16u l=4u ng=2 $ copy of xmpc
 xmnzc z vbnc zsn vss sg13_lv_nmos w=16u l=2u $ copy of xmnc
 xmnz zsn quasi vss vss sg13_lv_nmos w=0.3u l=20u m=6 $ copy of xmn
 
 * common-mode correction into z
-xmcp czp vbcp vdd vdd sg13_lv_pmos w=0.5u l=8u $ 2.5 nA fixed
+xmcp czp vbcp vdd vdd sg13_lv_pmos w=1u l=16u $ 2.5 nA fixed, 16 um2 for flicker
 xmcpc z vbpc czp vdd sg13_lv_pmos w=4u l=1u $ cascode for the z resistance
 xmcz czn vcmfb vss vss sg13_lv_nmos w=0.3u l=20u $ 2.5 nA at balance
 xmczc z vbnc czn vss sg13_lv_nmos w=8u l=1u $ cascode
@@ -99,8 +106,8 @@ xmb ibias ibias vss vss sg13_lv_nmos w=0.3u l=20u m=4 $ 10 nA, 4 units, weak so 
 
 * PMOS bias and cascode gates
 xmbp vbcp ibias vss vss sg13_lv_nmos w=0.3u l=20u $ 2.5 nA
-xmbpd vbcp vbcp vdd vdd sg13_lv_pmos w=0.5u l=8u $ 2.5 nA diode
-xmbn vbnc vbcp vdd vdd sg13_lv_pmos w=0.5u l=8u $ 2.5 nA
+xmbpd vbcp vbcp vdd vdd sg13_lv_pmos w=1u l=16u $ 2.5 nA diode, same unit as xmcp
+xmbn vbnc vbcp vdd vdd sg13_lv_pmos w=1u l=16u $ 2.5 nA
 xmbnd vbnc vbnc vss vss sg13_lv_nmos w=0.3u l=30u $ weak diode lifts vbnc about 0.1 V above the cascode Vgs
 xmbc vbpc ibias vss vss sg13_lv_nmos w=0.3u l=20u $ 2.5 nA
 xmbcd vbpc vbpc vdd vdd sg13_lv_pmos w=0.3u l=30u $ weak diode, same reason
