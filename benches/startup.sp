@@ -10,6 +10,10 @@ taifilt power-up settling
 vsupply vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 vpreset preset_source 0 dc 0 pwl(0 0 100u {vdd} 1.1m {vdd} 1.1002m 0)
 rpreset preset_source preset 1k
+
+* Load the preset net with its wire to the four DDCCs. Without it the slow corner stops
+* on a timestep too small at the end of the supply ramp.
+cpreset preset 0 100f
 xreference vdd iref reference_source
 xtop vdd 0 iref inp inn outp outn preset charge discharge strobe enable compare t0 t1 t2 t3 t4 taifilt
 xcode 0 t0 t1 t2 t3 t4 code_source code={trim_code}

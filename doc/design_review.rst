@@ -95,8 +95,8 @@ Second reading
      - serious
      - Fixed at the cause in the DDCC: preset pulls the R_L gates low, so each bulk settles to
        the average of its own inputs with the loop closed. The startup bench now compares the
-       output with the DC operating point of the same run. Without mismatch it settles in 3.4
-       to 7.7 ms. Under mismatch the differential output is still 18 to 53 mV from its
+       output with the DC operating point of the same run. Without mismatch it settles in 1.9
+       to 8.0 ms. Under mismatch the differential output is still tens of mV from its
        operating point at 12 ms, because the true DC point is set by the R_L conductances and
        junction currents, so the case is still open.
      - startup; the project's own row startup_mismatch (4 samples), listed as pending
@@ -104,7 +104,7 @@ Second reading
        that does not track the filter over the code goes unseen.
      - serious
      - The project's own row replica_tracking compares the filter's cutoff times (31 + code)
-       at codes 1, 2, 4, 8 and 16 with code 10. It reads -21 to +14 % today, because the DDCC
+       at codes 1, 2, 4, 8 and 16 with code 10. It reads -82 to +4 % today, because the DDCC
        copies the capacitive x current to z, which acts like about 17 fixed units. A run with
        slow or fast transistors and typical passives is not built.
      - tracking at every corner, listed as pending

@@ -96,30 +96,29 @@ with ``signoff sim`` (schematic):
      - Bulk of DDCC A1 above vcm (mV)
      - THD (%)
    * - ``ac``/``thd --corner tt --at temp=70 --at vdd=0.55,0.9``, 0.55 V
-     - +1.17
-     - 33.2
-     - 0.197
+     - -1.11
+     - 29.6
+     - 0.272
    * - same, 0.9 V
-     - +0.82
-     - 21.1
-     - 0.833
+     - -0.71
+     - 19.4
+     - 0.310
    * - ``ac``/``thd --corner fast --at vdd=0.55``
-     - +5.65
-     - 30.3
-     - 2.23
+     - -1.38
+     - 24.7
+     - 1.171
    * - fast corner in the sign-off run (0.9 V)
-     - +5.42
-     - 21.4
-     - 2.48
+     - -0.55
+     - 18.3
+     - 1.180
 
-The bulks stay within about 30 mV of vcm, so the rail keeps the input junctions near 0.1 V of
-forward bias as intended. The DC gain misses at 70 C for the reason given in Attempts on missed
-rows.
+The bulks stay within 30 mV of vcm, so the rail keeps the input junctions near 0.1 V of forward
+bias as intended. THD misses with ff devices at 70 C at both supplies, and is listed as pending.
 
 Centring
 --------
 
 ``make centre`` sweeps the filter's cutoff over the code at typical. The filter's resistors are
 scaled by ``filter_scale`` so that the code that the replica finds at typical (10) gives 150 Hz.
-At 0.742 the sweep gave 180.52, 149.35, 127.73 and 109.63 Hz at codes 0, 10, 20 and 31. The
-threshold stays at 0.597 of vdd.
+At 0.742 the sweep gives 180.9, 149.6, 127.9 and 109.7 Hz at codes 0, 10, 20 and 31 with the
+present DDCC, and the threshold stays at 0.597 of vdd.

@@ -27,10 +27,32 @@ CI prints.
 
 | row | limit | figure | where | source | state |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| cutoff_typical | 141 to 159 Hz | 150.5 Hz, code 10 | tt | schematic | met |
+| cutoff | 141 to 159 Hz | 121.1 (slow, code 0) to 188.6 Hz (fast, code 31) | all | schematic | pending |
+| cutoff_mismatch | 141 to 159 Hz | 148.2 to 153.7 Hz, 8 samples | tt | schematic | met |
+| cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 152.0 Hz at tt, 76.0 at slow, 204.5 at fast | all | schematic | printed |
+| dc_gain | -3 to 0 dB | -0.55 to -0.51 dB | all | schematic | met |
+| thd | 1 % | 0.005 to 1.18 %, worst at fast | all, 0.55 and 0.9 V | schematic | pending |
+| noise | 150 uV | 348.6 uV | tt | schematic (.noise estimate) | pending |
+| phase_margin | 55 deg | 62.4 to 83.7 deg, slow stage 4 not measured | all, stages 1 to 4, codes 0 and 31 | schematic | pending |
+| cmfb_phase_margin | 55 deg | 69.9 to 90.0 deg, slow stage 4 not measured | all, stages 1 to 4, codes 0 and 31 | schematic | pending |
+| rail_phase_margin | 55 deg | 62.2 to 70.3 deg | all | schematic | met |
+| classab_iq_p, classab_iq_n | 0.5 to 2 | 0.71 to 1.24 | all, stages 1 to 4 | schematic | met |
+| classab_iq_p_mismatch, classab_iq_n_mismatch | 0.5 to 2 | 0.70 to 1.29 | tt, 8 samples | schematic | met |
+| power | 1.0 uW | 0.482 uW | tt | schematic | met |
+| startup | 10 ms | 1.9 to 8.0 ms | all | schematic | met |
+| cal_cycles, cal_code, model_agreement | 224 cycles, +/-1 code, +/-3 % | not built | all | model | pending |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknowns | tt | RTL in Icarus | met |
+| setup and hold slack, slow and fast | 0 ns | setup 18310 ns, hold 0.322 (slow) and 0.078 ns (fast) | kit libraries | routed logic | met |
+| route_drc, route_antenna | 0 | 0, 0 | - | routed logic | met |
+| replica_tracking (own row) | +/-1.5 % | -82.3 to +3.7 % | all | schematic | pending |
+| startup_mismatch (own row) | 10 ms | not settled in 12 ms | tt, 4 samples | schematic | pending |
+| gates_cycles, gates_code (own rows) | 224 cycles, +/-1 code | not measured, ngspice stops | all | routed logic on transistors | pending |
 
-The search logic's testbench and reset test run in Icarus (logic_bench, logic_reset). The
-calibration on the model, the model's agreement and the logic's OpenROAD flow are not built yet.
+The logic's slack comes from the kit's own 1.08 V and 1.32 V libraries, not from the IP's
+supply. The calibration on the model and the model's agreement are not built yet, and the DDCC
+is not drawn yet. Figures per corner are in `build/signoff/taifilt/spec/table.md` after a run,
+and the reasons for each miss in Attempts on missed rows.
 
 ## Tools
 
