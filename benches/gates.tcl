@@ -47,13 +47,7 @@ cpreset preset 0 200f
 .control
 set num_threads=1
 save v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(ramp) v(compare)
-tran 1u $stop 0 5u
-meas tran done_time when v(done)=[expr {$vdd / 2}] rise=1
-let threshold = [expr {$vdd / 2}]
-let last = length(v(t0)) - 1
-let code = (v(t0)\[last\] gt threshold) + 2*(v(t1)\[last\] gt threshold) + 4*(v(t2)\[last\] gt threshold) + 8*(v(t3)\[last\] gt threshold) + 16*(v(t4)\[last\] gt threshold)
-echo \"code = \$&code\"
-echo \"done_time = \$&done_time\"
+[search_run $stop $vdd]
 .endc
 .end"
 close $deck

@@ -68,6 +68,22 @@ echo \"capacitance = \$&capacitance\"
     return [list $ideal [expr {max(0, min(31, int(round($ideal))))}]]
 }
 
+# Control lines that run the search and print the code and the time of done
+proc search_run {stop vdd} {
+    set threshold [expr {$vdd / 2}]
+    set code {}
+    foreach bit {0 1 2 3 4} {
+        lappend code "[expr {1 << $bit}]*(v(t$bit)\[last\] gt threshold)"
+    }
+    return "tran 1u $stop 0 5u
+meas tran done_time when v(done)=$threshold rise=1
+let threshold = $threshold
+let last = length(v(t0)) - 1
+let code = [join $code { + }]
+echo \"code = \$&code\"
+echo \"done_time = \$&done_time\""
+}
+
 # Clock edges from the release of rst_n up to and including the one that raised done
 proc cycles_to_done {release done_time period} {
     set first_edge [expr {(floor(($release - $period / 2) / $period) + 1) * $period + $period / 2}]
