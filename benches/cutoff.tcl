@@ -39,12 +39,7 @@ xload 0 outp outn output_load
 
 * logic co-simulated during the search, its outputs held afterwards
 .if (phase == 0)
-vclock clock_source 0 pulse(0 {vdd} {period/2} 100n 100n {period/2-100n} {period})
-rclock clock_source clk 10k
-cclock clk 0 10f
-vreset reset_source 0 pwl(0 0 {release} 0 {release+100n} {vdd})
-rreset reset_source rst_n 10k
-creset rst_n 0 10f
+xclock 0 clk rst_n clock_source period={period} release={release}
 acapture \[compare rst_n clk\] \[compare_d rst_n_d clk_d\] capture
 .model capture adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 asearch \[compare_d rst_n_d clk_d\]

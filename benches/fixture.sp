@@ -34,3 +34,13 @@ rsourcen sn inn 10k
 xcp outp vss cap_cmim w=25.8u l=25.8u
 xcn outn vss cap_cmim w=25.8u l=25.8u
 .ends
+
+* 32.768 kHz clock and a reset released at a given time, through 10 kohm with 100 ns edges
+.subckt clock_source vss clk rst_n period=30.5176u release=300u
+vclock clock vss pulse(0 {vdd} {period/2} 100n 100n {period/2-100n} {period})
+rclock clock clk 10k
+cclock clk vss 10f
+vreset reset vss pwl(0 0 {release} 0 {release+100n} {vdd})
+rreset reset rst_n 10k
+creset rst_n vss 10f
+.ends

@@ -27,17 +27,13 @@ set deck [open search.sp w]
 puts $deck "taifilt search on transistors
 .include $header
 .include $netlist
+.include $root/benches/fixture.sp
 .include $cells
 .include gates.sp
 .param period=$period release=$release
 
 vsupply vdd 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} {period/2} 100n 100n {period/2-100n} {period})
-rclock clock_source clk 10k
-cclock clk 0 10f
-vreset reset_source 0 pwl(0 0 {release} 0 {release+100n} {vdd})
-rreset reset_source rst_n 10k
-creset rst_n 0 10f
+xclock 0 clk rst_n clock_source period={period} release={release}
 xlogic charge clk compare discharge done preset rst_n strobe enable t0 t1 t2 t3 t4 vdd 0 taifilt_cal_gates
 xreplica vdd 0 charge discharge t0 t1 t2 t3 t4 ramp replica
 xthreshold vdd 0 enable vth threshold
