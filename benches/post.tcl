@@ -3,12 +3,17 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-proc table {name} {
+# Name a file in the run's folder
+proc run_file {name} {
     global env
     if {![info exists env(SIGNOFF_DIR)]} {
         error "post: SIGNOFF_DIR is not set"
     }
-    return [measure::read_columns [file join $env(SIGNOFF_DIR) $name]]
+    return [file join $env(SIGNOFF_DIR) $name]
+}
+
+proc table {name} {
+    return [measure::read_columns [run_file $name]]
 }
 
 proc margin_of {name} {
@@ -38,10 +43,9 @@ switch -- [lindex $argv 0] {
         puts "rail_unity_hz = [format %.4g $crossing]"
     }
     noise {
-        global env
         set groups {a1 *.xfilter.xa.xd1.* a2 *.xfilter.xa.xd2.* b1 *.xfilter.xb.xd1.* b2 *.xfilter.xb.xd2.*
             resistors *.xfilter.*.xrc.* bias *.xbias.*}
-        set contributions [measure::noise_groups [file join $env(SIGNOFF_DIR) noise_summary.txt] $groups]
+        set contributions [measure::noise_groups [run_file noise_summary.txt] $groups]
         dict for {label value} $contributions {
             puts "in_uvrms_$label = [format %.2f [expr {1e6 * $value}]]"
         }

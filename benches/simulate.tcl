@@ -64,7 +64,13 @@ echo \"capacitance = \$&capacitance\"
 .end"
     close $deck
     set text [simulate units.sp]
-    set ideal [expr {1.0 / (2 * acos(-1.0) * 150.0 * [figure $text resistance] * [figure $text capacitance]) - 31}]
+    return [code_for_units [figure $text resistance] [figure $text capacitance]]
+}
+
+# Ideal code for a 150 Hz cutoff from R_rep and the unit capacitor, and that code rounded and
+# clamped to the trim's range
+proc code_for_units {resistance capacitance} {
+    set ideal [expr {1.0 / (2 * acos(-1.0) * 150.0 * $resistance * $capacitance) - 31}]
     return [list $ideal [expr {max(0, min(31, int(round($ideal))))}]]
 }
 

@@ -2,6 +2,7 @@
 # Measurement tests
 
 source [file join [file dirname [info script]] .. benches measure.tcl]
+source [file join [file dirname [info script]] .. benches simulate.tcl]
 
 set passed 0
 set failed 0
@@ -223,6 +224,28 @@ expect_error "parts counted twice or a total mismatch" {measure::noise_groups [f
 expect_error "missing summary" {measure::noise_groups [file join $scratch noise_absent.txt] $groups} "*no noise summary*"
 write_summary [file join $scratch noise_garbled.txt] 3e-4 nan? 5e-4
 expect_error "garbled summary" {measure::noise_groups [file join $scratch noise_garbled.txt] $groups} "*has 'nan?'*"
+
+# Search figures of the command benches
+puts "search"
+set period [expr {1.0 / 32768}]
+set release 300e-6
+set first_edge [expr {10 * $period + $period / 2}]
+foreach edges {178 179} {
+    set done_time [expr {$first_edge + ($edges - 1) * $period + 50e-9}]
+    set found [cycles_to_done $release $done_time $period]
+    check "done on edge $edges after release" [expr {$found == $edges}] "found $found"
+}
+set resistance 25e6
+set capacitance 1.034e-12
+set expected [expr {1.0 / (2 * acos(-1.0) * 150.0 * $resistance * $capacitance) - 31}]
+lassign [code_for_units $resistance $capacitance] ideal code
+check "ideal code of the typical units ([format %.2f $expected])" [expr {[near $ideal $expected 1e-9] && $code == 10}] "found $ideal, $code"
+lassign [code_for_units [expr {1.5 * $resistance}] $capacitance] ideal code
+check "long RC clamps at code 0" [expr {$ideal < 0 && $code == 0}] "found $ideal, $code"
+lassign [code_for_units [expr {0.6 * $resistance}] $capacitance] ideal code
+check "short RC clamps at code 31" [expr {$ideal > 31 && $code == 31}] "found $ideal, $code"
+lassign [code_for_units [expr {2.0 * $resistance}] $capacitance] ideal code
+check "twice the RC is out of range low" [expr {$code == 0 && $ideal < -10}] "found $ideal, $code"
 
 # Tracking figures from tables of the filter at each code
 puts "tracking"
