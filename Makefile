@@ -1,12 +1,14 @@
 # taifilt build and runs
 
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIG := signoff/taifilt.toml
 COSIM := build/cosim/taifilt_cal_cosim.so
 RTL := rtl/taifilt_cal.sv rtl/taifilt_cal_cosim.sv
-MAIN := build/signoff/taifilt.sim.cutoff/spec/cutoff/tt
+MAIN := build/signoff/taifilt.sim.cutoff/spec/cutoff/tt_vdd_0.6
 
-.PHONY: all cosim main centre flow test unit signoff blocks clean
+.PHONY: all cosim main centre flow layout layout-picture test unit signoff blocks clean
 
 all: main
 
@@ -20,9 +22,9 @@ $(COSIM): $(RTL)
 		> vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
 	mv build/cosim/.so $@ || { tail -n 20 build/cosim/vlnggen.log; exit 1; }
 
-# Calibrate and filter at typical, then plot the response
+# Calibrate and filter once at typical, then plot the response
 main: $(COSIM)
-	$(SIGNOFF) sim $(CONFIG) cutoff --corner tt
+	$(SIGNOFF) sim $(CONFIG) cutoff --corner tt --samples 0 --at vdd=0.6
 	mkdir -p build/plots
 	gnuplot -e "table='$(MAIN)/response.dat'; image='build/plots/response_tt.png'" doc/plots/response.gp
 	@echo "Bode plot in build/plots/response_tt.png"
@@ -36,13 +38,26 @@ centre:
 flow:
 	tclsh flow/run.tcl
 
-# Test the measurements and the logic
+# Draw the DDCC from the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -rd output=build/layout/ddcc.gds -r layout/ddcc.py
+
+# Render the drawn DDCC into doc/plots/ddcc_layout.png, which is generated
+layout-picture: layout
+	$(KLAYOUT) -rd source=build/layout/ddcc.gds -rd image=doc/plots/ddcc_layout.png \
+		-rd properties=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		-rd width=900 -rd height=720 -r layout/render.py
+
+# Test the measurements, the rule script and the logic
 unit:
 	tclsh tests/measure_test.tcl
+	klayout -zz -r tests/rules_test.py
 	tclsh tests/logic/run.tcl build/logic
 
 # Sign off every configuration
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	@mkdir -p build; status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \

@@ -53,5 +53,15 @@ let gain_db = db(v(outp)-v(outn))
 set wr_singlescale
 set wr_vecnames
 wrdata response.dat gain_db
+
+* write each section's own response
+let section = (v(xfilter.midp)-v(xfilter.midn))/(v(inp)-v(inn))
+let h_re = real(section)
+let h_im = imag(section)
+wrdata section_a h_re h_im
+let section = (v(outp)-v(outn))/(v(xfilter.midp)-v(xfilter.midn))
+let h_re = real(section)
+let h_im = imag(section)
+wrdata section_b h_re h_im
 .endc
 .end

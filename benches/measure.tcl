@@ -1,7 +1,8 @@
 # Bench measurements
 
 namespace eval measure {
-    namespace export read_columns cutoff_hz phase_margin thd_pct settle_time
+    namespace export read_columns cutoff_hz phase_margin thd_pct settle_time residual_zero_hz
+    namespace export section_q butterworth_deviation stopband_db
 }
 
 # Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale set.
@@ -253,3 +254,131 @@ proc measure::noise_groups {path groups} {
     return $result
 }
 
+
+# Value of a list at a frequency, linear in log frequency between the two points around it
+proc measure::at_frequency {freq values frequency} {
+    if {[llength $freq] < 2 || [llength $freq] != [llength $values]} {
+        error "measure: need matching frequency and value lists"
+    }
+    foreach f0 [lrange $freq 0 end-1] f1 [lrange $freq 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$f0 <= $frequency && $frequency <= $f1} {
+            return [lerp [expr {log($f0)}] $v0 [expr {log($f1)}] $v1 [expr {log($frequency)}]]
+        }
+    }
+    error "measure: the sweep does not reach $frequency Hz"
+}
+
+# Zero of an admittance G (1 + j f/fz) that has the measured phase at one frequency. A lag
+# gives a negative figure (a right-half-plane zero). The real term in f squared that a
+# cancelled admittance carries scales the figure by its own factor, a few percent in band.
+proc measure::residual_zero_hz {freq real imaginary frequency} {
+    if {[llength $freq] != [llength $real] || [llength $freq] != [llength $imaginary]} {
+        error "measure: residual zero needs matching lists"
+    }
+    set re [at_frequency $freq $real $frequency]
+    set im [at_frequency $freq $imaginary $frequency]
+    if {$re == 0.0} {
+        error "measure: the admittance has no real part at $frequency Hz"
+    }
+    if {$im == 0.0} {
+        error "measure: the admittance has no phase at $frequency Hz"
+    }
+    return [expr {$frequency * $re / $im}]
+}
+
+# Quality factor and natural frequency of a second-order low-pass section from its complex
+# response. At the natural frequency the phase is -90 deg and the gain is Q times the gain
+# at the first frequency of the sweep.
+proc measure::section_q {freq real imaginary} {
+    if {[llength $freq] < 2 || [llength $freq] != [llength $real] || [llength $freq] != [llength $imaginary]} {
+        error "measure: section Q needs matching lists"
+    }
+
+    # unwrap the phase from the first point
+    set pi [expr {acos(-1.0)}]
+    set phase {}
+    set magnitude {}
+    set previous {}
+    foreach re $real im $imaginary {
+        set angle [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous ne ""} {
+            while {$angle - $previous > 180.0} {set angle [expr {$angle - 360.0}]}
+            while {$angle - $previous < -180.0} {set angle [expr {$angle + 360.0}]}
+        }
+        lappend phase $angle
+        lappend magnitude [expr {hypot($re, $im)}]
+        set previous $angle
+    }
+    set reference [lindex $magnitude 0]
+    if {$reference <= 0.0} {
+        error "measure: the section has no gain at [lindex $freq 0] Hz"
+    }
+    if {abs([lindex $phase 0]) > 10.0} {
+        error "measure: the section already turns [format %.1f [lindex $phase 0]] deg at [lindex $freq 0] Hz"
+    }
+
+    # find the -90 deg crossing
+    set target [expr {[lindex $phase 0] - 90.0}]
+    foreach f0 [lrange $freq 0 end-1] f1 [lrange $freq 1 end] \
+            p0 [lrange $phase 0 end-1] p1 [lrange $phase 1 end] \
+            m0 [lrange $magnitude 0 end-1] m1 [lrange $magnitude 1 end] {
+        if {$p0 > $target && $p1 <= $target} {
+            set x [lerp $p0 [expr {log($f0)}] $p1 [expr {log($f1)}] $target]
+            set gain [expr {exp([lerp [expr {log($f0)}] [expr {log($m0)}] [expr {log($f1)}] [expr {log($m1)}] $x])}]
+            return [list [expr {$gain / $reference}] [expr {exp($x)}]]
+        }
+    }
+    error "measure: the section phase never reaches -90 deg"
+}
+
+# Gain at a frequency in dB, linear in log frequency
+proc measure::gain_at {freq gain_db frequency} {
+    return [at_frequency $freq $gain_db $frequency]
+}
+
+# Largest deviation of a response, normalised at the reference frequency, from an ideal
+# Butterworth low-pass of the given order and cutoff, over the swept points from low to
+# high. Returns the largest absolute deviation in dB, its signed value and its frequency.
+proc measure::butterworth_deviation {freq gain_db cutoff {order 4} {low 0.5} {high_factor 4.0} {reference_hz 10.0}} {
+    if {[llength $freq] < 2 || [llength $freq] != [llength $gain_db]} {
+        error "measure: the shape needs matching frequency and gain lists"
+    }
+    if {!([string is double -strict $cutoff] && $cutoff > 0.0)} {
+        error "measure: the shape needs a positive cutoff, not '$cutoff'"
+    }
+    set high [expr {$high_factor * $cutoff}]
+    if {[lindex $freq 0] > $low * 1.0001 || [lindex $freq end] < $high} {
+        error "measure: the sweep does not cover $low Hz to [format %.1f $high] Hz"
+    }
+    set reference [gain_at $freq $gain_db $reference_hz]
+
+    # compare every swept point in the band, and both band edges
+    set points [list $low $high]
+    foreach f $freq {
+        if {$f > $low && $f < $high} {
+            lappend points $f
+        }
+    }
+    set worst {}
+    foreach f $points {
+        set ideal [expr {-10.0 * log10(1.0 + pow($f / $cutoff, 2 * $order))}]
+        set deviation [expr {[gain_at $freq $gain_db $f] - $reference - $ideal}]
+        if {$worst eq "" || abs($deviation) > abs([lindex $worst 1])} {
+            set worst [list [expr {abs($deviation)}] $deviation $f]
+        }
+    }
+    return $worst
+}
+
+# Attenuation at a multiple of the cutoff against the gain at the reference frequency
+proc measure::stopband_db {freq gain_db cutoff {factor 10.0} {reference_hz 10.0}} {
+    if {[llength $freq] < 2 || [llength $freq] != [llength $gain_db]} {
+        error "measure: the stopband needs matching frequency and gain lists"
+    }
+    if {!([string is double -strict $cutoff] && $cutoff > 0.0)} {
+        error "measure: the stopband needs a positive cutoff, not '$cutoff'"
+    }
+    set reference [gain_at $freq $gain_db $reference_hz]
+    return [expr {$reference - [gain_at $freq $gain_db [expr {$factor * $cutoff}]]}]
+}

@@ -37,6 +37,13 @@ switch -- [lindex $argv 0] {
             puts "cmfb_unity_hz_code$code = [format %.4g $crossing]"
         }
     }
+    follower {
+        foreach code {0 31} {
+            lassign [margin_of follower_$code] margin crossing
+            puts "pm_deg = [format %.2f $margin]"
+            puts "unity_hz_code$code = [format %.4g $crossing]"
+        }
+    }
     rail {
         lassign [margin_of rail.dat] margin crossing
         puts "pm_deg = [format %.2f $margin]"
@@ -61,6 +68,22 @@ switch -- [lindex $argv 0] {
                 continue
             }
             puts "error_pct = [format %.3f [expr {100.0 * ($product / $reference - 1.0)}]]"
+        }
+    }
+    ac {
+        foreach label {a b} {
+            set columns [table section_$label]
+            lassign [measure::section_q [dict get $columns frequency] [dict get $columns h_re] [dict get $columns h_im]] q f0
+            puts "q_$label = [format %.4f $q]"
+            puts "f0_hz_$label = [format %.2f $f0]"
+        }
+    }
+    zero {
+        # read each integrator at 600 Hz, four times the cutoff
+        foreach stage {1 2 3 4} label {a1 a2 b1 b2} {
+            set columns [table admittance_$stage]
+            set zero [measure::residual_zero_hz [dict get $columns frequency] [dict get $columns y_re] [dict get $columns y_im] 600.0]
+            puts "zero_khz_$label = [format %.3f [expr {1e-3 * $zero}]]"
         }
     }
     startup {

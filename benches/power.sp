@@ -27,7 +27,8 @@ set num_threads=1
 * average the supply current once settled
 tran 10u 3m
 meas tran supply_current avg i(vsupply) from=2m to=3m
-let p_uw = supply*(10e-9-supply_current)*1e6
+* The supply current already carries the 10 nA reference, which flows from vdd into iref.
+let p_uw = -supply*supply_current*1e6
 echo "p_uw = $&p_uw"
 .endc
 .end

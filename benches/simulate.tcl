@@ -16,12 +16,18 @@ proc simulate {deck} {
         puts [exec tail -n 20 $log]
         error "bench: ngspice failed on [file tail $deck]"
     }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [read_log $log]
     if {[regexp -line {^.*(Error|error:).*$} $text line]} {
         error "bench: ngspice reported '$line' in [file tail $deck]"
     }
+    return $text
+}
+
+# Read a run's log
+proc read_log {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
     return $text
 }
 
@@ -38,6 +44,11 @@ proc enter_run_folder {} {
     global env
     set work [need SIGNOFF_DIR]
     file copy -force [file join [need PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $work .spiceinit]
+
+    # stop on a failed operating point instead of taking the transient one
+    set handle [open [file join $work .spiceinit] a]
+    puts $handle "optran 1 1 1 0 1u 0"
+    close $handle
     set env(PDK) ihp-sg13g2
     cd $work
 }

@@ -26,8 +26,8 @@ xpib3   ib3     pref vdd vdd sg13_lv_pmos w=8u l=20u
 xpib4   ib4     pref vdd vdd sg13_lv_pmos w=8u l=20u
 
 * mid-supply divider
-xrtop   vdd     vcm  vss rhigh w=0.5u l=200u b=99      $ 65 Mohm, 4.6 nA at 0.6 V
-xrbot   vcm     vss  vss rhigh w=0.5u l=200u b=99
+xrtop   vdd     vcm  vss rhigh w=0.5u l=190u b=12      $ 8 Mohm, 37 nA at 0.6 V, settles the C_B load in 0.2 ms
+xrbot   vcm     vss  vss rhigh w=0.5u l=190u b=12
 xcvcm   vcm     vss      cap_cmim w=50u l=50u          $ 3.8 pF against kickback and divider noise
 
 * rail error amplifier

@@ -37,11 +37,12 @@ xpre_dm drain_m clk_buffered vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * latch output buffers
 * Buffer both latch outputs before the set-reset latch. Loading them with the latch
 * gates directly gave 0.6 mV of hysteresis, because each gate's input capacitance
-* follows the stored state.
-xbufn_p set latch_p vss vss sg13_lv_nmos w=0.3u l=0.13u ; equal small loads on both sides
-xbufp_p set latch_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xbufn_m reset latch_m vss vss sg13_lv_nmos w=0.3u l=0.13u
-xbufp_m reset latch_m vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* follows the stored state. Both latch outputs dip together before they part, to
+* 0.44 V of 0.9 V at ff 70 C, so the buffers are skewed to trip below that dip.
+xbufn_p set latch_p vss vss sg13_lv_nmos w=2.4u l=0.13u ; eight times the pmos, trips at 0.35 V of 0.9 V
+xbufp_p set latch_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xbufn_m reset latch_m vss vss sg13_lv_nmos w=2.4u l=0.13u ; equal loads on both sides
+xbufp_m reset latch_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * set-reset latch from two nor gates
 xsetn1 state_n set vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum logic, stacked pmos four times as wide

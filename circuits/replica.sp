@@ -29,7 +29,7 @@ xdisfoot discharge_source discharge_gate vss vss sg13_lv_nmos w=1u l=0.13u ; ser
 xdislift discharge_source discharge_gate vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds the source up against leakage
 xdischarge ramp discharge_gate discharge_source vss sg13_lv_nmos w=1u l=0.13u ; 2.8 us with 53 pF, 20 time constants in 2 cycles
 
-* capacitor, 14 fixed units and one trim bank
+* capacitor, 17 fixed units and one trim bank
 * The comparator input holds the fifteenth unit.
 xfixed00 ramp vss cap_cmim w=26.2u l=26.2u
 xfixed01 ramp vss cap_cmim w=26.2u l=26.2u
@@ -45,6 +45,9 @@ xfixed10 ramp vss cap_cmim w=26.2u l=26.2u
 xfixed11 ramp vss cap_cmim w=26.2u l=26.2u
 xfixed12 ramp vss cap_cmim w=26.2u l=26.2u
 xfixed13 ramp vss cap_cmim w=26.2u l=26.2u
+xfixed14 ramp vss cap_cmim w=26.2u l=26.2u
+xfixed15 ramp vss cap_cmim w=26.2u l=26.2u
+xfixed16 ramp vss cap_cmim w=26.2u l=26.2u
 xbank vdd vss ramp t0 t1 t2 t3 t4 trim_bank
 
 * estimated wire loads

@@ -15,9 +15,6 @@ xfixed09 top vss cap_cmim w=26.2u l=26.2u
 xfixed10 top vss cap_cmim w=26.2u l=26.2u
 xfixed11 top vss cap_cmim w=26.2u l=26.2u
 xfixed12 top vss cap_cmim w=26.2u l=26.2u
-xfixed13 top vss cap_cmim w=26.2u l=26.2u
-xfixed14 top vss cap_cmim w=26.2u l=26.2u
-xfixed15 top vss cap_cmim w=26.2u l=26.2u
 
 * bit 0
 xunit0_00 top bottom0 cap_cmim w=26.2u l=26.2u

@@ -81,3 +81,152 @@ is referred to the input through R1, so the DDCC's own input noise (126 uV in it
 is not the figure that matters. Longer sinks (0.6/40 um) gave 312 uV but let the class-AB
 current fall to 0.40 of nominal under mismatch at slow, so they were not kept. Lower
 output-stage currents with class-AB drive, or degenerated output devices, are the next step.
+
+Noise shares and THD at fast after the first transistor run
+-----------------------------------------------------------
+
+The noise budget is held as shares at the filter input (see the noise table in the DDCC design
+note). Each figure comes from ``signoff sim signoff/taifilt.toml BENCH --corner CORNER`` on the
+schematic. Noise is at tt, THD at fast with ``--at vdd=0.55`` and ``--at vdd=0.9``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Result
+   * - 1
+     - The planned sizes of the noise table, with three changes found on the way. The input
+       pair runs at 11.25 nA instead of 15 nA (nine stacked sink units), because the vsrc rail
+       does not carry more at slow (see the failure note "DDCC input pair current against the
+       vsrc rail"). The x and z PMOS stay at 4/16 um (see the failure note "DDCC x and z PMOS
+       at four times the area"). The Miller capacitor is 2.4 pF (40 um square) to keep the
+       follower margin. ``filter_scale`` is 0.416, from ``make centre`` (187.8, 150.0, 125.6
+       and 105.3 Hz at codes 0, 10, 20 and 31).
+     - Noise 181.5 uV (A1 111.6, A2 56.3, B1 117.8, B2 56.5, resistors 16.2 uV). THD 0.80 %
+       at 0.55 V and 0.93 % at 0.9 V (met). Power 0.539 uW at tt.
+   * - 2
+     - Every NMOS on the reference moved from 0.6/40 um to 1.2/80 um (x and z sinks seven units
+       each, to hold the class-AB current at 1.04 of nominal at tt and 0.64 at slow), and the
+       bulk resistors from 20 um to 30 um (see the failure note "DDCC bulk resistors at 40 um").
+       ``filter_scale`` is 0.419 (188.1, 149.7, 125.0 and 104.8 Hz at codes 0, 10, 20 and 31).
+     - Noise 177.0 uV (A1 107.1, A2 56.5, B1 114.8, B2 56.8, resistors 16.3 uV). THD 0.55 % at
+       0.55 V and 0.69 % at 0.9 V (met). Power 0.544 uW at tt.
+
+In attempt 1 the THD at fast was set in section A, in the follower of its first DDCC. A hand
+rerun of the ``thd`` deck at fast and 0.9 V that wrote the internal nodes gave a third harmonic
+of 199 uV on the differential x of that DDCC, whose own signal is only 6.9 mV there. The
+integrator carries it to 1.14 mV on z1 (0.95 % of z1) and 0.71 mV at the section output, while
+section B adds little. Both bulk nodes of the same half carry 7.7 % of second harmonic in common
+mode. At 70 C the bulk resistors conduct so much that the corner of C_B against R_L approaches
+10 Hz, so the input weights are partly set by the resistors, whose conductance is exponential
+in the input level. A larger C_B and longer resistors both move that corner down. Attempt 1,
+which doubled C_B among its other changes, read 0.93 % at 0.9 V, and the 30 um resistors alone
+took that circuit to 0.72 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Result
+   * - 3
+     - Attempt 2 with the x and z PMOS at 6/24 um (six each, 2.25 times the area, W/L kept),
+       for their flicker noise, now the largest device share in A1.
+     - Noise 172.6 uV (A1 103.0, A2 56.3, B1 112.4, B2 56.0 uV), but the ``power`` bench at tt
+       needed ngspice's transient fallback and read 0.493 uW, as with 8/32 um (see the failure
+       note "DDCC x and z PMOS at four times the area"). Not kept.
+
+The noise row stays missed after these three attempts, at 177.0 uV with the circuit of attempt 2.
+The estimate in the noise table of the DDCC design note shows why. A share of about 60 uV at the
+DDCC's own input does not fall with current at C_B = 8 pF, B1 sees it through 1/\|H_A\|, and the
+output stage adds its thermal noise at the quiescent current that the follower's output pole
+needs.
+
+Trim span
+---------
+
+The trim must span 2.0 to 1 in the filter, as it does in the replica. Every figure is
+``make centre`` (the ``ac`` bench at tt, codes 0, 10, 20 and 31), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Result
+   * - 1
+     - Landed revision, uncancelled integrator zero.
+     - 1.65 to 1 in the whole-configuration run.
+   * - 2
+     - Integrating capacitance doubled (two banks a side, 15 floating units), resistors
+       lowered (``filter_scale`` 0.45).
+     - 188.0, 147.7, 121.6 and 101.9 Hz, 1.84 to 1.
+   * - 3
+     - Zero cancel in the DDCC, banks still at 16 fixed units.
+     - 200.1, 154.7, 126.7 and 104.9 Hz, 1.91 to 1. The cutoff follows
+       K/(68.3 + 2 code) a side, so the fixed part was 6 units a side too large.
+   * - 4
+     - Banks at 13 fixed units, replica at 17.
+     - 218.1, 165.6, 133.4 and 110.2 Hz, 1.98 to 1.
+   * - 5
+     - Second integrator capacitor drawn smaller (13 and 13.65 units), xky, Rq and
+       ``filter_scale`` 0.4702.
+     - 199.7, 149.9, 120.3 and 99.4 Hz, 2.01 to 1 (met).
+
+Integrator zero
+---------------
+
+The residual zero of every integrator must sit at or above 15 kHz at the high-RC end.
+Every figure is the ``zero`` bench (code 31), schematic, in the order A1, A2, B1, B2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Result
+   * - 1
+     - No cancel.
+     - 1.45, 5.81, 2.91 and 3.02 kHz at tt, 1.02, 4.07, 2.04 and 2.11 kHz at slow. C_x is
+       4.8 to 5.4 pF.
+   * - 2
+     - Follower of the other half's x with a 1 pF gate coupling held at vss by a
+       0.3/20 um lv NMOS, cancel 1.2 C_B units.
+     - 33.5, 159, 56.1 and 95.5 kHz at tt, but 2.15, 9.05, 4.00 and 4.44 kHz at fast,
+       where the NMOS leaks so much that the gate coupling cuts off near 1.5 kHz.
+   * - 3
+     - Gate held by a thick-oxide switch and an lv PMOS diode, 2 pF coupling, 1/1 um
+       follower, top plate of the coupling on x, xky, 1 ohm z sense.
+     - 33.0, -351, 59.8 and 146 kHz at tt, 44.9, 137, 85.3 and 99.5 kHz at slow, 20.9,
+       -398, 30.6 and 74.6 kHz at fast (met). A negative figure is a lag.
+
+Shape and stopband
+------------------
+
+The response from 0.5 Hz to 4 fc must stay within 1 dB of a fourth-order Butterworth at
+the measured fc, and the response at 10 fc at least 70 dB below the gain at 10 Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Result
+   * - 1
+     - Zero cancelled, Rq at its ideal ratio.
+     - ``ac`` at tt, code 10: -5.3 dB at 4 fc, a notch near 1.1 kHz and a floor of
+       -69 dB (see the failure note "Section output fed from its input through the y2
+       capacitor").
+   * - 2
+     - xky added, Rq set from the loaded sections' Q (0.540 and 1.305).
+     - ``ac`` at tt: -0.33, +0.81, +1.28 and +1.63 dB at codes 0, 10, 20 and 31. Q falls
+       by 4 % from code 0 to code 31, which the follower's excess phase explains.
+   * - 3
+     - Second integrator capacitor balanced, Rq raised by 3.4 % so that the deviation
+       centres over the code, ``filter_scale`` 0.4702.
+     - ``ac`` at tt: -0.80, +0.36, +0.65 and +0.73 dB at codes 0, 10, 20 and 31, and 78.9
+       to 79.6 dB at 10 fc. Cutoff bench: 0.151 dB and 79.8 dB at tt (code 10), 0.93 dB
+       and 81.4 dB at fast (code 31). At slow the search ends at code 0, and the AC run
+       falls back to a transient operating point with every pivot setting, so no figure
+       is measured there. The ``ac`` bench at slow and code 0 gives 0.56 dB and 79.6 dB.

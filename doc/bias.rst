@@ -44,10 +44,9 @@ wide enough to leave the NMOS output saturated at 0.55 V on the slow corner.
 Mid-supply divider
 ------------------
 
-Two equal rhigh resistors (0.5 um wide, about 65 Mohm each) divide the supply,
-and a 3.8 pF cap_cmim holds ``vcm`` against kickback and resistor noise. The
-divider draws 4.6 nA at 0.6 V. Any DC load on ``vcm`` moves it by about
-32 mV per nA.
+Two equal rhigh resistors (0.5 um wide, 8 Mohm each) divide the supply, and a
+3.8 pF cap_cmim holds ``vcm`` against kickback and resistor noise. The divider
+draws 37.5 nA at 0.6 V. Any DC load on ``vcm`` moves it by about 4 mV per nA.
 
 Rail regulator
 --------------
@@ -75,7 +74,7 @@ Branch                     Current
 PMOS diode                 10 nA
 error amplifier tail       5 nA
 rail floor                 20 nA
-``vcm`` divider at 0.6 V   4.6 nA
+``vcm`` divider at 0.6 V   37.5 nA
 ========================== =========
 
 Results
@@ -98,27 +97,19 @@ Figure                            tt           slow         fast
                                   nA           nA           nA
 ``vcm`` at 0.6 V                  0.300 V      0.300 V      0.300 V
 ``vsrc`` - ``vcm``, sweep         92-93 mV     84-85 mV     105-106 mV
-own current at 0.6 V              40.8 nA      38.1 nA      45.4 nA
-own current, highest (0.9 V)      43.3 nA      40.0 nA      49.1 nA
+own current at 0.6 V              73.6 nA      62.7 nA      93.7 nA
+own current, highest (0.9 V)      92.5 nA      76.9 nA      121.5 nA
 loop phase margin, 200 nA         86.8 deg     87.7 deg     85.9 deg
 loop phase margin, 20 nA          79.8 deg     82.3 deg     77.5 deg
 loop phase margin, no load        70.7 deg     75.6 deg     68.0 deg
 unity-gain frequency, 200 nA      2.6 kHz      2.0 kHz      3.3 kHz
-start-up settling                 0.85 ms      1.15 ms      0.61 ms
+start-up settling                 0.19 ms      0.36 ms      0.28 ms
 ================================= ============ ============ ============
 
-The corners are the project's tt, slow and fast. The loop run was also made
-at the crossings of the specification's ranges, with these lowest phase
-margins and offset spans over the three loads:
-
-======================================= ============ ================
-Crossing                                Lowest PM    Offset
-======================================= ============ ================
-slow process, 70 C, 0.55 V              75.6 deg     102-110 mV
-fast process, 70 C, 0.55 V              69.2 deg     106-112 mV
-fast process, 0 C, 0.9 V                65.7 deg     84-86 mV
-slow process, 0 C, 0.9 V                74.9 deg     84-85 mV
-======================================= ============ ================
+The corners are the project's tt, slow and fast, run with ``tclsh
+benches/blocks/corner.tcl DECK PROCESS RES CAP TEMP VDD``. The runs at the
+crossings of the corners (slow at 0.9 V, fast at 0.55 V, and each process
+against the other passives) are in Verification, Runs outside CI.
 
 With an output pin held at 0.3 V instead of the diode, ``ib1`` stays within
 9.92 nA to 10.41 nA over the three corners. Swept down to 0.45 V, the offset
@@ -129,11 +120,12 @@ Running the decks
 -----------------
 
 The decks carry the typical kit lines and include the block by a path
-relative to ``benches/blocks``. Run them from that folder, or from a copy of
-the tree with the same layout, with the kit's ``.spiceinit`` beside the deck
-and ``PDK=ihp-sg13g2``. For the slow and fast corners, change the three
-``.lib`` sections, ``.temp`` and ``vdd`` as listed in the specification's
-corners.
+relative to ``benches/blocks``. ``make blocks`` runs them at typical. To run one
+deck at another corner, give its process, resistor and capacitor corners,
+temperature and supply to ``corner.tcl``, for example ``tclsh
+benches/blocks/corner.tcl bias_loop ss wcs wcs 0 0.55`` for the slow corner.
+The script swaps the deck's ``.lib``, ``.temp`` and ``vdd`` lines and leaves
+the run in ``build/blocks``.
 
 Rail loop
 ---------

@@ -13,10 +13,10 @@ Blocks
 ========== ============================================ =====================================
 block      ports                                        contents
 ========== ============================================ =====================================
-trim_bank  vdd vss top t0 t1 t2 t3 t4                   16 fixed cmim units, binary 1 to 16
+trim_bank  vdd vss top t0 t1 t2 t3 t4                   13 fixed cmim units, binary 1 to 16
                                                         units with switched bottom plates
 replica    vdd vss charge discharge t0..t4 ramp         R_rep, charge and discharge switches,
-                                                        14 fixed units and one trim bank
+                                                        17 fixed units and one trim bank
 threshold  vdd vss enable vth                           rhigh divider, 40 lower and 27 upper
                                                         units, pmos header, two hold units
 comparator vdd vss clk inp inm out                      input isolation, StrongARM latch,
@@ -42,10 +42,35 @@ Replica
 
 R_rep is ten rhigh segments, w = 0.5 um and l = 772 um, 2.5 Mohm each at typical. A
 2 um pmos connects it to vdd while charge is high. The discharge nmos (1 um) has the
-same lifted source as the trim switches. The capacitor is 14 fixed units plus one
-trim bank on ramp. The fifteenth fixed unit is the hold unit at the comparator's inp,
+same lifted source as the trim switches. The capacitor is 17 fixed units plus one
+trim bank on ramp. The eighteenth fixed unit is the hold unit at the comparator's inp,
 which sits behind 1 Mohm and is therefore part of the replica capacitor. If you use
 the replica without the comparator, add one unit on ramp.
+
+Trim span
+~~~~~~~~~
+
+The replica's capacitor is 31 + code units, so its RC spans 2.0 to 1 over the code.
+The filter must span the same, so that the code that the search finds gives the
+same cutoff at every code. Each side of an integrator sees two banks, so its
+capacitance is 2 (F + code) units, and the fixed part F must be 31 units a side.
+F is made of the banks' fixed units, the floating integrator capacitor (a floating
+unit counts twice on each side) and the capacitance that the DDCCs add on z: the
+cancel capacitor xkc, the next DDCC's y inputs, xky on a section output, and the
+z node's own devices. These add about 8 units a side, so each bank has 13 fixed
+units. The replica takes the three units that the bank lost, in its own 17
+fixed units, so it stays at 31 + code.
+
+The second integrator of a section carries more of that added capacitance than
+the first (xky and the y2 input of the first DDCC), so its floating capacitor is
+drawn smaller, 13 units in section A and 13.65 in section B (``section_a_c2`` and
+``section_b_c2`` in the filter netlist). Q then moves less over the code.
+
+``make centre`` runs the ``ac`` bench at tt for codes 0, 10, 20 and 31 and prints
+the cutoff of each. The schematic gives 199.7, 149.9, 120.3 and 99.4 Hz, a span
+of 2.01 to 1. The cutoff times (31 + code) varies by 0.9 % over the code, and
+the ``tracking`` bench holds it against the replica at every corner (see
+Results).
 
 Threshold
 ~~~~~~~~~
@@ -65,14 +90,17 @@ Each input reaches its gate through a 1 Mohm rhigh resistor onto its own cmim un
 The kickback of the input pair then lands on two equal local nodes while the latch
 decides, and vth sees it only afterwards, through the resistor. The input pair is
 14/5 um (70 um2) for the offset budget. The latch outputs are buffered by equal
-inverters before a nor set-reset latch. Precharge holds every internal node at vdd
+inverters before a nor set-reset latch. The inverters have an nmos eight times as wide
+as their pmos, so they trip at 0.35 V of a 0.9 V supply. Both latch outputs dip
+together before they part, and an inverter that tripped in that dip would raise set
+and reset at once and pulse the output. Precharge holds every internal node at vdd
 while clk is low, and the tail is off, so nothing but leakage flows between strobes.
 
 Results
 -------
 
 Trim bank capacitance, deck cal_trim_bank.sp (ac at 150 Hz, top at vdd/2). The ratio
-is taken with the replica's 15 further units, so its ideal value is (31 + code)/31.
+is taken with the replica's 18 further units, so its ideal value is (31 + code)/31.
 
 ======================== ========== ========== ========== ==================
 figure                   tt         slow       fast       fast hot, 0.55 V
@@ -86,53 +114,57 @@ loss at code 0, Gohm     308        20000      24.5       26.4
 ======================== ========== ========== ========== ==================
 
 Replica, threshold and comparator over one search step, deck cal_replica.sp
-(discharge 2 cycles, charge 32 cycles, strobe 1 cycle). The margin is the ramp minus
-vth at the strobe edge. The kickback is the move of vth between the strobe edge and
-the output edge (or 100 ns after the strobe when out does not change).
+(discharge 2 cycles, charge 32 cycles, strobe 1 cycle), run with ``tclsh
+benches/blocks/corner.tcl cal_replica PROCESS RES CAP TEMP VDD CODES``. The margin is the
+ramp minus vth at the strobe edge. The kickback is the move of vth between the strobe
+edge and the output edge (or 100 ns after the strobe when the bit is dropped).
 
 =========== ==== ============= =========== =========== ======= ============
 corner      code ramp / vdd    vth / vdd   margin, mV  out     kickback, mV
 =========== ==== ============= =========== =========== ======= ============
-tt          9    0.6065        0.5970      +5.70       1       -0.17
-tt          10   0.5976        0.5970      +0.33       1       -0.32
+tt          9    0.6065        0.5970      +5.70       1       -0.22
+tt          10   0.5976        0.5970      +0.33       1       -0.39
 tt          11   0.5889        0.5970      -4.90       0       -2.28
-slow        0    0.5599        0.5970      -20.4       0       -0.72
-slow        1    0.5486        0.5970      -26.6       0       -0.72
-fast        30   0.6342        0.5971      +33.4       1       -9.94
-fast        31   0.6283        0.5971      +28.0       1       -0.14
+slow        0    0.5599        0.5970      -20.4       0       -0.71
+slow        1    0.5486        0.5970      -26.6       0       -0.71
+fast        30   0.6342        0.5971      +33.4       1       -0.18
+fast        31   0.6283        0.5971      +28.0       1       -0.18
 =========== ==== ============= =========== =========== ======= ============
 
-At typical the decision flips between codes 10 and 11 as intended. The slow corner
-ends at code 0 and the fast corner at code 31, as the RC spread predicts. After the
-decision vth is pulled down by 24 mV at typical (64 mV at fast) and recovers with
-the divider time constant of about 0.2 ms, well before the next strobe 35 cycles
-later.
+At typical the decision flips between codes 10 and 11 as intended (the deck prints
+``highest_kept_code = 10``). The slow corner ends at code 0 and the fast corner at code
+31, as the RC spread predicts. After the decision vth is pulled down by about 24 mV at
+typical (64 mV at fast) and recovers with the divider time constant of about 0.2 ms, well before the next strobe
+35 cycles later. The deck also prints the ramp left after the discharge (0.0005 mV at
+tt) and the RC that the ramp shows against R_rep and the units measured alone in the
+same run (1.24 % long at code 10 at tt). The runs at the crossings of the corners are in
+Verification, Runs outside CI.
 
 Comparator, deck cal_comparator.sp (a ramp of 0.05 mV a strobe up and back down,
-then 1 mV steps).
+then 1 mV steps), run with ``corner.tcl``:
 
-=================== ========= ================== ==================
-figure              tt        slow, 0.55 V, 0 C  slow, 0.45 V, 0 C
-=================== ========= ================== ==================
-offset, mV          0.040     0.003              0.000
-hysteresis, mV      0.018     0.117              0.117
-decision time, ns   19        63                 497
-=================== ========= ================== ==================
+=================== ========= ================== ================== =================
+figure              tt        slow, 0.55 V, 0 C  fast, 0.9 V, 70 C  slow, 0.45 V, 0 C
+=================== ========= ================== ================== =================
+offset, mV          0.039     0.001              0.090              0.000
+hysteresis, mV      0.019     0.017              0.016              0.018
+decision time, ns   21        73 to 76           4.8 to 4.9         610 to 645
+=================== ========= ================== ================== =================
 
 These offsets are systematic only. The mismatch offset of the 70 um2 pair has not
 been simulated yet.
 
 Supply current with enable, charge and discharge low (deck cal_replica.sp, average
-over cycles 40 to 46, trim bank drivers included): 0.61 nA at tt, 0.014 nA at slow
-and 30 nA at fast (0.9 V, 70 C).
+over cycles 40 to 46, trim bank drivers included): 0.59 nA to 0.62 nA at tt, 0.014 nA
+at slow and 29 nA at fast (0.9 V, 70 C).
 
 Open points
 -----------
 
-* The kickback measure at code 11 and at fast code 30 is taken at a fixed 100 ns, or
-  at an output edge that comes early, and reads above the 0.5 mV target. At the
-  decisions that form normally it stays within 0.72 mV, and at typical within
-  0.32 mV.
+* The kickback measure of a dropped bit is taken at a fixed 100 ns after the strobe and
+  reads -2.3 mV at typical code 11, above the 0.5 mV target. At the kept bits of the
+  three corners it stays within 0.39 mV, but with ss devices, bcs passives, 0 C and
+  0.55 V it reaches -1.18 mV (code 26).
 * The leakage error of the replica has not been separated from its other effects.
   At typical the ramp at code 10 ends at 0.5976 of vdd against 0.602 in the ideal RC,
   which also contains the comparator gate, the rhigh body capacitance and the switch

@@ -12,7 +12,7 @@ Design
 ------
 
 Each half has two bulk nodes. Bulk A is fed from y1 and vcm, bulk B from y2
-and fb, each input through its own cmim capacitor C_B (4 pF) and its own
+and fb, each input through its own cmim capacitor C_B (8 pF) and its own
 cut-off PMOS resistor R_L. The loop forces bulk A to equal bulk B. The
 ``weight`` parameter scales the y1 capacitor and the y1 R_L widths, and the vcm
 input takes 2 - weight of both, so the bulk totals stay equal and x stays at
@@ -36,17 +36,22 @@ cascodes (16/4 um PMOS, 16/2 um NMOS), because the devices below them run
 with only about 0.1 V across them and a short cascode lets the x voltage
 reach their drains (see the failure note "DDCC z copy through short cascodes").
 
-The loads, mirrors and input sinks are drawn with four times the area of the
-first cut at the same W/L, for flicker noise. The input sinks are stacks of
-two 0.3/20 um units so that they keep the unit of the reference. The x and z
-PMOS (4/16 um, six each) and the CMFB source (1/16 um) have four and sixteen
-times their first area at the same W/L, because in the filter their noise
-current reaches the integrator directly and is referred to the input through
-R1. Keep the W/L and the reference unit of these devices when you resize
-them (see the failure note "DDCC output devices enlarged for flicker noise").
+Every NMOS that mirrors the reference diode is a 1.2/80 um unit, sixteen
+times the area of the first cut at the same W/L: the input sinks (stacks of
+two, nine a side), the x and z sinks (seven each), the bias mirrors and the
+CMFB tail. The CMFB sink and its diode are 1.2/80 um as well, and the CMFB
+source with its diode and the vbnc source are 4/64 um. The loads and mirrors
+of the input stage are 2/32 um (NMOS) and 4/16 um (PMOS). These sizes are set
+by flicker noise, because in the filter the output and CMFB noise current
+reaches the integrator directly and is referred to the input through R1.
+Keep the W/L and the reference unit of these devices when you resize them
+(see the failure note "DDCC output devices enlarged for flicker noise"). The
+x and z PMOS stay at six 4/16 um devices, because a larger gate on the gain
+node stalls the operating point (see the failure note "DDCC x and z PMOS at
+four times the area").
 
 Every R_L sits in the n-well of the input devices it feeds, so its junctions
-see no bias. Each R_L is a pair of 20 um long PMOS. The first (0.5 um wide)
+see no bias. Each R_L is a pair of 40 um long PMOS. The first (0.5 um wide)
 has its gate at vcm in operation. A gate 0.1 V above the
 inputs leaves R_L in the teraohm range at 27 C, where junction and gate
 leakage pin the bulks instead (see the failure note "DDCC bulk resistor gate").
@@ -78,6 +83,208 @@ time. When preset falls, those gates return to vcm through a PMOS pass
 device, and the x outputs are already at their operating point. The gate
 driver takes no DC current from vcm (stacked long NMOS, pA leakage).
 
+Noise
+-----
+
+The filter's noise is held as one share a DDCC position at the filter input,
+as the ``noise`` bench prints them (``in_uvrms_a1`` and so on). The budget
+lines are A1 90 uV, B1 80 uV, A2 55 uV and B2 45 uV, which add to 142 uV with
+the resistors' 22 uV against the specification's 150 uV (1 Hz to 150 Hz).
+
+Each DDCC adds two kinds of noise. The input stage (pair, loads, mirrors,
+input sinks and bulk resistors) is referred to the DDCC's own input and
+reaches the filter input through the noise gain of its position: 1 for A1,
+2 pi f R1 C for A2, 1/\|H_A\| for B1 and the product of both for B2. The x
+and z output devices and the CMFB source and sink put current into z, so in
+the first DDCC of a section their noise is referred to the input through
+R1/2 a side. In weak inversion every device gives about 2qI of white current
+noise (the kit model splits it into a channel and a gate term, which this
+note adds up as thermal) whatever its size, so only a lower R1 or a lower
+current lowers the thermal part of the output stage. Its flicker part grows
+as (gm/I)^2 I^2/(W L). The input stage sees its own noise through the
+bulk-driven transconductance ((n - 1)/n, about 0.15 of a gate) and the
+capacitive divider C_TOT/C_B, where C_TOT is both C_B of a bulk plus the
+depletion capacitance of the pair devices in that well (about 2 fF a square
+micrometre of gate). The bulk resistors and the source junction of the pair
+(forward biased by about 90 mV) put current noise into the bulk node, which
+is referred to the input as i/(2 pi f C_B), so both fall only with a larger
+C_B.
+
+The share column is the figure of ``signoff sim signoff/taifilt.toml noise
+--corner tt`` on the schematic, for the circuit before this change and for
+the planned sizes of the next table, and for the final circuit (attempt 2 in
+the attempt notes). The parts come from the same deck, rerun
+by hand in a copy of the run folder to write ngspice's per-device spectra
+(the noise1 plot), each referred to the input and integrated over the bench's
+frequency points. Use the device totals only from ``noise_summary.txt``,
+because ngspice prints the integrated parts of the kit's devices there under
+shifted names (the part called idid holds the device total). Loads, mirrors
+and input sinks are one column.
+
+====== ===== ========= ========== ====== ======== ======= ====== ===========
+share  line  state     output     CMFB   pair     loads,  bulk   share
+                       stage                      mirrors R_L
+====== ===== ========= ========== ====== ======== ======= ====== ===========
+A1     90    before    125.7      46.7   81.7     93.3    55.4   191.8
+A1     90    planned   62.7       16.1   57.9     49.3    28.9   105.0
+A1     90    final     61.8       14.9   62.2     53.0    24.1   107.1
+A2     55    before    21.9       7.6    65.5     66.4    8.5    98.7
+A2     55    planned   17.8       5.0    37.2     33.9    3.5    55.6
+A2     55    final     16.0       4.3    38.9     35.5    2.7    56.5
+B1     80    before    73.4       26.9   97.8     108.6   57.8   177.0
+B1     80    planned   51.0       13.6   70.6     61.3    30.1   113.5
+B1     80    final     48.4       12.0   74.6     64.6    25.1   114.8
+B2     45    before    32.0       11.0   48.9     48.8    5.6    79.1
+B2     45    planned   27.6       7.8    37.6     34.1    3.0    60.6
+B2     45    final     23.2       6.2    37.0     33.6    2.2    56.8
+total  142   before                                              290.6
+total  142   planned                                             176.0
+total  142   final                                               177.0
+====== ===== ========= ========== ====== ======== ======= ====== ===========
+
+All figures are uVrms at the filter input. The resistors give 18.2 uV before,
+18.1 uV planned and 16.3 uV final. The planned pair and output stage split as follows.
+
+====== ========== ========= ========== ============ ============
+share  pair       pair      pair       output       output
+       thermal    flicker   junction   thermal      flicker
+====== ========== ========= ========== ============ ============
+A1     40.8       31.1      26.7       46.4         41.4
+A2     34.3       14.2      3.3        16.3         7.7
+B1     54.7       35.1      27.8       40.9         30.5
+B2     34.8       13.7      2.9        25.4         11.5
+====== ========== ========= ========== ============ ============
+
+The planned sizes and currents are these. Every enlarged device keeps the W/L
+of the device it mirrors or copies, and the reference diode moves to the new
+unit with its mirrors.
+
+=============================== ============================ ==================
+part                            planned                      before
+=============================== ============================ ==================
+section A R2/R1, R1 at 0.45     0.42, 34.7 Mohm              0.25, 45 Mohm
+section B R2/R1, R1             1, 22.5 Mohm                 same
+C_B                             8 pF (73.5 um square)        4 pF
+input pair xm1 to xm4           80/10 um, 8 fingers, 15 nA   40/10 um, 7.5 nA
+input sinks                     2 x 12 x 0.6/40 um           2 x 6 x 0.3/20 um
+loads xm9, xm10 / xm7, xm8      4 / 2 x 2/32 um, 10 nA       2 / 1 x 1/16 um
+NMOS mirrors xm12, xm14         2 x 2/32 um, 5 nA            2 x 1/16 um
+PMOS mirrors xm11, xm13         2 x 4/16 um, 5 nA            2 x 2/8 um
+reference unit and mirrors      0.6/40 um                    0.3/20 um
+x and z NMOS sinks              6 x 0.6/40 um, 14 nA         6 x 0.3/20 um
+x and z PMOS                    6 x 8/32 um, 14 nA           6 x 4/16 um
+CMFB sink xmcz, diode xmnd      1.2/80 um, 2.5 nA            0.3/20 um
+CMFB source xmcp, xmbpd, xmbn   4/64 um, 2.5 nA              1/16 um
+DDCC supply current (tt)        about 216 nA                 158 nA
+=============================== ============================ ==================
+
+The class-AB quiescent current stays at 28 nA a half. The IP's power at
+0.6 V rises from 0.484 uW to 0.621 uW (``power``, tt, with the planned sizes
+but the x and z PMOS at 4/16 um, because the run with 8/32 um needed the
+transient fallback), inside 0.8 uW. The final circuit draws 0.544 uW. The
+cmim area of the IP rises from 0.714 mm2 to 0.800 mm2 in both:
+
+================================================ ============ ============
+cmim                                             before       planned
+================================================ ============ ============
+integrators, 4 x (15 floating + 4 banks)         0.557 mm2    0.557 mm2
+replica (14 fixed units and a bank)              0.042 mm2    0.042 mm2
+C_B, 32 capacitors                               0.087 mm2    0.173 mm2
+compensation and coupling, 8 each                0.016 mm2    0.016 mm2
+bias (vcm, Miller, rail)                         0.010 mm2    0.010 mm2
+comparator and threshold                         0.003 mm2    0.003 mm2
+total                                            0.714 mm2    0.800 mm2
+================================================ ============ ============
+
+The table does not close. With every lever inside 0.8 uW and 0.8 mm2 the
+estimate is 176 uV, and A1, B1 and B2 stay above their lines. Note that the
+parts that no current lowers set a floor. At C_B = 8 pF the pair flicker and
+junction noise, the flicker of the loads, mirrors and sinks, and the bulk
+resistors add to about 60 uV at the DDCC's own input. B1 sees that through
+1/\|H_A\| and adds about 41 uV of output-stage thermal noise at 14 nA and
+R1 = 22.5 Mohm, so B1 stays near 80 uV even with unlimited input-stage
+current. The final circuit differs from the plan in three places, each for another
+row: the pair runs at 11.25 nA (the vsrc rail), the x and z PMOS stay at
+4/16 um (the operating point), and the reference unit is 1.2/80 um, with
+seven x and z sink units. The five largest device contributors of A1 and B1
+are these, each device with both halves, from the device totals in
+``noise_summary.txt`` (``noise``, tt, schematic).
+
+====== ================================== ==================================
+share  before                             final
+====== ================================== ==================================
+A1     x sink xmn 72.2, z sink xmnz 72.2, x PMOS xmp 38.3, z PMOS xmpz 38.3,
+       x PMOS xmp 52.6, z PMOS xmpz 52.6, pair xm3 31.8, xm1 31.7, xm4 30.9
+       pair xm3 41.6
+B1     pair xm3 50.0, xm1 49.9, xm4 49.0, pair xm3 38.2, xm1 38.1, xm4 37.4,
+       xm2 49.0, load xm10 41.9           xm2 37.3, z PMOS xmpz 29.9
+====== ================================== ==================================
+
+The remaining levers each cost another row:
+
+- Loads and mirrors of four times the area (W/L kept) lower the flicker
+  column by half but move the follower's second pole, and the phase margin
+  at tt fell from 67.7 deg to 56.4 deg (``loop``, stage 1) for the step that
+  is already in the plan. Twice the mirror current, for the thermal part, left
+  16.6 deg.
+- A pair of three times the current and 120/10 um gave 171 uV, but the
+  regulator of vsrc then has to deliver about 0.74 uA, three times what its
+  pass device is sized for at slow and 0.55 V, and the operating point at tt
+  needed the transient fallback.
+- C_B of 12 pF, x and z NMOS sinks of 1.2/80 um and twice the mirror
+  current gave 164 uV at 0.843 mm2, with the margin problem above.
+- Section B at R2/R1 = 1.5 took a further 6 uV off (158 uV) and takes its
+  z1 swing to 1.09 times the input at f0.
+
+Zero cancel
+~~~~~~~~~~~
+
+The z stage copies the whole x current, and that includes the current of the
+capacitance C_x on x: the fb capacitor (its bulk follows x at about 0.435, so it
+draws 0.565 C_B), the Miller capacitor and the body capacitance of the rhigh
+resistor. R1 floats between xp and xn, so each side sees R1/2 and the integrator
+becomes (1 + s R1 C_x / 2) / (s R1 C). Before the cancel the ``zero`` bench put C_x
+at 4.8 to 5.4 pF in all four positions and at all three corners, and the zero of
+the first integrator of section A at 1.0 kHz at slow.
+
+Each half takes that current back from a node that moves as -x and whose own
+current is not copied. A PMOS source follower (xkf, 1/1 um, 7.5 nA from three CMFB
+source units) in its own n-well, with its bulk on its source, follows the other
+half's x and drives xkc into z. Its gate is coupled from x through xkg and sits
+10 to 110 mV above vss, where the diode xkd carries the follower's own gate
+leakage. The follower then has 0.11 V of headroom for its current source at
+0.55 V and 0 C. While preset is high, the thick-oxide switch xkb holds the gate
+at vss. The follower's gain is 0.978 and its output pole about 8 kHz at tt.
+
+The follower also drives xky into y2. The loop holds bulk B at the level of bulk
+A, so the C_B of y2 passes 0.435 of y1 on to the y2 node. In the first DDCC of a
+section that node is the section output, and the path would leave a notch near
+7 fc (see the failure note "Section output fed from its input through the y2
+capacitor"). In the second DDCC, y2 sits at vcm and xky does nothing.
+
+The two capacitors add to the fixed capacitance of z and of the section output.
+The banks and the second integrator capacitor are sized with them counted (see
+the calibration document, section Trim span).
+
+To retune the cancel after a change of C_B, of the Miller capacitor or of the
+output devices, size it from the x-node capacitance:
+
+* ``cancel`` = C_x / (0.97 x 4.06 pF), where 0.97 is the follower gain times the
+  gate coupling and 4.06 pF the 52 um C_B unit. C_x is about 0.565 C_B, plus 0.9
+  of the Miller capacitor, plus 0.3 to 0.6 pF of device and rhigh capacitance.
+* ``cancel_y`` = (C_B over the bulk node's total capacitance) / 0.978, 0.445 now.
+
+Then run the ``zero`` bench at slow, tt and fast. A positive figure is an
+under-cancelled zero, a negative one a lag. The residual capacitance of a
+position is 1 / (2 pi f_z R/2). A step of 0.1 in ``cancel`` moves it by 0.39 pF,
+and the first DDCC of section A at slow, where R1/2 is 32.7 Mohm, allows
+0.32 pF for its zero to stay above 15 kHz.
+
+Keep the top plate of xkg on x and the follower gate small. The first keeps the
+operating point at slow convergent (see the failure note "Operating point at
+slow with the zero cancel"), the second keeps the gate leakage within what xkd
+holds (see "DDCC zero cancel gate held by leakage alone").
+
 Ports
 -----
 
@@ -101,101 +308,236 @@ vddxp/n     supply of each half's x and z stage, tie to vdd
 Sizes
 -----
 
-========================== ================ ===========================
-device                     size             current, reason
-========================== ================ ===========================
-input pair xm1 to xm4      40/10 um, 4 fgr  7.5 nA each, 400 um2 for flicker
-C_B (four a half)          52 x 52 um       4 pF
-R_L, gate at vcm (four)    0.5/20 um        about 200 Gohm at 27 C
-R_L, diode (four)          0.8/20 um        weights at unequal levels
-input sinks xm5, xm6       2 x 6 x 0.3/20   7.5 nA, stack of two
-loads xm9, xm10            2 x 1/16 um      5 nA diodes
-cross-coupled xm7, xm8     1/16 um          m = 0.5
-NMOS mirrors xm12, xm14    2 x 1/16 um      5 nA, 8/1 um cascodes
-PMOS mirrors xm11, xm13    2 x 2/8 um       5 nA, 4/1 um cascodes
-Miller capacitor xcc       36 x 36 um       1.9 pF
-coupling capacitor xcq     26 x 26 um       1 pF
-x and z PMOS               6 x 4/16 um      14 nA each at tt, flicker
-x and z NMOS sinks         6 x 0.3/20 um    14 nA each at tt
-x and z cascodes           16/4 um, 16/2 um copy accuracy, 0.1 V below
-CMFB pair                  2/4 um           2.5 nA each
-CMFB source xmcp, xmbpd    1/16 um          2.5 nA, flicker
-reference diode xmb        4 x 0.3/20 um    10 nA, Vgs near 5 UT
-========================== ================ ===========================
+========================== ================== ===============================
+device                     size               current, reason
+========================== ================== ===============================
+input pair xm1 to xm4      80/10 um, 8 fgr    11.25 nA each, 800 um2 for flicker
+C_B (four a half)          73.5 x 73.5 um     8 pF, bulk resistor and junction noise
+R_L, gate at vcm (four)    0.5/30 um          THD at fast
+R_L, diode (four)          0.8/30 um          weights at unequal levels
+input sinks xm5, xm6       2 x 9 x 1.2/80 um  11.25 nA, stack of two
+loads xm9, xm10            4 x 2/32 um        7.5 nA diodes, flicker
+cross-coupled xm7, xm8     2 x 2/32 um        m = 0.5
+NMOS mirrors xm12, xm14    2 x 2/32 um        3.75 nA, 8/1 um cascodes
+PMOS mirrors xm11, xm13    2 x 4/16 um        3.75 nA, 4/1 um cascodes
+Miller capacitor xcc       40 x 40 um         2.4 pF, follower margin
+coupling capacitor xcq     26 x 26 um         1 pF
+x and z PMOS               6 x 4/16 um        14.5 nA each at tt, flicker
+x and z NMOS sinks         7 x 1.2/80 um      14.5 nA each at tt, flicker
+x and z cascodes           16/4 um, 16/2 um   copy accuracy, 0.1 V below
+CMFB pair                  8/16 um            2.5 nA each, offset under 1 mV
+CMFB source xmcp, xmbpd    4/64 um            2.5 nA, flicker
+CMFB sink xmcz, diode xmnd 1.2/80 um          2.5 nA, flicker
+reference diode xmb        4 x 1.2/80 um      10 nA, unit of every NMOS mirror on it
+CMFB mirrors xmpa to xmpm  4/16 um            2.5 nA, output common-mode offset
+preset switches xsw        1/0.5 um NMOS      bulk to its input in preset
+z reset xzun, xzdp         5/0.5, 80/0.5 um   z to mid-supply in preset
+z reset resistors          5 Mohm rhigh       0.15 ms with the integrator
+cancel follower xkf        1/1 um             7.5 nA, own well, small gate
+cancel source xks          3 x 1/16 um        7.5 nA from vbcp
+cancel diode xkd           0.3/40 um          holds the gate leakage
+cancel switch xkb          0.3/1 um, hv       preset, fA when off
+coupling capacitor xkg     52 x 26 um         2 pF
+cancel capacitor xkc       cancel C_B units   into z
+y2 capacitor xky           cancel_y C_B units into y2
+========================== ================== ===============================
 
 The nominal class-AB quiescent current of one half, drawn from vddxp at tt
 with x at vcm and no load current, is 28 nA (x stage and z copy, about 14 nA
-each). The specification's class-AB row is held against this value.
+each). The specification's class-AB row is held against this value, and the
+seven sink units put the stage at 1.04 of it at tt.
+
+Each x node carries about 7.6 pF in the first DDCC of section A, all of whose
+current the z copy repeats: the fb capacitor about 4.7 pF (0.58 C_B, since
+C_TOT/C_B is near 2.4 with the larger pair), the Miller capacitor 2.4 pF and
+the end of R1's body about 0.5 pF (32 Mohm). These are estimates from the
+sizes, not a measurement. The same DDCC in section B sees about 0.35 pF of
+R1 body instead (21 Mohm).
 
 Results
 -------
 
-All figures come from the schematic with estimated wire loads. The decks are
-in ``benches/blocks``. Corners: tt (mos_tt, res_typ, cap_typ, 0.6 V, 27 C),
+The filter figures come from ``signoff sim signoff/taifilt.toml BENCH
+--corner CORNER`` on the schematic with estimated wire loads, the block
+figures from ``tclsh benches/blocks/run.tcl``, whose decks each fix their own
+corner (tt unless noted). Corners: tt (mos_tt, res_typ, cap_typ, 0.6 V, 27 C),
 slow (mos_ss, res_wcs, cap_wcs, 0.55 V, 0 C), fast (mos_ff, res_bcs, cap_bcs,
-0.9 V, 70 C). The follower and CMFB decks load one DDCC as the second DDCC of
-section A (R2 = 26.9 Mohm on x, Rq = 27 Mohm and the trim load on z).
+0.9 V, 70 C). The block decks were not rerun at slow and fast for this
+circuit.
 
-================================== ========== ========== ========== ================== ===========
-figure                             tt         slow       fast       deck               target
-================================== ========== ========== ========== ================== ===========
-supply current, without ibias      158 nA     135 nA     192 nA     ddcc_dc            250 nA
-current from vsrc                  59.9 nA    56.9 nA    70.6 nA    ddcc_dc            60 nA
-class-AB Iq, half p / nominal      1.02       0.72       1.19       ddcc_dc            0.5 to 2
-follower loop gain at 1 Hz         59.9 dB    65.2 dB    39.1 dB    ddcc_loop
-follower unity-gain frequency      4.9 kHz    4.6 kHz    3.2 kHz    ddcc_loop          10 kHz
-follower phase margin              57.5 deg   55.4 deg   69.8 deg   ddcc_loop          55 deg
-follower gain at DC (op)           0.998      0.999      0.989      ddcc_dc            1 +/- 0.5 %
-y1 over y2 weight at 0.01 Hz                             0.975      ddcc_levels        0.971 at 100 Hz
-CMFB phase margin, code 0 / 31     90 / 90    90 / 90    90 / 90    ddcc_cmfb          55 deg
-CMFB unity-gain, code 0 / 31       363/126 Hz 362/126 Hz 379/132 Hz ddcc_cmfb
-z resistance a side                5.0 Gohm   7.2 Gohm   4.0 Gohm   ddcc_dc            5 Gohm
-current gain z over x              1.0025     1.0021     1.0047     ddcc_dc            1 +/- 0.3 %
-bulk level above vcm               12.9 mV    12.3 mV    11.6 mV    ddcc_dc            30 mV
-x offset from vcm                  -0.31 mV   -0.09 mV   -1.24 mV   ddcc_dc
-noise, 1 Hz to 150 Hz, own input   132 uV     112 uV     271 uV     ddcc_noise         75 uV (tt)
-start-up error, worst after 1 ms   1.43 mV                          ddcc_startup       5 mV
-================================== ========== ========== ========== ================== ===========
+================================== ============ ============ ============ =============== ===========
+figure                             tt           slow         fast         bench           limit
+================================== ============ ============ ============ =============== ===========
+filter noise, 1 Hz to 150 Hz       177.0 uV                               noise           150 uV
+IP power                           0.544 uW     0.393 uW     1.169 uW     power           1.0 uW (tt)
+DC gain                            -0.58 dB     -0.49 dB     -0.74 dB     ac              -3 to 0 dB
+THD at 0.55 V / 0.9 V              0.009/0.016% 0.006/0.009% 0.55/0.69 %  thd             1 %
+follower phase margin, stages 1-4  62.9 deg     60.5 deg     77.1 deg     loop            55 deg
+CMFB phase margin, stages 1-4      71.9 deg     69.7 deg     76.5 deg     loop            55 deg
+follower unity gain, stage 1       2.37 kHz     2.19 kHz     1.66 kHz     loop
+class-AB Iq over nominal, 1-4      1.04         0.64         1.30         classab         0.5 to 2
+same, 8 mismatch samples, 1-4      0.89 to 1.22 0.61 to 0.70              classab         0.5 to 2
+vsrc rail phase margin             64.7 deg     70.3 deg     59.8 deg     rail            55 deg
+start-up settling                  7.98 ms      8.77 ms      6.00 ms      startup         10 ms
+supply current, without ibias      183 nA                                 ddcc_dc
+current from vsrc                  89.3 nA                                ddcc_dc
+follower gain at DC (op)           0.967                                  ddcc_dc         weight 0.97
+z resistance a side                4.97 Gohm                              ddcc_dc
+current gain z over x              1.0025                                 ddcc_dc
+bulk level above vcm               19.3 mV                                ddcc_dc         30 mV
+x offset from vcm                  -0.59 mV                               ddcc_dc
+y1 over y2 weight, 0.01 Hz                                   0.942 (fast) ddcc_levels     0.970 band
+noise at its own input             85.6 uV                                ddcc_noise
+CMFB phase margin, code 0 / 31     88 / 90 deg                            ddcc_cmfb
+start-up settling within 5 mV      0.41 ms                                ddcc_startup
+================================== ============ ============ ============ =============== ===========
 
-In the filter the ``loop`` bench gives a follower phase margin of at least
-62.4 deg and a CMFB phase margin of at least 69.8 deg at stages 1 and 3 over
-tt, slow and fast. The ``ac`` bench gives a DC gain of -0.51 dB at tt and at
-slow and -0.55 dB at fast, and ``make centre`` gives a cutoff of 180.9 Hz,
-149.6 Hz, 127.9 Hz and 109.7 Hz at codes 0, 10, 20 and 31. The ``classab``
-bench (stage 1) gives 1.02 at tt, 0.71 at slow and 1.24 at fast, and 0.60 to
-1.32 over the eight mismatch samples at the three corners. The ``noise`` bench
-at tt gives 349 uV at the input, of which the first DDCC of section A gives
-260 uV and that of section B 202 uV.
+The slow THD run at 0.9 V found its operating point only through ngspice's
+transient fallback, so that figure is not valid. The slow mismatch figure is
+from stage 2 alone and from the three samples that reached their operating
+point directly. The other five needed the fallback and read 0.07 to 0.12
+(see the failure note "DDCC sink bias under larger sinks"). Every other run
+of this table reached its operating point directly. ``make centre`` gives 188.1 Hz,
+149.7 Hz, 125.0 Hz and 104.8 Hz at codes 0, 10, 20 and 31 at tt.
 
-The start-up deck ramps vdd from 0 V in 100 us, holds preset for 1 ms and
-releases it with y1p 5 mV off y1n. The error is the sum of the differential
-and common-mode distance of x from its operating point. At tt the largest
-error after release is 1.43 mV, and it settles within 5 mV at 0.45 ms,
-while preset is still high.
+The ``ddcc_loop`` deck reads 50.0 deg at tt (57.5 deg before), because it
+still loads the DDCC with the section A resistors of the first cut
+(R2 = 26.9 Mohm, Rq = 27 Mohm). In the filter the same position (``loop``,
+stage 2) has 69.1 deg at tt.
+
+Layout
+------
+
+The DDCC is drawn by ``layout/ddcc.py`` from the kit's PCells, and ``make
+layout`` writes ``build/layout/ddcc.gds``. ``make layout-picture`` renders it
+into ``doc/plots/ddcc_layout.png``.
+
+.. image:: plots/ddcc_layout.png
+
+The two halves mirror about the vertical axis, with half p on the left. The
+bias, the bulk resistor gate driver and the CMFB amplifier are shared and sit
+below the halves, centred on the axis. From the bottom up, each half holds the
+x and z sinks, the cascodes, the PMOS mirrors in the vdd well, the x and z
+PMOS in the well of its own vddx pin, the input sinks, the loads, the well of
+bulk A, the well of bulk B and two capacitor rows. The wells of bulk A and
+bulk B each hold the four input devices driven from that bulk and the four
+R_L devices whose source and body are that bulk. The cell is 476 um by
+386 um (0.184 mm2).
+
+Every device finger and every m copy is placed as a unit of its own. The
+input fingers of a well alternate in pairs (m1 m4 m4 m1 m1 m4 m4 m1 in well A,
+m3 m2 m2 m3 m3 m2 m2 m3 in well B), so each device of a well has its centroid
+at the middle of the row, and the rows of the two wells line up finger by
+finger. Each row ends in a dummy gate: the poly of a finger over field oxide,
+tied to its well, because a dummy transistor stops the operating point of the
+extracted netlist (see the failure note "DDCC dummy transistors on the bulk
+nodes"). The load, mirror and sink rows are placed in the same order in both
+halves, so every unit faces its twin across the axis, and the units of each
+pair inside a half alternate about the middle of its row. The two C_B of a
+bulk node sit side by side and share one bottom plate. Substrate and well taps
+stand between the units, so every diffusion is within 20 um of a tap.
+
+The wiring is drawn by a few helpers. Every row has a channel of Metal2 tracks
+below it for sources and drains and one above it for gates, with one track a
+net, and each pin reaches its track by a Metal1 stub. Nets that leave a row
+run on Metal3 lanes in a spine next to the axis, in the order of
+``HALF_LANES``, where supplies and bias lines separate the high-impedance
+nets. The capacitor rows use Metal4 tracks and Metal5 stubs in the same way.
+Every port is labelled on Metal3 in the top cell.
+
+To change the circuit, you edit the script in three places:
+
+================================ =============================================
+change                           where
+================================ =============================================
+size of a device                 its row in ``HALF`` or ``SHARED`` (unit width,
+                                 length, number of units)
+more or fewer units              the tokens of ``HALF_ROWS`` or ``SHARED_ROWS``
+a new group of devices           its entries in ``HALF``, a new row or new
+                                 tokens, and a lane for each net that leaves
+                                 its row
+a capacitor                      ``HALF_CAPS`` and ``HALF_CAP_ROWS``
+================================ =============================================
+
+The script stops when a row places more or fewer units than the table gives,
+and when a net that leaves its row has no lane.
+
+Checks of the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/ddcc.toml`` runs the kit's DRC deck, Magic's extraction
+and the netgen match, and simulates the extracted netlist. Its follower bench
+(``benches/follower.sp``) loads one DDCC as the first DDCC of section A, the
+heaviest load of the four positions: R1 of section A across x, the integrating
+capacitor, two trim banks a side at codes 0 and 31 and the y1 inputs of the
+next DDCC on z. Its y2 inputs come from a source at vcm, so the section's own
+loop does not hold x at low frequency. The loop is broken at fbp and fbn by
+voltage and current probes (Tian's method). The configuration deselects
+ngspice's transient operating point, so that a run whose operating point does
+not converge stops with an error, and sets ``itl1=1000`` so that the extracted
+netlist converges at every corner.
+
+The rule script ``layout/rules.py`` measures two of the kit's rules on its
+own. It counts the pieces of N+ active outside a well that lie more than 20 um
+from every substrate tie, every part of an area counted (LU.b), and the places
+where metal comes closer to a wide line than its space over the rule's
+parallel run (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on
+Metal2 to Metal5 beside lines wider than 0.39 um, over more than 1 um, 0.6 um
+where width and run pass 10 um, 5 um on TopMetal2 beside lines wider than
+5 um over more than 50 um). It takes the layer numbers from the kit's layer
+table. Note that the kit's deck checks the wide-metal rules with shielding, so
+it misses a gap between two wide lines. The planted fault of the
+configuration (``tests/cases/layout_packed_caps.patch``) packs the capacitor
+rows to 0.25 um, which the kit's deck passes and the rule script catches.
+
+All figures below come from ``signoff run signoff/ddcc.toml`` on this
+revision, on the extracted layout unless marked schematic. The schematic
+figures come from ``signoff sim signoff/ddcc.toml follower --corner CORNER
+--schematic``, without wire loads.
+
+====================================== ========== ========== ========== ========
+figure                                 tt         slow       fast       limit
+====================================== ========== ========== ========== ========
+DRC errors, kit deck                   0                                0
+LVS                                    match
+N+ beyond tie reach (rule script)      0                                0
+wide-metal spaces (rule script)        0                                0
+extracted wiring capacitance           3908 fF
+follower phase margin                  52.0 deg   51.2 deg   63.6 deg   55 deg
+follower unity-gain frequency          4.74 kHz   4.25 kHz   3.45 kHz
+follower phase margin, schematic       56.1 deg   55.3 deg   65.7 deg   55 deg
+====================================== ========== ========== ========== ========
+
+The margin is the same at codes 0 and 31 to 0.01 deg. It misses the limit at
+tt and slow, because the wiring adds about 100 fF to each of n1 and n2 and
+215 fF to the gain node (see the failure note "DDCC follower margin lost to
+wiring"). The row is listed in ``signoff/pending``.
 
 Open items
 ----------
 
 These targets are still missed:
 
-- The filter noise is 349 uV at tt against 150 uV. In the first DDCC of
-  section A the x and z NMOS sinks give about 84 uV each, the x and z PMOS
-  61 uV each and the CMFB source 40 uV (``noise``, tt), because their noise current flows into the integrator and is
-  referred to the input through R1. Sinks of 0.6/40 um lower the total to
-  312 uV but spread the class-AB current at slow (see the failure note "DDCC
-  output devices enlarged for flicker noise"). At its own input the DDCC gives
-  132 uV at tt and 271 uV at fast against 75 uV.
-- The unity-gain frequency is 3.2 kHz to 4.9 kHz against 10 kHz, and the
-  block deck's phase margin is down to 55.4 deg at slow. The larger x and z
-  PMOS load the gain node.
-- At fast the current gain z over x is 1.0047, the z resistance 4.0 Gohm and
-  the vsrc current 70.6 nA.
+- The filter noise is 177.0 uV at tt against 150 uV. The noise table above
+  gives the parts and the floor that neither current nor device area within
+  0.8 uW and about 0.8 mm2 removes.
+- The unity-gain frequency is 1.7 kHz to 2.4 kHz against 10 kHz. The larger
+  loads, mirrors and Miller capacitor lower it.
+- The DC weight of y1 against y2 at fast is 0.942 at 0.01 Hz against 0.970 in
+  the band. The larger pair devices leak more into the bulks (0.952 with the
+  20 um resistors) and the longer resistors let that leakage weigh more.
+- Under mismatch at slow, five of eight class-AB runs (stage 2) reach their
+  operating point only through the transient fallback and read 0.07 to 0.12
+  of nominal, which the specification's class-AB row would count as a miss.
+- Larger pair current needs a larger pass device in the vsrc regulator (see
+  the failure note "DDCC input pair current against the vsrc rail").
 - The DC operating point of the filter converges less easily with the diode
   R_L devices. Check the DC sweep of the ``ac`` bench at every corner after
   any change to the DDCC (see the failure note "DDCC bulk resistors with the
   gate on the bulk").
 
 The fb capacitor current and the Miller current are part of the x current,
-so the z copy carries them too. In the filter at tt the cutoff follows
-K/(31 + code + 17.3) instead of K/(31 + code), so the trim spans 1.64 times
-instead of 2 times. The biquad centring must include it.
+so the z copy carries them too. Without the zero cancel the cutoff followed
+K/(31 + code + 17.3) instead of K/(31 + code) at tt, and the trim spanned 1.64
+times. With the cancel and the banks of the calibration document it spans
+2.01 times.

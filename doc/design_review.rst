@@ -111,9 +111,10 @@ Second reading
    * - No configuration checks the drawn DDCC or simulates its extracted netlist, so the cutoff
        row could be reported on the schematic as if it were extracted.
      - serious
-     - Not built yet. The DDCC layout and its configuration of kind analog are listed as
-       pending, and the cutoff row stays pending until the cutoff bench runs on the extracted
-       netlist.
+     - The DDCC is drawn and has its configuration of kind analog (signoff/ddcc.toml), with
+       DRC, LVS and its follower margin on the extracted netlist. The filter's configuration
+       does not take the drawn DDCC yet, so the cutoff row stays pending until the cutoff
+       bench runs on the extracted netlist.
      - pending list (ddcc_layout)
    * - The search logic's supply is not defined, and its timing would be checked only in the
        kit's 1.2 V libraries.

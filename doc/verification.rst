@@ -3,8 +3,9 @@ Verification
 
 The sign-off configuration (signoff/taifilt.toml) runs every bench at the typical, slow and fast
 corners of the specification and holds each figure to its row. Every block is simulated from
-its schematic, with estimated wire loads, because the DDCC is not drawn yet. You run it with
-``make test``. Only a last line of SIGNOFF PASS is a sign-off.
+its schematic. The other blocks carry estimated wire loads, and the DDCC carries none, because
+it is drawn and its wiring is in its extracted netlist, which the filter's configuration does
+not take yet. You run it with ``make test``. Only a last line of SIGNOFF PASS is a sign-off.
 
 Benches
 -------
@@ -18,13 +19,26 @@ Benches
    * - cutoff
      - Tcl command
      - The whole circuit on transistors with the search logic co-simulated through Verilator,
-       from the release of rst_n to done, then an AC run of the filter at the code found. Prints
-       fc_hz, code, cycles, and the ideal and expected codes from the corner's own R_rep and
-       unit capacitor.
+       from the release of rst_n to done, then an AC run of the filter at the code found, from
+       0.5 Hz to 20 kHz. Prints fc_hz, shape_db (the largest deviation from 0.5 Hz to 4 fc
+       from a fourth-order Butterworth at fc, normalised at 10 Hz, with its sign and
+       frequency), stopband_db (the gain at 10 Hz over the gain at 10 fc), code, cycles, and
+       the ideal and expected codes from the corner's own R_rep and unit capacitor. When the
+       AC operating point falls back to a transient one, the AC run alone is repeated with
+       other pivot settings, and the bench fails if none converges.
    * - ac
-     - deck
+     - deck and post
      - DC gain from a differential DC sweep, the rail offset, the output common mode and the
-       DC level of each DDCC bulk against vcm, at code 10.
+       DC level of each DDCC bulk against vcm, at code 10. Also each section's Q and natural
+       frequency (q_a, f0_hz_a, q_b, f0_hz_b), read where the section's phase reaches
+       -90 deg.
+   * - zero
+     - deck and post
+     - The residual zero of each integrator in the loaded filter at code 31 (zero_khz_a1 to
+       zero_khz_b2). Each DDCC's z current is sensed on 1 ohm, and the zero is that of the
+       single-zero admittance with the measured phase of z current over x voltage at 600 Hz.
+       A negative figure is a lag. The post fails on a run whose operating point fell back
+       to a transient one.
    * - thd
      - deck and post
      - 200 mVpp differential at 10 Hz, THD over the last two of three periods.
@@ -72,8 +86,13 @@ measurements (cutoff, phase margin, THD, settling, noise shares and tracking) ar
 ``benches/measure.tcl`` and ``benches/post.tcl``, and ``tests/measure_test.tcl`` tests them on
 signals with known answers.
 
-Every run uses ``rshunt=1e15``. Without it, mismatch samples of the whole circuit stopped at
-the first clock edge with a timestep too small on the internal nodes of the rhigh strings. A
+Every run uses ``rshunt=1e15 itl1=1000 pivtol=1e-20 pivrel=1e-6``. The last three keep
+ngspice's operating point convergent at slow once the zero cancel is in the DDCC (see the
+failure note "Operating point at slow with the zero cancel"). The ``loop`` bench still falls
+back to a transient operating point at slow for stages 1 to 3, and the cutoff bench's AC
+run at slow with every pivot setting, so those figures are not measured.
+
+Without the shunt, mismatch samples of the whole circuit stopped at the first clock edge with a timestep too small on the internal nodes of the rhigh strings. A
 1e15 ohm shunt is four orders above the bulk resistors and changes no figure.
 
 The flow's libraries are characterised at 1.08 V to 1.32 V, not at the IP's 0.55 V to 0.9 V,
@@ -81,6 +100,35 @@ so its slack says nothing about the logic at the IP's supply. The gates bench is
 the logic at the IP's supply. It does not finish yet: ngspice stops on a timestep too small at
 the release of rst_n inside the standard cells, at typical and at slow, and this is listed as
 pending.
+
+The drawn DDCC
+--------------
+
+The DDCC has a configuration of its own (``signoff/ddcc.toml``, kind analog), which
+``make test`` runs too. It requires zero errors in the kit's DRC deck and an LVS match, and
+simulates the extracted netlist in two benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - What it does
+   * - follower
+     - deck and post
+     - Follower loop margin of one DDCC under the first integrator load of section A, at codes
+       0 and 31, by Tian's method at fbp and fbn.
+   * - rules
+     - KLayout command, no corners
+     - ``layout/rules.py``: pieces of N+ active beyond 20 um of every substrate tie (LU.b),
+       and places closer than the wide-metal space to a wide line on Metal1 to Metal5 and
+       TopMetal2, each held at 0 by a row of the project's own.
+
+``tests/rules_test.py`` tests the rule script on small layouts that it draws, on both sides
+of every distance, width and run, and on a missing file, cell, layer, layer table or netlist.
+``make unit`` runs it with the measurement tests. The planted layout fault packs the
+capacitor rows too tight and must fail the wide-metal row. The layout and its results are
+described in DDCC, Layout.
 
 Runs outside CI
 ---------------
@@ -115,10 +163,371 @@ with ``signoff sim`` (schematic):
 The bulks stay within 30 mV of vcm, so the rail keeps the input junctions near 0.1 V of forward
 bias as intended. THD misses with ff devices at 70 C at both supplies, and is listed as pending.
 
+Bias and calibration path at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The corners pair ss transistors with wcs passives at 0 C and 0.55 V, and ff transistors with
+bcs passives at 70 C and 0.9 V. The bias block, the trim bank, the replica, the threshold
+divider and the comparator were each run once more at these crossings (schematic):
+
+1. ss, wcs, 0 C, 0.9 V (slow and cold at the high supply).
+2. ff, bcs, 70 C, 0.55 V (fast and hot at the low supply).
+3. ss with bcs passives at 0 C, and ff with wcs passives at 70 C, each at 0.55 V and 0.9 V.
+
+In crossing 3 the ss runs are cold because the switches, the threshold header and the mirrors
+then have the least overdrive and the comparator is slowest. The ff runs are hot because the
+off switches leak most and the rail offset, which follows absolute temperature, is highest.
+The bias and trim-bank decks take a second, so they were also run at the other temperature.
+For the rail loop that other temperature is the worse one (ff with wcs at 0 C).
+
+signoff can set the passives apart from the transistors only through a ``[[corner]]`` entry,
+and every row would then run at that corner in CI. ``signoff sim ... --at res=bcs`` is
+refused, because no deck uses ``{res}``. The block decks were therefore run by hand with
+``tclsh benches/blocks/corner.tcl DECK PROCESS RES CAP TEMP VDD [CODES]``, which swaps the
+deck's ``.lib``, ``.temp`` and ``vdd`` lines (and the codes of ``cal_replica``) and leaves the
+run in ``build/blocks``. The rail loop, whose load is the filter, was run with ``signoff sim
+signoff/taifilt.toml rail`` at ``--corner slow --at vdd=0.9`` and ``--corner fast --at
+vdd=0.55``. It is kept as the project's row ``rail_phase_margin_supply``, which runs the rail
+bench at both supply ends of every corner.
+
+A block passes a crossing when it does what the calibration needs there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Deck
+     - Holds at every crossing
+   * - bias
+     - ``bias_dc``, ``bias_loop``, ``bias_startup``, rail bench
+     - ``ib1`` within 5 % of 10 nA, ``vsrc`` 80 mV to 120 mV above ``vcm``, rail phase margin
+       at least 55 deg (the specification's rail row), start-up settled
+   * - trim_bank
+     - ``cal_trim_bank``
+     - ratio within 0.5 % of (31 + code)/31, loss resistance at least 5 Gohm, so that leakage
+       moves the replica's RC by less than 0.35 %
+   * - replica
+     - ``cal_replica``
+     - ramp under 0.1 mV after the discharge, the RC that the ramp shows within 0.5 % of the
+       tt run at the same codes, every decision on the side of its margin outside 2 mV
+   * - threshold
+     - ``cal_replica``
+     - ``vth`` within 0.001 of 0.597 of vdd
+   * - comparator
+     - ``cal_comparator``
+     - offset within 2 mV, decision well within the 30.5 us strobe
+
+Bias block, ``corner.tcl`` with ``bias_dc`` (``ib1`` over the 0.55 V to 0.9 V sweep),
+``bias_loop`` (rail offset and lowest phase margin over loads of 200 nA, 20 nA and none) and
+``bias_startup``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (process, res, cap, temp, vdd)
+     - ``ib1`` (nA)
+     - ``vsrc`` - ``vcm`` (mV)
+     - Lowest PM (deg)
+     - Start-up (us)
+   * - tt typ typ 27 0.6
+     - 9.98 to 10.09
+     - 92.9 to 94.8
+     - 70.7
+     - 193
+   * - slow: ss wcs wcs 0 0.55
+     - 9.94 to 10.04
+     - 83.5 to 86.7
+     - 75.5
+     - 357
+   * - fast: ff bcs bcs 70 0.9
+     - 10.28 to 10.43
+     - 105.3 to 109.8
+     - 68.0
+     - 276
+   * - 1: ss wcs wcs 0 0.9
+     - 9.94 to 10.04
+     - 84.0 to 85.4
+     - 74.9
+     - 211
+   * - 2: ff bcs bcs 70 0.55
+     - 10.28 to 10.43
+     - 105.8 to 111.5
+     - 69.2
+     - 177
+   * - 3: ss bcs bcs 0 0.55
+     - 9.94 to 10.04
+     - 83.5 to 86.7
+     - 75.2
+     - 272
+   * - 3: ss bcs bcs 0 0.9
+     - 9.94 to 10.04
+     - 84.0 to 85.4
+     - 74.5
+     - 261
+   * - 3: ff wcs wcs 70 0.55
+     - 10.28 to 10.43
+     - 105.8 to 111.5
+     - 69.6
+     - 152
+   * - 3: ff wcs wcs 70 0.9
+     - 10.28 to 10.43
+     - 105.3 to 109.8
+     - 68.4
+     - 307
+   * - ss bcs bcs 70 0.55
+     - 10.00 to 10.10
+     - 102.1 to 110.4
+     - 75.2
+     - 230
+   * - ss bcs bcs 70 0.9
+     - 10.00 to 10.10
+     - 104.8 to 107.0
+     - 73.4
+     - 337
+   * - ff wcs wcs 0 0.55
+     - 9.98 to 10.12
+     - 85.2 to 86.6
+     - 66.6
+     - 229
+   * - ff wcs wcs 0 0.9
+     - 9.98 to 10.12
+     - 84.4 to 85.7
+     - 66.1
+     - 228
+
+Every run holds. The lowest margin is 66.1 deg (ff, wcs, 0 C, 0.9 V), the offset stays
+between 83.5 mV and 111.5 mV and ``ib1`` between 9.94 nA and 10.43 nA.
+
+The rail bench, with the filter as the load, gives 63.83 deg at crossing 2. With the row in
+place, ``signoff sim signoff/taifilt.toml rail -j 2`` gives 65.87 deg and 64.82 deg at tt with
+0.55 V and 0.9 V, and 62.66 deg to 70.62 deg at the three corners. At crossing 1 it finds no
+operating point. The same happens at the slow corner with 0.8 V, and with 0.9 V at 27 C
+(``--at temp=27``), while the bias block alone converges there (74.9 deg above), so the
+failure lies in the filter's operating point with ss devices at a high supply. The row is
+listed as pending.
+
+Trim bank, ``corner.tcl`` with ``cal_trim_bank`` (AC at 150 Hz, top at vdd/2). A loss above
+20000 Gohm is the run's numerical floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (process, res, cap, temp, vdd)
+     - Ratio error, codes 1, 16, 31 (%)
+     - Loss at code 0 (Gohm)
+     - Loss at code 31 (Gohm)
+   * - tt typ typ 27 0.6
+     - -0.012, -0.081, -0.132
+     - 308
+     - 858
+   * - slow: ss wcs wcs 0 0.55
+     - -0.011, -0.075, -0.121
+     - > 20000
+     - 248
+   * - fast: ff bcs bcs 70 0.9
+     - -0.013, -0.089, -0.146
+     - 24.5
+     - > 20000
+   * - 1: ss wcs wcs 0 0.9
+     - -0.011, -0.075, -0.121
+     - > 20000
+     - > 20000
+   * - 2: ff bcs bcs 70 0.55
+     - -0.014, -0.090, -0.146
+     - 26.4
+     - 2513
+   * - 3: ss bcs bcs 0 0.55
+     - -0.014, -0.091, -0.148
+     - > 20000
+     - 369
+   * - 3: ss bcs bcs 0 0.9
+     - -0.014, -0.091, -0.148
+     - > 20000
+     - > 20000
+   * - 3: ff wcs wcs 70 0.55
+     - -0.011, -0.073, -0.120
+     - 26.4
+     - 858
+   * - 3: ff wcs wcs 70 0.9
+     - -0.011, -0.073, -0.120
+     - 24.5
+     - > 20000
+   * - ss bcs bcs 70 0.55
+     - -0.014, -0.091, -0.148
+     - 319
+     - 640
+   * - ss bcs bcs 70 0.9
+     - -0.014, -0.091, -0.148
+     - 311
+     - > 20000
+   * - ff wcs wcs 0 0.55
+     - -0.011, -0.073, -0.120
+     - 101
+     - 838
+   * - ff wcs wcs 0 0.9
+     - -0.011, -0.073, -0.120
+     - 94.6
+     - > 20000
+
+Every run holds. The ratio error stays within -0.148 % and the loss at or above 24.5 Gohm,
+which moves the replica's RC by about 0.07 %.
+
+Replica, threshold and comparator over one search step, ``corner.tcl`` with ``cal_replica``
+at three codes around the code that the crossing asks for. The RC error is the RC that the
+ramp shows at the strobe against ten R_rep segments and 31 + code units measured alone in the
+same run, and its shift is taken against tt at the same codes (tt gives 1.57 % at code 0,
+1.24 % at code 10 and 0.89 % at code 31, because the fixed parasitics weigh less as the
+capacitor grows). The decision time is that of the codes kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (process, res, cap, temp, vdd)
+     - Codes
+     - Last kept
+     - ``vth`` / vdd
+     - RC error shift (%)
+     - Ramp after discharge (mV)
+     - Decision (ns)
+   * - tt typ typ 27 0.6
+     - 9, 10, 11
+     - 10
+     - 0.5970
+     - 0
+     - 0.0005
+     - 19 to 25
+   * - slow: ss wcs wcs 0 0.55
+     - 0, 1, 2
+     - none
+     - 0.5970
+     - +0.02 to +0.03
+     - < 0.001
+     - none kept
+   * - fast: ff bcs bcs 70 0.9
+     - 29, 30, 31
+     - 31
+     - 0.5971
+     - -0.14
+     - 0.008
+     - 4.0
+   * - 1: ss wcs wcs 0 0.9
+     - 0, 1, 2
+     - none
+     - 0.5971
+     - -0.03 to -0.04
+     - < 0.001
+     - none kept
+   * - 2: ff bcs bcs 70 0.55
+     - 29, 30, 31
+     - 31
+     - 0.5971
+     - -0.18 to -0.19
+     - 0.023
+     - 12.7 to 12.9
+   * - 3: ss bcs bcs 0 0.55
+     - 25, 26, 27
+     - 26
+     - 0.5969
+     - +0.09
+     - < 0.001
+     - 64 to 74
+   * - 3: ss bcs bcs 0 0.9
+     - 25, 26, 27
+     - 26
+     - 0.5970
+     - +0.01
+     - < 0.001
+     - 8.4 to 9.0
+   * - 3: ff wcs wcs 70 0.55
+     - 1, 2, 3
+     - 1
+     - 0.5971 to 0.5972
+     - -0.36 to -0.37
+     - 0.022
+     - 13.6
+   * - 3: ff wcs wcs 70 0.9
+     - 1, 2, 3
+     - 1
+     - 0.5971
+     - -0.25 to -0.26
+     - 0.008
+     - 4.3
+
+Every run holds, and every decision follows its margin. With ff and wcs at 70 C, code 2 ends 0.20 mV (0.55 V) and
+0.02 mV (0.9 V) above the threshold and is dropped, which is inside the comparator's 2 mV.
+With calibration idle the three blocks draw 0.48 nA to 0.64 nA at tt, and 22 nA to 38 nA with
+ff devices at 70 C.
+
+Comparator, ``corner.tcl`` with ``cal_comparator`` (a ramp of 0.05 mV a strobe up and back
+down, then 1 mV steps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (process, res, cap, temp, vdd)
+     - Offset (mV)
+     - Hysteresis (mV)
+     - Decision (ns)
+   * - tt typ typ 27 0.6
+     - 0.039
+     - 0.019
+     - 21
+   * - slow: ss wcs wcs 0 0.55
+     - 0.001
+     - 0.017
+     - 73 to 76
+   * - fast: ff bcs bcs 70 0.9
+     - 0.090
+     - 0.016
+     - 4.8 to 4.9
+   * - 1: ss wcs wcs 0 0.9
+     - 0.040
+     - 0.017
+     - 9.2 to 9.3
+   * - 2: ff bcs bcs 70 0.55
+     - 0.071
+     - 0.018
+     - 14.9 to 15.3
+   * - 3: ss bcs bcs 0 0.55
+     - 0.001
+     - 0.017
+     - 73 to 77
+   * - 3: ss bcs bcs 0 0.9
+     - 0.075
+     - 0.018
+     - 9.2 to 9.4
+   * - 3: ff wcs wcs 70 0.55
+     - 0.038
+     - 0.017
+     - 14.9 to 15.3
+   * - 3: ff wcs wcs 70 0.9
+     - 0.048
+     - 0.016
+     - 4.8 to 4.9
+
+Every run holds, with at most 0.090 mV of offset and 77 ns of decision time.
+
+Every block holds at every crossing with two changes, each with a failure note. The
+comparator's latch output buffers were skewed, because at 0.9 V with ff devices both buffers
+tripped before the latch had decided and out pulsed (the fast corner stopped on a timestep too
+small). The comparator and replica decks run at reltol 1e-5, because at 1e-4 and 0.9 V the
+set-reset latch jumped state for one step. The comparator and replica figures above are from
+the changed circuit and decks. The whole-circuit benches (cutoff, gates) were not rerun with
+the changed comparator, and the rail at crossing 1 stays open.
+
 Centring
 --------
 
 ``make centre`` sweeps the filter's cutoff over the code at typical. The filter's resistors are
 scaled by ``filter_scale`` so that the code that the replica finds at typical (10) gives 150 Hz.
-At 0.742 the sweep gives 180.9, 149.6, 127.9 and 109.7 Hz at codes 0, 10, 20 and 31 with the
-present DDCC, and the threshold stays at 0.597 of vdd.
+At 0.4702 the sweep gives 199.7, 149.9, 120.3 and 99.4 Hz at codes 0, 10, 20 and 31
+(schematic), and the threshold stays at 0.597 of vdd.
+
+Rq of each section is Q times the square root of R1 R2 (with R2 taken at its y1 weight),
+times a damping factor from the loaded filter (``damping_a``, ``damping_b``), and section B's
+resistors carry ``match_b`` so that its natural frequency meets section A's at code 10. All
+three survive a change of ``filter_scale``. The damping factors are set so that the shape
+deviation of the ``ac`` bench centres over the code at tt, where the sections read
+q_a = 0.545 and q_b = 1.327 at code 10, about 1.5 % above 0.541 and 1.307. The phase
+crossing reads Q low when the followers add excess phase, and Q falls by 4 % from code 0 to
+code 31 for the same reason.

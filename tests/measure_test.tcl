@@ -225,6 +225,81 @@ expect_error "missing summary" {measure::noise_groups [file join $scratch noise_
 write_summary [file join $scratch noise_garbled.txt] 3e-4 nan? 5e-4
 expect_error "garbled summary" {measure::noise_groups [file join $scratch noise_garbled.txt] $groups} "*has 'nan?'*"
 
+# Residual zero of an integrator's admittance
+puts "residual zero"
+proc admittance {freq conductance zero {notch {}}} {
+    set real {}
+    set imaginary {}
+    foreach f $freq {
+        set re 1.0
+        if {$notch ne ""} {
+            set re [expr {1.0 - ($f / $notch) ** 2}]
+        }
+        lappend real [expr {$conductance * $re}]
+        lappend imaginary [expr {$conductance * $f / $zero}]
+    }
+    return [list $real $imaginary]
+}
+set freq [log_sweep 1 100000 40]
+foreach {label conductance zero notch} {
+    "zero at 1.5 kHz" 4.4e-8 1500.0 {}
+    "zero at 30 kHz" 4.4e-8 30000.0 {}
+    "lag, zero at -20 kHz" 4.4e-8 -20000.0 {}
+    "sense reversed, zero at 15 kHz" -4.4e-8 15000.0 {}
+    "zero at 40 kHz beside a 3 kHz notch" 9e-8 40000.0 3000.0
+} {
+    lassign [admittance $freq $conductance $zero $notch] real imaginary
+    set expected $zero
+    if {$notch ne ""} {
+        set expected [expr {$zero * (1.0 - (600.0 / $notch) ** 2)}]
+    }
+    set found [measure::residual_zero_hz $freq $real $imaginary 600.0]
+    check $label [near $found $expected [expr {0.01 * abs($expected)}]] "found $found, expected $expected"
+}
+lassign [admittance $freq 4.4e-8 1500.0] real imaginary
+expect_error "frequency outside the sweep" {measure::residual_zero_hz [lrange $freq 0 40] [lrange $real 0 40] [lrange $imaginary 0 40] 600.0} "*does not reach*"
+expect_error "short column" {measure::residual_zero_hz $freq [lrange $real 1 end] $imaginary 600.0} "*matching*"
+write_table [file join $scratch admittance_garbled] {frequency y_re y_im} {{100 4e-8 1e-9} {1000 4e-8 nan?}}
+expect_error "garbled admittance table" {measure::read_columns [file join $scratch admittance_garbled]} "*has 'nan?'*"
+
+# Butterworth shape and stopband of known responses
+puts "shape"
+proc butterworth {freq cutoff order bumps} {
+    set gain {}
+    foreach f $freq {
+        set g [expr {-3.0 - 10.0 * log10(1.0 + pow($f / $cutoff, 2 * $order))}]
+        foreach {centre height} $bumps {
+            set g [expr {$g + $height * exp(-pow(log($f / $centre) / 0.1, 2))}]
+        }
+        lappend gain $g
+    }
+    return $gain
+}
+set freq [log_sweep 0.1 20000 40]
+set gain [butterworth $freq 150.0 4 {}]
+lassign [measure::butterworth_deviation $freq $gain 150.0] deviation signed at
+check "ideal fourth order has no deviation" [expr {$deviation < 0.01}] "found $deviation at $at"
+set found [measure::stopband_db $freq $gain 150.0]
+check "ideal fourth order is 80 dB down at 10 fc" [near $found 80.0 0.05] "found $found"
+set found [measure::stopband_db $freq [butterworth $freq 150.0 2 {}] 150.0]
+check "second order is 40 dB down at 10 fc" [near $found 40.0 0.05] "found $found"
+lassign [measure::butterworth_deviation $freq $gain 300.0] deviation signed at
+check "cutoff off by 2 shows" [expr {$deviation > 20.0}] "found $deviation"
+foreach {label bumps expected centre} {
+    "peak of 0.6 dB at 300 Hz" {300.0 0.6} 0.6 300.0
+    "dip of 0.6 dB at 300 Hz" {300.0 -0.6} -0.6 300.0
+    "peak at 100 Hz beside a larger dip at 400 Hz" {100.0 0.4 400.0 -0.8} -0.8 400.0
+    "dip at 100 Hz larger than a peak at 400 Hz" {100.0 -0.8 400.0 0.4} -0.8 100.0
+} {
+    lassign [measure::butterworth_deviation $freq [butterworth $freq 150.0 4 $bumps] 150.0] deviation signed at
+    check $label [expr {[near $signed $expected 0.02] && [near $deviation [expr {abs($expected)}] 0.02] && abs(log($at / $centre)) < 0.05}] "found $signed at $at"
+}
+expect_error "sweep short of 4 fc" {measure::butterworth_deviation [lrange $freq 0 150] [lrange $gain 0 150] 150.0} "*does not cover*"
+expect_error "sweep above 0.5 Hz" {measure::butterworth_deviation [lrange $freq 40 end] [lrange $gain 40 end] 150.0} "*does not cover*"
+expect_error "stopband beyond the sweep" {measure::stopband_db [lrange $freq 0 160] [lrange $gain 0 160] 150.0} "*does not reach*"
+expect_error "no cutoff" {measure::butterworth_deviation $freq $gain "nan?"} "*positive cutoff*"
+expect_error "mismatched lists" {measure::stopband_db $freq [lrange $gain 1 end] 150.0} "*matching*"
+
 # Search figures of the command benches
 puts "search"
 set period [expr {1.0 / 32768}]
@@ -293,6 +368,69 @@ check "swapped bits 2 and 4 show with their signs" [expr {$status == 0 && [linde
 file delete [file join $folder tracking_8]
 lassign [run_post $folder] status lines
 check "missing table fails" [expr {$status != 0}] "status $status"
+
+# Follower margins at both ends of the trim
+puts "follower"
+proc write_loop {folder code crossing} {
+    # 60 dB, a pole at 1 Hz and a second one at the given frequency
+    set rows {}
+    foreach f [log_sweep 1 1e6 40] {
+        set magnitude [expr {1e3 / hypot(1.0, $f / 1.0) / hypot(1.0, $f / $crossing)}]
+        set phase [expr {-(atan($f / 1.0) + atan($f / $crossing)) * 180.0 / acos(-1.0)}]
+        lappend rows [list $f [expr {20.0 * log10($magnitude)}] $phase]
+    }
+    write_table [file join $folder follower_$code] {frequency mag_db phase_deg} $rows
+}
+proc run_follower {folder} {
+    global env
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join [file dirname [info script]] .. benches post.tcl] follower 2>@1} output]
+    return [list $status [regexp -all -inline -line {^pm_deg = \S+$} $output] $output]
+}
+proc expected_margin {pole} {
+    set unity [expr {sqrt($pole * $pole / 2.0 * (sqrt(1.0 + 4e6 / ($pole * $pole)) - 1.0))}]
+    return [expr {180.0 - (atan($unity) + atan($unity / $pole)) * 180.0 / acos(-1.0)}]
+}
+foreach {name first second} {low_first 1e3 3e4 low_second 3e4 1e3} {
+    set folder [file join $scratch follower_$name]
+    file mkdir $folder
+    write_loop $folder 0 $first
+    write_loop $folder 31 $second
+    lassign [run_follower $folder] status lines
+    set margins [lmap line $lines {lindex $line 2}]
+    check "follower margins, $name" [expr {$status == 0 && [llength $margins] == 2
+        && [near [lindex $margins 0] [expected_margin $first] 0.5]
+        && [near [lindex $margins 1] [expected_margin $second] 0.5]}] "status $status, $margins"
+}
+file delete [file join $folder follower_31]
+lassign [run_follower $folder] status lines
+check "missing follower table fails" [expr {$status != 0}] "status $status"
+# Zero figures of the post script from admittance tables
+puts "zero post"
+proc run_zero_post {folder} {
+    global env
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join [file dirname [info script]] .. benches post.tcl] zero 2>@1} output]
+    return [list $status [regexp -all -inline -line {^zero_khz_\w+ = \S+$} $output]]
+}
+set folder [file join $scratch zero_good]
+file mkdir $folder
+foreach stage {1 2 3 4} zero {1500.0 20000.0 -30000.0 60000.0} {
+    set rows {}
+    foreach f [log_sweep 1 100000 40] {
+        lappend rows [list $f 4e-8 [expr {4e-8 * $f / $zero}]]
+    }
+    write_table [file join $folder admittance_$stage] {frequency y_re y_im} $rows
+}
+lassign [run_zero_post $folder] status lines
+set values {}
+foreach line $lines {
+    lappend values [lindex $line 2]
+}
+check "zeros of four stages in order" [expr {$status == 0 && [llength $values] == 4 && [near [lindex $values 0] 1.5 0.02] && [near [lindex $values 2] -30.0 0.3] && [near [lindex $values 3] 60.0 0.6]}] "status $status, $values"
+file delete [file join $folder admittance_3]
+lassign [run_zero_post $folder] status lines
+check "missing stage fails" [expr {$status != 0}] "status $status"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -30,7 +30,10 @@ cinp inp 0 40p
 
 xcomparator vdd 0 strobe inp inm out comparator
 
-.option method=gear reltol=1e-4
+* Keep reltol at 1e-5. At 1e-4 and 0.9 V the set-reset latch jumped state for a step
+* at a strobe edge with set and reset both low, and ff at 70 C stopped on a timestep
+* too small.
+.option method=gear reltol=1e-5
 
 .control
 set num_threads=1
@@ -43,9 +46,12 @@ echo "running the slow ramp and the step test"
 tran 0.5u 10.0m
 
 * flip points of the slow ramp
-meas tran t_up when v(out)=$&half rise=1
-meas tran inp_up find v(inp) when v(out)=$&half rise=1
-meas tran inm_up find v(inm) when v(out)=$&half rise=1
+* Skip the first strobe, which resolves the set-reset latch from the balanced state
+* that the operating point leaves it in.
+let first_done = 61.035e-6
+meas tran t_up when v(out)=$&half rise=1 td=$&first_done
+meas tran inp_up find v(inp) when v(out)=$&half rise=1 td=$&first_done
+meas tran inm_up find v(inm) when v(out)=$&half rise=1 td=$&first_done
 meas tran t_down when v(out)=$&half fall=1 td=$&sweep_end
 meas tran inp_down find v(inp) when v(out)=$&half fall=1 td=$&sweep_end
 meas tran inm_down find v(inm) when v(out)=$&half fall=1 td=$&sweep_end

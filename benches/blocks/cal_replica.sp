@@ -47,11 +47,19 @@ xreplica vdd 0 charge discharge t0 t1 t2 t3 t4 ramp replica
 xthreshold vdd 0 enable vth threshold
 xcomparator vdd 0 strobe ramp vth out comparator
 
-.option method=gear reltol=1e-4
+* one R_rep segment and one capacitor unit on their own, for the ideal ramp
+vsegment segment_probe 0 0.1
+xsegment segment_probe 0 0 rhigh w=0.5u l=772u
+vunit unit_probe 0 dc 0 ac 1
+xunit unit_probe 0 cap_cmim w=26.2u l=26.2u
+
+* Keep reltol at 1e-5, because at 1e-4 and 0.9 V the comparator's set-reset latch
+* jumped state for a step at the strobe edge.
+.option method=gear reltol=1e-5
 
 .control
 set num_threads=1
-save v(ramp) v(vth) v(out) v(strobe) i(vsupply)
+save v(ramp) v(vth) v(out) v(strobe) i(vsupply) i(vsegment) i(vunit)
 let supply = @vsupply[dc]
 let cycle = 30.5176e-6
 let strobe_at = 34 * cycle
@@ -62,7 +70,23 @@ let out_at = 35 * cycle - 1e-6
 let idle_from = 40 * cycle
 let idle_to = 46 * cycle
 let half = supply / 2
+let charge_at = 2 * cycle
 set codes = ( 9 10 11 )
+
+* corner values of the units
+op
+let segment_ohm = 0.1 / -i(vsegment)
+set segment_ohm = "$&segment_ohm"
+ac lin 1 150 150
+let unit_farad = imag(-i(vunit)) / (2 * pi * 150)
+set unit_farad = "$&unit_farad"
+let segment_mohm = 1e-6 * $segment_ohm
+let unit_pf = 1e12 * unit_farad
+echo "segment_mohm = $&segment_mohm"
+echo "unit_pf = $&unit_pf"
+destroy all
+set agreed = 1
+set highest_kept = -1
 
 foreach code $codes
   echo "running code $code"
@@ -77,14 +101,21 @@ foreach code $codes
   meas tran vth_low min v(vth) from=$&strobe_at to=$&kick_end
   meas tran vth_high max v(vth) from=$&strobe_at to=$&kick_end
   meas tran out_level find v(out) at=$&out_at
-  let decision = 0
-  meas tran decision trig v(strobe) val=$&half rise=1 td=$&search_from targ v(out) val=$&half cross=1 td=$&search_from
-  if decision > 0
-    meas tran vth_decided find v(vth) when v(out)=$&half cross=1 td=$&search_from
+  if out_level > half
+    let out_bit = 1
   else
-    let vth_decided = vth_early
+    let out_bit = 0
+  end
+
+  * the latch was cleared in the discharge cycles, so only a kept bit has an edge
+  let decision = 0
+  let vth_decided = vth_early
+  if out_bit = 1
+    meas tran decision trig v(strobe) val=$&half rise=1 td=$&search_from targ v(out) val=$&half cross=1 td=$&search_from
+    meas tran vth_decided find v(vth) when v(out)=$&half cross=1 td=$&search_from
   end
   meas tran idle_current avg i(vsupply) from=$&idle_from to=$&idle_to
+  meas tran ramp_discharged find v(ramp) at=$&charge_at
 
   let ramp_fraction = ramp_strobe / supply
   let vth_fraction = vth_strobe / supply
@@ -92,12 +123,22 @@ foreach code $codes
   let kick_decision_mv = 1000 * (vth_decided - vth_strobe)
   let kick_after_mv = 1000 * max(abs(vth_low - vth_strobe), abs(vth_high - vth_strobe))
   let decision_us = 1e6 * decision
-  if out_level > half
-    let out_bit = 1
-  else
-    let out_bit = 0
-  end
   let idle_na = -1e9 * idle_current
+  let discharged_mv = 1000 * ramp_discharged
+
+  * ideal RC of ten segments and 31 + code units, and the RC that the ramp shows
+  let ideal_rc = 10 * $segment_ohm * (31 + $code) * $unit_farad
+  let ideal_fraction = 1 - exp(-32 * cycle / ideal_rc)
+  let ramp_rc = -32 * cycle / ln(1 - ramp_fraction)
+  let rc_error_pct = 100 * (ramp_rc / ideal_rc - 1)
+
+  * a decision within the 2 mV offset budget may go either way
+  if abs(margin_mv) > 2 and out_bit ne (margin_mv > 0)
+    set agreed = 0
+  end
+  if out_bit = 1
+    set highest_kept = $code
+  end
   echo "code$code ramp_fraction = $&ramp_fraction"
   echo "code$code vth_fraction = $&vth_fraction"
   echo "code$code margin_mv = $&margin_mv"
@@ -106,14 +147,13 @@ foreach code $codes
   echo "code$code decision_us = $&decision_us"
   echo "code$code out = $&out_bit"
   echo "code$code idle_na = $&idle_na"
-  set bit_$code = "$&out_bit"
+  echo "code$code discharged_mv = $&discharged_mv"
+  echo "code$code ideal_fraction = $&ideal_fraction"
+  echo "code$code rc_error_pct = $&rc_error_pct"
 end
 
-* the decision must flip between codes 10 and 11
-if $bit_9 = 1 and $bit_10 = 1 and $bit_11 = 0
-  echo "flip_between_10_and_11 = 1"
-else
-  echo "flip_between_10_and_11 = 0"
-end
+* every decision must follow its margin, and at typical the last code kept is 10
+echo "decisions_agree = $agreed"
+echo "highest_kept_code = $highest_kept"
 .endc
 .end

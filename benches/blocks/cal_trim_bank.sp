@@ -50,7 +50,7 @@ foreach code $codes
 end
 
 * report against the ideal unit count
-let unit = $cap_0 / 16
+let unit = $cap_0 / 13
 let c_code0_pf = $cap_0 * 1e12
 let c_code1_pf = $cap_1 * 1e12
 let c_code16_pf = $cap_16 * 1e12
@@ -61,9 +61,9 @@ echo "c_code1_pf = $&c_code1_pf"
 echo "c_code16_pf = $&c_code16_pf"
 echo "c_code31_pf = $&c_code31_pf"
 echo "unit_pf = $&unit_pf"
-let ratio1 = ($cap_1 + 15 * unit) / ($cap_0 + 15 * unit)
-let ratio16 = ($cap_16 + 15 * unit) / ($cap_0 + 15 * unit)
-let ratio31 = ($cap_31 + 15 * unit) / ($cap_0 + 15 * unit)
+let ratio1 = ($cap_1 + 18 * unit) / ($cap_0 + 18 * unit)
+let ratio16 = ($cap_16 + 18 * unit) / ($cap_0 + 18 * unit)
+let ratio31 = ($cap_31 + 18 * unit) / ($cap_0 + 18 * unit)
 let error1_pct = 100 * (ratio1 * 31 / 32 - 1)
 let error16_pct = 100 * (ratio16 * 31 / 47 - 1)
 let error31_pct = 100 * (ratio31 * 31 / 62 - 1)

@@ -27,7 +27,7 @@ vy2n y2n 0 dc {y2_level}
 * z held at vcm, R1 of section A across x
 vzp zp vcm 0
 vzn zn vcm 0
-xdut vdd vsrc 0 ibias vcm vcm preset y1p y1n y2p y2n xp xn xp xn zp zn vdd vdd ddcc weight=0.97
+xdut vdd vsrc 0 ibias vcm vcm preset y1p y1n y2p y2n xp xn xp xn zp zn vdd vdd ddcc
 rload xp xn 74meg
 
 .control

@@ -12,6 +12,9 @@ foreach deck [lsort [glob -directory $here *.sp]] {
     set work [file join $root build blocks $name]
     file mkdir $work
     file copy -force $spiceinit [file join $work .spiceinit]
+    set handle [open [file join $work .spiceinit] a]
+    puts $handle "optran 1 1 1 0 1u 0"
+    close $handle
 
     # substitute the project root where a deck names it
     set handle [open $deck r]

@@ -50,8 +50,11 @@ CI prints.
 | gates_cycles, gates_code (own rows) | 224 cycles, +/-1 code | not measured, ngspice stops | all | routed logic on transistors | pending |
 
 The logic's slack comes from the kit's own 1.08 V and 1.32 V libraries, not from the IP's
-supply. The calibration on the model and the model's agreement are not built yet, and the DDCC
-is not drawn yet. Figures per corner are in `build/signoff/taifilt/spec/table.md` after a run,
+supply. The calibration on the model and the model's agreement are not built yet. The DDCC is
+drawn and checked in `signoff/ddcc.toml` (DRC clean, LVS match, the project's rule script at
+0), where its follower margin on the extracted layout is 52.0 deg at tt, 51.2 deg at slow and
+63.6 deg at fast against 55 deg, a pending row. The filter's configuration does not take the
+drawn DDCC yet. Figures per corner are in `build/signoff/taifilt/spec/table.md` after a run,
 and the reasons for each miss in Attempts on missed rows.
 
 ## Tools
@@ -62,7 +65,7 @@ which `signoff/taifilt.limits.toml` holds. Only a last line of SIGNOFF PASS is s
 line of SIGNOFF OPEN means that all that failed stands in `signoff/pending`, and SIGNOFF FAIL
 that something failed that is not listed there. The other tools are ngspice with the IHP kit
 under `$PDK_ROOT`, Verilator (through ngspice's vlnggen for the co-simulated logic), Icarus
-Verilog, tclsh and gnuplot.
+Verilog, tclsh, gnuplot, and KLayout, Magic and netgen for the drawn DDCC.
 
 ## Commands
 
@@ -70,11 +73,15 @@ Verilog, tclsh and gnuplot.
 the filter at the code found), prints the code and the cutoff, and writes a Bode plot to
 `build/plots/response_tt.png`.
 
-`make test` runs the measurement and logic tests and then `signoff run` on each configuration in
+`make test` runs the measurement, rule-script and logic tests and then `signoff run` on each configuration in
 `signoff/`, and prints the pending list. It is what CI runs (`.ci/run`).
 
+`make layout` draws the DDCC into `build/layout/ddcc.gds` with KLayout, and `make
+layout-picture` renders it into `doc/plots/ddcc_layout.png`.
+
 `make centre` sweeps the filter's cutoff over the code at typical, `make blocks` runs the block
-decks under `benches/blocks`, and `make clean` removes `build/`.
+decks under `benches/blocks`, and `make clean` removes `build/`. `tclsh benches/blocks/corner.tcl
+DECK PROCESS RES CAP TEMP VDD` runs one block deck at another corner, passives included.
 
 ## Documents
 
