@@ -32,12 +32,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* settle against the operating point
+* settle against the operating point of the same sample, in both modes
 * Cap the step at 5 us. At 20 us the slow corner stops on a timestep too small just after
 * the supply ramp.
 op
 tran 10u 12m 0 5u
-let common = (v(outp)+v(outn))/2 - v(xtop.vcm)
+let common = (v(outp)+v(outn))/2 - v(xtop.vcm) - ((op1.v(outp)+op1.v(outn))/2 - op1.v(xtop.vcm))
 let differential = v(outp) - v(outn) - (op1.v(outp) - op1.v(outn))
 wrdata startup.dat common differential
 .endc
