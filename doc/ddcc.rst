@@ -76,12 +76,28 @@ both z nodes sink more.
 Preset
 ~~~~~~
 
-While preset is high, the gates of the first R_L devices are pulled to vss,
-so every R_L conducts hard and each bulk settles to the average of its own inputs with the follower
-loop still closed. The sink coupling node is shorted to its bias at the same
-time. When preset falls, those gates return to vcm through a PMOS pass
-device, and the x outputs are already at their operating point. The gate
-driver takes no DC current from vcm (stacked long NMOS, pA leakage).
+While preset is high, four NMOS switches (xsw1, xsw3, xsw2 and xswf, 1/0.5 um)
+tie each bulk node to its inputs, and the gates of the R_L devices are pulled
+to vss, so each bulk starts at the average of its own inputs with the follower
+loop still closed. The R_L devices alone need tens of ms to settle a bulk at
+ss, 0 C and 0.55 V, which left the filter dead for seconds after a 1 ms preset
+(see the failure note "Preset without effect at the slow corner"). The
+switches are NMOS so that, once off, their gates sit at the body and put no
+tunnelling current into a bulk.
+
+Each z node is also pulled to mid-supply during preset, through a 5 Mohm
+rhigh from each rail and a switch that sits at z (xzun to the upper resistor,
+xzdp to the lower one, the PMOS with its well on z). Without it, the CMFB
+lifted the integrating capacitors from 0 V with a few nA, which took most of
+the start-up time. The switches are held off by half the supply and leak only
+fA at 70 C. The preset inverter inside the cell (xpresetp, xpresetn) drives
+the PMOS switches.
+
+The sink coupling node is shorted to its bias at the same time, and the gate
+of the zero-cancel follower is shorted to vss by a thick-oxide switch. When
+preset falls, the R_L gates return to vcm through a PMOS pass device, and the
+x outputs are already at their operating point. The gate driver takes no DC
+current from vcm (stacked long NMOS, pA leakage).
 
 Noise
 -----
