@@ -230,3 +230,45 @@ the measured fc, and the response at 10 fc at least 70 dB below the gain at 10 H
        and 81.4 dB at fast (code 31). At slow the search ends at code 0, and the AC run
        falls back to a transient operating point with every pivot setting, so no figure
        is measured there. The ``ac`` bench at slow and code 0 gives 0.56 dB and 79.6 dB.
+
+DDCC follower margin
+--------------------
+
+The follower bench of ``signoff/ddcc.toml`` must show at least 55 deg on the extracted DDCC at
+tt, slow and fast. The extracted figures come from ``signoff run signoff/ddcc.toml``, and the
+schematic ones from ``signoff sim signoff/ddcc.toml follower --corner CORNER --schematic``, both
+on the revision of the attempt. Codes 0 and 31 agree to 0.01 deg in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Result
+   * - 1
+     - Layout redrawn for the current schematic (preset switches, integrator reset, zero
+       cancel, new sizes), Miller capacitor 2.4 pF, tracks as in the first drawing.
+     - Extracted: 46.5 deg at tt, no operating point at slow, none at fast for code 0.
+       Schematic: 50.1 deg at tt, no operating point at slow, 68.2 deg at fast. n1 and n2
+       carried 273 and 265 fF, 61 fF of it between them. The schematic alone already misses
+       at tt, so no floorplan could close the row.
+   * - 2
+     - An empty track between any two high-impedance tracks of a channel (n1 to n2 fell to
+       27 fF), Miller capacitor xcc 50 x 50 um (3.75 pF). Schematic trials at tt before
+       that: xcc 60 x 60 um gave 68.6 deg, and xcq at 40 x 40 um or 16 x 16 um with the
+       2.4 pF xcc gave 50.4 and 49.8 deg, so xcq is no lever.
+     - Extracted: 59.2 deg at tt (1.80 kHz), 73.7 deg at fast (1.24 kHz), no operating
+       point at slow. Schematic: 61.7 deg at tt, 75.0 deg at fast, no operating point at
+       slow. The run took 267 s.
+   * - 3
+     - Slow operating point only: hand runs of the generated slow deck with other solver
+       options and nodesets on the cancel nodes (see the failure note "DDCC follower bench
+       at slow with the zero cancel").
+     - No operating point with any of them. Removing the cancel follower or its current
+       source lets the slow deck converge, so the cause lies in the circuit at 0.55 V and
+       not in the drawing.
+
+The row is met at tt and fast and has no figure at slow. It stays in ``signoff/pending`` until
+the zero cancel converges at slow. The 3.75 pF Miller capacitor also lowers the follower's
+unity-gain frequency and adds about 1.2 pF to the x node, which the zero cancel was not sized
+for, so every filter bench must be rerun on this revision.

@@ -274,6 +274,11 @@ output devices, size it from the x-node capacitance:
   of the Miller capacitor, plus 0.3 to 0.6 pF of device and rhigh capacitance.
 * ``cancel_y`` = (C_B over the bulk node's total capacitance) / 0.978, 0.445 now.
 
+Note that ``cancel`` = 1.02 was sized with a Miller capacitor of 2.4 pF. The
+3.75 pF capacitor that the drawn DDCC needs for its follower margin adds about
+1.2 pF to C_x, about 0.3 in ``cancel``, and the ``zero`` bench has not been
+rerun on it.
+
 Then run the ``zero`` bench at slow, tt and fast. A positive figure is an
 under-cancelled zero, a negative one a lag. The residual capacitance of a
 position is 1 / (2 pi f_z R/2). A step of 0.1 in ``cancel`` moves it by 0.39 pF,
@@ -320,7 +325,7 @@ loads xm9, xm10            4 x 2/32 um        7.5 nA diodes, flicker
 cross-coupled xm7, xm8     2 x 2/32 um        m = 0.5
 NMOS mirrors xm12, xm14    2 x 2/32 um        3.75 nA, 8/1 um cascodes
 PMOS mirrors xm11, xm13    2 x 4/16 um        3.75 nA, 4/1 um cascodes
-Miller capacitor xcc       40 x 40 um         2.4 pF, follower margin
+Miller capacitor xcc       50 x 50 um         3.75 pF, follower margin
 coupling capacitor xcq     26 x 26 um         1 pF
 x and z PMOS               6 x 4/16 um        14.5 nA each at tt, flicker
 x and z NMOS sinks         7 x 1.2/80 um      14.5 nA each at tt, flicker
@@ -351,7 +356,8 @@ Each x node carries about 7.6 pF in the first DDCC of section A, all of whose
 current the z copy repeats: the fb capacitor about 4.7 pF (0.58 C_B, since
 C_TOT/C_B is near 2.4 with the larger pair), the Miller capacitor 2.4 pF and
 the end of R1's body about 0.5 pF (32 Mohm). These are estimates from the
-sizes, not a measurement. The same DDCC in section B sees about 0.35 pF of
+sizes, not a measurement, and they predate the 3.75 pF Miller capacitor, which
+adds about 1.2 pF. The same DDCC in section B sees about 0.35 pF of
 R1 body instead (21 Mohm).
 
 Results
@@ -415,34 +421,45 @@ into ``doc/plots/ddcc_layout.png``.
 .. image:: plots/ddcc_layout.png
 
 The two halves mirror about the vertical axis, with half p on the left. The
-bias, the bulk resistor gate driver and the CMFB amplifier are shared and sit
-below the halves, centred on the axis. From the bottom up, each half holds the
-x and z sinks, the cascodes, the PMOS mirrors in the vdd well, the x and z
-PMOS in the well of its own vddx pin, the input sinks, the loads, the well of
-bulk A, the well of bulk B and two capacitor rows. The wells of bulk A and
-bulk B each hold the four input devices driven from that bulk and the four
-R_L devices whose source and body are that bulk. The cell is 476 um by
-386 um (0.184 mm2).
+bias, the bulk resistor gate driver, the preset inverter and the CMFB amplifier
+are shared and sit below the halves, centred on the axis. From the bottom up,
+each half holds five rows of x and z sinks, twelve rows of input sinks, two
+reset rows (the z reset resistors, switches and bulk preset switches, and the
+PMOS reset switch in a well of its own on z), the cascodes, the PMOS mirrors
+and cancel current source in the vdd well, the x and z PMOS in the well of its
+own vddx pin, two load rows, the well of bulk A, the well of bulk B, the cancel
+row and three capacitor rows. The wells of bulk A and bulk B each hold the
+eight input fingers driven from that bulk and the four R_L devices whose source
+and body are that bulk. The cancel row holds the thick-oxide switch xkb, the
+diode xkd in a well on the cancel gate and the follower xkf in a well on its
+source. The cell is 667 um by 819 um (0.546 mm2), most of it in the 1.2/80 um
+NMOS units and the capacitors.
 
 Every device finger and every m copy is placed as a unit of its own. The
-input fingers of a well alternate in pairs (m1 m4 m4 m1 m1 m4 m4 m1 in well A,
-m3 m2 m2 m3 m3 m2 m2 m3 in well B), so each device of a well has its centroid
-at the middle of the row, and the rows of the two wells line up finger by
-finger. Each row ends in a dummy gate: the poly of a finger over field oxide,
-tied to its well, because a dummy transistor stops the operating point of the
-extracted netlist (see the failure note "DDCC dummy transistors on the bulk
-nodes"). The load, mirror and sink rows are placed in the same order in both
-halves, so every unit faces its twin across the axis, and the units of each
-pair inside a half alternate about the middle of its row. The two C_B of a
-bulk node sit side by side and share one bottom plate. Substrate and well taps
-stand between the units, so every diffusion is within 20 um of a tap.
+input fingers of a well alternate in pairs (m1 m4 m4 m1 m1 m4 m4 m1 m1 m4 m4
+m1 m1 m4 m4 m1 in well A, the same with m3 and m2 in well B), so each device
+of a well has its centroid at the middle of the row, and the rows of the two
+wells line up finger by finger. Each row ends in a dummy gate: the poly of a
+finger over field oxide, tied to its well, because a dummy transistor stops
+the operating point of the extracted netlist (see the failure note "DDCC dummy
+transistors on the bulk nodes"). The load, mirror and sink rows are placed in
+the same order in both halves, so every unit faces its twin across the axis,
+and the units of each pair inside a half alternate about the middle of its
+row (m5 m6 m5, then m6 m5 m6, and so on). The two C_B of a bulk node sit side
+by side and share one bottom plate. Substrate and well taps stand between the
+units. A unit of 40 um or longer also gets a tap strip along its whole length
+below it, so every diffusion is within 20 um of a tap. The two 5 Mohm rhigh
+resistors lie on their side with both ends towards the axis.
 
 The wiring is drawn by a few helpers. Every row has a channel of Metal2 tracks
 below it for sources and drains and one above it for gates, with one track a
-net, and each pin reaches its track by a Metal1 stub. Nets that leave a row
-run on Metal3 lanes in a spine next to the axis, in the order of
-``HALF_LANES``, where supplies and bias lines separate the high-impedance
-nets. The capacitor rows use Metal4 tracks and Metal5 stubs in the same way.
+net, and each pin reaches its track by a Metal1 stub. Two high-impedance
+tracks are never neighbours: a supply or bias track stands between them, or
+else an empty track. Nets that leave a row run on Metal3 lanes in a spine next
+to the axis, in the order of ``HALF_LANES``, where supplies and bias lines
+separate the high-impedance nets. The cancel group of each half takes the
+other half's x (``xo`` in the script) through a Metal2 bridge under the
+halves. The capacitor rows use Metal4 tracks and Metal5 stubs in the same way.
 Every port is labelled on Metal3 in the top cell.
 
 To change the circuit, you edit the script in three places:
@@ -502,16 +519,23 @@ DRC errors, kit deck                   0                                0
 LVS                                    match
 N+ beyond tie reach (rule script)      0                                0
 wide-metal spaces (rule script)        0                                0
-extracted wiring capacitance           3908 fF
-follower phase margin                  52.0 deg   51.2 deg   63.6 deg   55 deg
-follower unity-gain frequency          4.74 kHz   4.25 kHz   3.45 kHz
-follower phase margin, schematic       56.1 deg   55.3 deg   65.7 deg   55 deg
+planted fault (packed capacitors)      caught
+extracted wiring capacitance           11669 fF
+follower phase margin                  59.2 deg   none       73.7 deg   55 deg
+follower unity-gain frequency          1.80 kHz   none       1.24 kHz
+follower phase margin, schematic       61.7 deg   none       75.0 deg   55 deg
 ====================================== ========== ========== ========== ========
 
-The margin is the same at codes 0 and 31 to 0.01 deg. It misses the limit at
-tt and slow, because the wiring adds about 100 fF to each of n1 and n2 and
-215 fF to the gain node (see the failure note "DDCC follower margin lost to
-wiring"). The row is listed in ``signoff/pending``.
+The margin is the same at codes 0 and 31 to 0.01 deg. The whole run takes
+about 4.5 minutes. The row has no figure at slow, because ngspice finds no
+operating point there, on the schematic as well as on the extracted netlist
+(see the failure note "DDCC follower bench at slow with the zero cancel"). The
+row is listed in ``signoff/pending`` for that reason. The wiring adds about
+240 fF to n1, 220 fF to n2 and 215 fF to the gain node. Much of it follows the
+gate area of the 2/32 um loads and of the x and z PMOS (see the failure note
+"DDCC follower margin lost to wiring"), and the Miller capacitor of 3.75 pF
+holds the margin with it. The attempts are recorded in the attempts document,
+section DDCC follower margin.
 
 Open items
 ----------
@@ -522,7 +546,12 @@ These targets are still missed:
   gives the parts and the floor that neither current nor device area within
   0.8 uW and about 0.8 mm2 removes.
 - The unity-gain frequency is 1.7 kHz to 2.4 kHz against 10 kHz. The larger
-  loads, mirrors and Miller capacitor lower it.
+  loads, mirrors and Miller capacitor lower it. These filter figures predate
+  the 3.75 pF Miller capacitor, with which the follower bench gives 1.80 kHz
+  at tt on the extracted DDCC against 2.66 kHz on the schematic with 2.4 pF.
+- The follower bench finds no operating point at slow since the zero cancel
+  was added (see the failure note "DDCC follower bench at slow with the zero
+  cancel").
 - The DC weight of y1 against y2 at fast is 0.942 at 0.01 Hz against 0.970 in
   the band. The larger pair devices leak more into the bulks (0.952 with the
   20 um resistors) and the longer resistors let that leakage weigh more.

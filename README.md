@@ -52,8 +52,9 @@ CI prints.
 The logic's slack comes from the kit's own 1.08 V and 1.32 V libraries, not from the IP's
 supply. The calibration on the model and the model's agreement are not built yet. The DDCC is
 drawn and checked in `signoff/ddcc.toml` (DRC clean, LVS match, the project's rule script at
-0), where its follower margin on the extracted layout is 52.0 deg at tt, 51.2 deg at slow and
-63.6 deg at fast against 55 deg, a pending row. The filter's configuration does not take the
+0), where its follower margin on the extracted layout is 59.2 deg at tt and 73.7 deg at fast
+against 55 deg. At slow the follower bench finds no operating point, on the schematic too, so
+the row is pending. The filter's configuration does not take the
 drawn DDCC yet. Figures per corner are in `build/signoff/taifilt/spec/table.md` after a run,
 and the reasons for each miss in Attempts on missed rows.
 
