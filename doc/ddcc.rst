@@ -527,11 +527,11 @@ follower phase margin, schematic       61.7 deg   none       75.0 deg   55 deg
 ====================================== ========== ========== ========== ========
 
 The margin is the same at codes 0 and 31 to 0.01 deg. The whole run takes
-about 4.5 minutes. The row has no figure at slow, because ngspice finds no
+about 4 minutes (218 s). The row has no figure at slow, because ngspice finds no
 operating point there, on the schematic as well as on the extracted netlist
 (see the failure note "DDCC follower bench at slow with the zero cancel"). The
 row is listed in ``signoff/pending`` for that reason. The wiring adds about
-240 fF to n1, 220 fF to n2 and 215 fF to the gain node. Much of it follows the
+240 fF to n1, 220 fF to n2 and 215 fF to the gain node. Part of it follows the
 gate area of the 2/32 um loads and of the x and z PMOS (see the failure note
 "DDCC follower margin lost to wiring"), and the Miller capacitor of 3.75 pF
 holds the margin with it. The attempts are recorded in the attempts document,
