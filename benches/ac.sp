@@ -47,11 +47,12 @@ echo "rail_offset_v = $&rail_v"
 echo "out_cm_offset_v = $&out_cm_v"
 
 * report each DDCC's bulks against vcm
+* The DDCC is extracted flat, so a net inside a half is named xhalfp_bulka.
 foreach section a b
   foreach position 1 2
     foreach half p n
       foreach bulk a b
-        let bulk_mv = 1000*(v(xfilter.x{$section}.xd{$position}.xhalf{$half}.bulk{$bulk}) - v(vcm))
+        let bulk_mv = 1000*(v(xfilter.x{$section}.xd{$position}.xhalf{$half}_bulk{$bulk}) - v(vcm))
         echo "bulk_{$section}{$position}_{$half}{$bulk}_mv = $&bulk_mv"
       end
     end

@@ -145,20 +145,20 @@ xhalfn vdd vsrc vss vddxn vcm y1n y2n fbn xn zn rlg preset preset_n ibias vbnc v
 * The loop holds bulk B at the same level as bulk A, so C_B of y2 passes the y1 signal
 * on to the y2 node, which in the first DDCC of a section is the section's output. The
 * follower takes that back through xky.
-.param cancel_side=73.5u cancel=1.02 cancel_y=0.445
+.param cancel_side=73.5u cancel=1.34 cancel_y=0.445
 xkgp xn kgatep cap_cmim w=52u l=26u $ 2 pF, small against the follower gate leakage
 xkbp kgatep preset vss vss sg13_hv_nmos w=0.3u l=1u $ thick oxide: shorts the gate in preset, over 200 Gohm after it
 xkdp vss vss kgatep kgatep sg13_lv_pmos w=0.3u l=40u $ 12 to 700 Gohm at the leakage current
 xkfp vss kgatep kfollowp kfollowp sg13_lv_pmos w=1u l=1u $ own well on the source for a gain near 1
 xksp kfollowp vbcp vdd vdd sg13_lv_pmos w=1u l=16u m=3 $ 7.5 nA, three CMFB source units
-xkcp zp kfollowp cap_cmim w={cancel_side} l={cancel_side*cancel} $ cancel times the C_B unit
+xkcp zp kfollowp cap_cmim w={cancel_side} l={cancel_side*cancel/2} m=2 $ cancel times the C_B unit, in two under the kit's largest MIM
 xkyp kfollowp y2p cap_cmim w={cancel_side} l={cancel_side*cancel_y} $ C_B times its share of the bulk node
 xkgn xp kgaten cap_cmim w=52u l=26u
 xkbn kgaten preset vss vss sg13_hv_nmos w=0.3u l=1u
 xkdn vss vss kgaten kgaten sg13_lv_pmos w=0.3u l=40u
 xkfn vss kgaten kfollown kfollown sg13_lv_pmos w=1u l=1u
 xksn kfollown vbcp vdd vdd sg13_lv_pmos w=1u l=16u m=3
-xkcn zn kfollown cap_cmim w={cancel_side} l={cancel_side*cancel}
+xkcn zn kfollown cap_cmim w={cancel_side} l={cancel_side*cancel/2} m=2
 xkyn kfollown y2n cap_cmim w={cancel_side} l={cancel_side*cancel_y}
 
 .ends ddcc

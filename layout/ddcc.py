@@ -90,7 +90,7 @@ HALF_CAPS = {
     "cbf": (73.5, 73.5, "fb", "bulkb"),
     "cc": (50, 50, "gain", "x"),
     "cq": (26, 26, "gain", "quasi"),
-    "kc": (73.5, 74.97, "z", "kfollow"),
+    "kc": (73.5, 49.245, "z", "kfollow"),
     "ky": (73.5, 32.71, "kfollow", "y2"),
     "kg": (52, 26, "xo", "kgate"),
 }
@@ -168,7 +168,7 @@ HALF_ROWS = [
 ]
 
 # Capacitor rows of a half from the bottom up; a group between bars shares its bottom plate
-HALF_CAP_ROWS = ["cb1 cb3 | cc", "cb2 cbf | cq", "kc | ky | kg"]
+HALF_CAP_ROWS = ["cb1 cb3 | cc", "cb2 cbf | cq", "kc kc | ky | kg"]
 
 SHARED_ROWS = [
     [("bias1", [(None, "T mb T mb T mbp T mbc T")])],
