@@ -20,17 +20,6 @@ xload 0 outp outn output_load
 .control
 set num_threads=1
 
-* find the operating point, and retry with a coarser pivot setting if Newton fails
-* The first setting is the configuration's own. The operating point of the filter
-* converges with one of the two, depending on the corner and the code.
-option pivtol=1e-20 pivrel=1e-6
-op
-if length(vdd) = 0
-  echo "operating point: no convergence, retrying with pivtol=1e-13 pivrel=1e-3"
-  option pivtol=1e-13 pivrel=1e-3
-  op
-end
-
 * sweep a differential DC input both ways
 dc vd -0.02 0.02 0.04
 let dc_gain = (v(outp)[1]-v(outn)[1]-v(outp)[0]+v(outn)[0])/0.04

@@ -23,17 +23,6 @@ xload 0 outp outn output_load
 .control
 set num_threads=1
 
-* find the operating point, and retry with a coarser pivot setting if Newton fails
-* The first setting is the configuration's own. The operating point of the filter
-* converges with one of the two, depending on the corner and the code.
-option pivtol=1e-20 pivrel=1e-6
-op
-if length(vdd) = 0
-  echo "operating point: no convergence, retrying with pivtol=1e-13 pivrel=1e-3"
-  option pivtol=1e-13 pivrel=1e-3
-  op
-end
-
 * average the quiescent current over a short settled transient
 tran 10u 2m
 meas tran iq_p avg i(vsupplyp) from=1m to=2m

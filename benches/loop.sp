@@ -26,15 +26,6 @@ foreach code 0 31
   alterparam trim_code = $code
   reset
 
-  * find the operating point, and retry with a coarser pivot setting if Newton fails
-  option pivtol=1e-20 pivrel=1e-6
-  op
-  if length(vdd) = 0
-    echo "operating point: no convergence at code $code, retrying with pivtol=1e-13 pivrel=1e-3"
-    option pivtol=1e-13 pivrel=1e-3
-    op
-  end
-
   * inject differentially at the feedback inputs
   alter @vinjectp[acmag] = 0.5
   alter @vinjectn[acmag] = 0.5

@@ -18,17 +18,6 @@ xload 0 outp outn output_load
 .control
 set num_threads=1
 
-* find the operating point, and retry with a coarser pivot setting if Newton fails
-* The first setting is the configuration's own. The operating point of the filter
-* converges with one of the two, depending on the corner and the code.
-option pivtol=1e-20 pivrel=1e-6
-op
-if length(vdd) = 0
-  echo "operating point: no convergence, retrying with pivtol=1e-13 pivrel=1e-3"
-  option pivtol=1e-13 pivrel=1e-3
-  op
-end
-
 * integrate the noise of the band
 noise v(outp,outn) vd dec 20 1 150 1
 setplot noise2

@@ -21,17 +21,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* find the operating point, and retry with a coarser pivot setting if Newton fails
-* The first setting is the configuration's own. The operating point of the filter
-* converges with one of the two, depending on the corner and the code.
-option pivtol=1e-20 pivrel=1e-6
-op
-if length(vdd) = 0
-  echo "operating point: no convergence, retrying with pivtol=1e-13 pivrel=1e-3"
-  option pivtol=1e-13 pivrel=1e-3
-  op
-end
-
 * break the loop at the regulator's sense input
 ac dec 40 1 100meg
 let loop_gain = -v(vsrc)/v(sense)

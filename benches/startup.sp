@@ -35,20 +35,10 @@ set wr_vecnames
 * settle against the operating point of the same sample, in both modes
 * Cap the step at 5 us. At 20 us the slow corner stops on a timestep too small just after
 * the supply ramp.
-* find the operating point, and retry with a coarser pivot setting if Newton fails
-* The first setting is the configuration's own. The operating point of the filter
-* converges with one of the two, depending on the corner and the code.
-option pivtol=1e-20 pivrel=1e-6
 op
-if length(vdd) = 0
-  echo "operating point: no convergence, retrying with pivtol=1e-13 pivrel=1e-3"
-  option pivtol=1e-13 pivrel=1e-3
-  op
-end
-set operating = $curplot
 tran 10u 12m 0 5u
-let common = (v(outp)+v(outn))/2 - v(xtop.vcm) - (({$operating}.v(outp)+{$operating}.v(outn))/2 - {$operating}.v(xtop.vcm))
-let differential = v(outp) - v(outn) - ({$operating}.v(outp) - {$operating}.v(outn))
+let common = (v(outp)+v(outn))/2 - v(xtop.vcm) - ((op1.v(outp)+op1.v(outn))/2 - op1.v(xtop.vcm))
+let differential = v(outp) - v(outn) - (op1.v(outp) - op1.v(outn))
 wrdata startup.dat common differential
 .endc
 .end

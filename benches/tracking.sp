@@ -24,15 +24,6 @@ set wr_vecnames
 foreach code 10 1 2 4 8 16
   alterparam trim_code = $code
   reset
-
-  * find the operating point, and retry with a coarser pivot setting if Newton fails
-  option pivtol=1e-20 pivrel=1e-6
-  op
-  if length(vdd) = 0
-    echo "operating point: no convergence at code $code, retrying with pivtol=1e-13 pivrel=1e-3"
-    option pivtol=1e-13 pivrel=1e-3
-    op
-  end
   ac dec 40 0.5 2k
   let gain_db = db(v(outp)-v(outn))
   wrdata tracking_$code gain_db

@@ -36,14 +36,29 @@ Cutoff at every corner and under mismatch
      - Typical 150.49 Hz at code 10 and the 8 mismatch samples 148.2 to 153.7 Hz (both met).
        Slow reads 121.1 Hz at code 0 and fast 188.6 Hz at code 31. At 0.45 V (stretch row)
        typical reads 152.0 Hz.
+   * - 5
+     - Zero cancel and 13 fixed bank units, so the filter spans 2.0 to 1 as the replica does
+       (see Trim span). ``filter_scale`` 0.4473, damping 0.9 and 0.918. Schematic, with
+       ``signoff sim signoff/taifilt.toml cutoff --samples 0`` at each corner.
+     - 150.9 Hz at tt (code 10), 132.6 Hz at slow (code 0), 173.1 Hz at fast (code 31), so
+       6.0 % low and 8.9 % high.
+   * - 6
+     - Extracted DDCC with the 3.75 pF Miller capacitor, cancel 1.34, damping 0.81 and
+       0.8262, ``filter_scale`` 0.4107, which puts tt a little below 150 Hz to balance the
+       two misses of attempt 5.
+     - See the sign-off run in the README's results table.
 
 The 5.3 Hz of attempt 3 was the -3 dB point taken against a gain shelf of +5.8 dB below 3 Hz,
 which attempt 4 removed. What remains at slow and fast is the trim's reach. The search ends at
 the end codes there, as the expected codes (0 and 31) from each corner's own replica units say.
 The kit's RC spreads 2.39 to 1 between those corners, while the trim spans 2.0 to 1 by the
-specification and 1.65 to 1 in this filter, because the DDCC copies capacitive x current to z,
-which acts like about 17 fixed units. Even with the full 2.0 span and the best centring, slow
-and fast would end 9 % out. The row therefore stays pending at slow and fast with these figures.
+specification. Since attempt 5 the filter spans the full 2.0 to 1, because the zero cancel takes
+the capacitive x current back out of z. With the trim centred on tt, the end codes leave a factor
+of the square root of 2.39/2.0, 1.093, on each side, so slow can reach no higher than about
+137 Hz and fast no lower than about 164 Hz, 2.7 % and 3.1 % outside the specification's 141 to
+159 Hz. The filter's own spread over the corners (the follower's excess phase raises Q, and with
+it the cutoff, at fast) adds to that, which attempts 5 and 6 show. The row therefore stays
+pending at slow and fast with the best figures of these attempts.
 
 DC gain, THD and noise
 ----------------------
@@ -200,6 +215,15 @@ Every figure is the ``zero`` bench (code 31), schematic, in the order A1, A2, B1
        follower, top plate of the coupling on x, xky, 1 ohm z sense.
      - 33.0, -351, 59.8 and 146 kHz at tt, 44.9, 137, 85.3 and 99.5 kHz at slow, 20.9,
        -398, 30.6 and 74.6 kHz at fast (met). A negative figure is a lag.
+   * - 4
+     - Extracted DDCC with the 3.75 pF Miller capacitor, which adds about 1.2 pF to x. With
+       the cancel still at 1.02 the ``zero`` bench read 3.84, 9.85, 5.29 and 5.56 kHz at tt.
+       Hand runs of the generated tt deck with the cancel capacitor at 1.15, 1.3, 1.45 and
+       1.6 units gave a reciprocal zero that falls linearly with the cancel and crosses zero
+       between 1.33 and 1.36 for all four. The cancel is now 1.34 units, drawn as two
+       capacitors under the kit's largest MIM area.
+     - -184, -136, 73.8 and 103 kHz at tt (``signoff sim signoff/taifilt.toml zero --corner
+       tt``, extracted).
 
 Shape and stopband
 ------------------
@@ -230,6 +254,63 @@ the measured fc, and the response at 10 fc at least 70 dB below the gain at 10 H
        and 81.4 dB at fast (code 31). At slow the search ends at code 0, and the AC run
        falls back to a transient operating point with every pivot setting, so no figure
        is measured there. The ``ac`` bench at slow and code 0 gives 0.56 dB and 79.6 dB.
+   * - 4
+     - The 8 pF C_B retune of the zero cancel left 1.17 dB at tt. Hand runs of the
+       generated ``ac`` deck at tt and code 10 put the best damping at 0.9 and 0.918 (0.23 dB
+       there), and ``filter_scale`` 0.4473 re-centred the cutoff. Schematic, cutoff bench
+       with ``--samples 0`` at each corner.
+     - 0.56 dB and 71.7 dB at tt (code 10), 0.76 dB and 68.9 dB at slow (code 0), 3.09 dB
+       and 78.9 dB at fast (code 31). The sections' Q, read at the -90 deg point, rise from
+       0.567 and 1.348 at tt to 0.637 and 1.459 at fast, which the follower's smaller
+       unity-gain frequency at 70 C explains. Each section also has a floor near -33 dB
+       from 1 kHz to 5 kHz, where the follower of the next DDCC no longer holds the y2
+       node against the C_B feedthrough, and at slow that floor sets the figure at 10 fc.
+   * - 5
+     - Extracted DDCC (3.75 pF Miller capacitor, cancel 1.34). Hand runs of the generated
+       ``ac`` deck at tt, code 10, put the best damping near 0.90 times that of attempt 4
+       (0.61 dB at 0.91, 1.02 dB at 0.895). Damping 0.81 and 0.8262.
+     - See the sign-off run in the README's results table.
+
+Neither the Q rise at fast nor the floor at slow yields to Rq or the cancel. Both come from
+the follower's unity-gain frequency of 1.2 kHz to 2.7 kHz, against 10 kHz in the plan, and need
+more current in the DDCC or a smaller Miller capacitor, which the follower margin does not
+allow. The rows stay pending where they miss.
+
+Start-up under mismatch
+-----------------------
+
+The output must settle within 10 ms of the supply ramp in each of four mismatch samples at tt,
+against the operating point of the same sample. Every figure is ``signoff sim
+signoff/taifilt.toml startup --corner tt --samples 4``, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Result
+   * - 1
+     - Bulk preset switches and the integrator reset to mid-supply (see the failure note
+       "Preset without effect at the slow corner").
+     - 2 of 4 samples unsettled at 12 ms, the common mode -8.8 and +10 mV from vcm.
+   * - 2
+     - CMFB pair 8/16 um and its mirrors 4/16 um, against the CMFB offset.
+     - 2 of 4 unsettled, the common mode -6.1 and +4.4 mV from vcm, the differential output
+       1.4, 5.1, 0 and -2.2 mV from its operating point.
+   * - 3
+     - The bench measured the common mode against vcm, so a static CMFB offset of a few mV
+       read as a start-up that never settles. It now takes the common mode against the
+       operating point of the same sample, as the row defines, and the ``powerup`` bench
+       still prints the output common-mode offset.
+     - Common mode within 0.7 mV of its operating point from 4 ms in all four. The
+       differential output of samples 2 and 3 stays 10.6 and -6.6 mV from the operating
+       point at 12 ms, and it moves by less than 2 mV over the last 8 ms, so the drift is
+       set by the R_L conductances of the bulks with time constants of seconds.
+
+The row stays pending at 2 of 4 samples. The bulks start at the average of their inputs, but
+under mismatch the operating point of each bulk is set by the leakage of its R_L devices and
+junctions, which the preset cannot know. Closing it needs R_L devices of lower resistance, which
+raise the noise, or an offset that the filter tolerates at start-up.
 
 DDCC follower margin
 --------------------

@@ -290,10 +290,12 @@ output devices, size it from the x-node capacitance:
   of the Miller capacitor, plus 0.3 to 0.6 pF of device and rhigh capacitance.
 * ``cancel_y`` = (C_B over the bulk node's total capacitance) / 0.978, 0.445 now.
 
-Note that ``cancel`` = 1.02 was sized with a Miller capacitor of 2.4 pF. The
-3.75 pF capacitor that the drawn DDCC needs for its follower margin adds about
-1.2 pF to C_x, about 0.3 in ``cancel``, and the ``zero`` bench has not been
-rerun on it.
+``cancel`` was 1.02 with a Miller capacitor of 2.4 pF. The 3.75 pF capacitor
+that the drawn DDCC needs for its follower margin, and the wiring of x, moved
+it to 1.34, found with the ``zero`` bench on the extracted DDCC (see Attempts
+on missed rows, Integrator zero). At 1.34 C_B units the capacitor is larger
+than the kit's largest MIM (75 x 75 um), so it is drawn as two in parallel
+(``m=2``).
 
 Then run the ``zero`` bench at slow, tt and fast. A positive figure is an
 under-cancelled zero, a negative one a lag. The residual capacitance of a

@@ -2,7 +2,8 @@ Design review
 =============
 
 Before design work, the plan was read against the requirement alone to find faults that can be
-shown with a concrete case. A second reading of the plan added four more cases. Each case
+shown with a concrete case. A second reading of the plan added four more cases, and a review of the revision after
+the first transistor run added the third table. Each case
 below gives the failing case, its severity, what the design does about it and the run that
 covers it. Bench names are those of the sign-off configuration (signoff/taifilt.toml), run with
 ``signoff sim signoff/taifilt.toml BENCH --corner CORNER`` or as part of ``make test``.
@@ -113,9 +114,9 @@ Second reading
      - serious
      - The DDCC is drawn and has its configuration of kind analog (signoff/ddcc.toml), with
        DRC, LVS and its follower margin on the extracted netlist. The filter's configuration
-       does not take the drawn DDCC yet, so the cutoff row stays pending until the cutoff
-       bench runs on the extracted netlist.
-     - pending list (ddcc_layout)
+       gives the DDCC its layout key, so every filter bench, the cutoff rows included, runs
+       on the extracted DDCC.
+     - signoff/ddcc.toml; every bench of signoff/taifilt.toml
    * - The search logic's supply is not defined, and its timing would be checked only in the
        kit's 1.2 V libraries.
      - serious
@@ -124,3 +125,73 @@ Second reading
        own supply, but ngspice does not yet get past the release of rst_n, so the case is still
        open.
      - gates at every corner (project rows gates_cycles and gates_code), listed as pending
+
+Revision after the first transistor run
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1 floats between xp and xn, so each side sees R1/2 and the integrator zero sits near
+       860 Hz, not 430 Hz. The zero droops the passband (-1.47 dB at 0.75 fc), lifts the
+       stopband (-58.9 dB at 10 fc), shortens the trim span to 1.65 and adds a cutoff error
+       that the replica cannot see, about 5 % at the trim ends for a zero at 10 fc.
+     - serious
+     - A cancelling current into z (see DDCC, Zero cancel) puts the residual zero of every
+       integrator above 70 kHz at tt on the extracted DDCC, and the banks' fixed units were
+       lowered so that the trim spans 2.0 to 1 in the filter as in the replica.
+     - zero bench; butterworth_shape, stopband_attenuation and replica_tracking at every
+       corner
+   * - The fb capacitor alone breaks the C_x target. The loop holds the fb bulk near 0.435 x,
+       so C_B draws 0.565 C_B s x, 2.3 pF at 4 pF, before compensation and rhigh body
+       capacitance. A lower R alone would need 12 Mohm and about 1,440 pF of cmim.
+     - serious
+     - The cancel capacitor is a multiple of the C_B unit, driven from a follower of the
+       other half's x whose own current is not copied to z, so it adds no zero to the next
+       integrator. The Miller capacitor's share is cancelled by the same device (cancel 1.34
+       units with 3.75 pF).
+     - the same rows
+   * - A class-AB quiescent current of 3 to 5 nA puts the output pole near 8.6 kHz at 70 C and
+       breaks the follower margin.
+     - serious
+     - The quiescent current stays near its 15 nA nominal (14.5 nA a branch), and output-stage
+       noise is lowered through R, device area and gm/I instead.
+     - phase_margin at every corner, stages 1 to 4, codes 0 and 31; classab rows
+   * - The noise lines could not be met, and the output stage's share was overstated, so most
+       of A1's 260 uV was flicker and input-pair noise.
+     - serious
+     - Shares held at the filter input (A1 90, B1 80, A2 55, B2 45 uV), with the closing table
+       in DDCC, Noise. C_B 8 pF, input pair 800 um2 a device, longer loads. The total misses
+       at 177 uV after three attempts (Attempts on missed rows).
+     - noise, which prints each DDCC's share; the five largest contributors of A1 and B1 in
+       DDCC, Noise
+   * - With R1 = R2 in section A, z1 carries 1.85 times the input, 92 mV peak a side for
+       200 mVpp, against vcm plus or minus 60 mV at 0.55 V.
+     - minor
+     - R2/R1 in section A is 0.42, the most that the z1 range allows at 0.55 V.
+     - thd at 0.55 V at every corner
+   * - At slow, several benches reached their operating point only through ngspice's transient
+       fallback, and one of them read -131 dB at 0.5 Hz, a dead filter.
+     - blocker
+     - The configuration deselects the transient operating point, so such a run fails with a
+       message. The power-up bench starts the filter from 0 V with no operating point and
+       shows its gain at codes 0, 16 and 31. With the extracted DDCC most benches at slow
+       find no operating point, and with ss transistors at 0.9 V none does on the schematic
+       either. Those runs fail and stay listed.
+     - powerup (project row powerup_gain); every bench, which fails when its operating point
+       does not converge
+   * - THD at fast was 1.17 % at 0.55 V and 1.18 % at 0.9 V with the first output stage.
+     - serious
+     - Longer bulk resistors with a diode partner, larger output devices.
+     - thd at 0.55 V and 0.9 V at every corner
+   * - The DDCC is drawn, and its wiring lowers the follower margin below 55 deg at tt.
+     - serious
+     - Miller capacitor 3.75 pF, high-impedance tracks kept apart. At slow the follower bench
+       of the drawn cell finds no operating point, on the schematic as well.
+     - signoff/ddcc.toml (DRC, LVS, follower margin on the extracted netlist, rule script);
+       every filter bench on the extracted DDCC

@@ -515,6 +515,66 @@ set-reset latch jumped state for one step. The comparator and replica figures ab
 the changed circuit and decks. The whole-circuit benches (cutoff, gates) were not rerun with
 the changed comparator, and the rail at crossing 1 stays open.
 
+Filter at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole filter was run once at each crossing with the ``ac`` deck that ``signoff sim
+signoff/taifilt.toml ac --corner tt`` writes, its ``.lib``, ``.temp`` and ``vdd`` lines
+swapped by hand, at code 10. These runs are on the schematic DDCC with the 2.4 pF Miller
+capacitor, cancel 1.02, ``filter_scale`` 0.4473 and damping 0.9 and 0.918, the revision
+before the DDCC was drawn. They were not repeated on the extracted DDCC. Q is read at the
+-90 deg point of each section, and the shape is the ``butterworth_shape`` measure at code 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - DC gain
+     - fc at code 10
+     - Q of A and B
+     - Shape, 10 fc
+   * - ss, wcs, 0 C, 0.9 V
+     - no operating point
+     -
+     -
+     -
+   * - ss, bcs, 0 C, 0.9 V
+     - no operating point
+     -
+     -
+     -
+   * - ss, bcs, 0 C, 0.55 V
+     - -0.53 dB
+     - 217.0 Hz
+     - 0.608, 1.473
+     - 1.96 dB, 68.7 dB
+   * - ff, bcs, 70 C, 0.55 V
+     - -1.52 dB
+     - 268.7 Hz
+     - 0.783, 1.719
+     - 7.18 dB, 74.7 dB
+   * - ff, wcs, 70 C, 0.55 V
+     - -1.78 dB
+     - 124.2 Hz
+     - 0.678, 1.378
+     - 1.34 dB, 73.9 dB
+   * - ff, wcs, 70 C, 0.9 V
+     - not run
+     -
+     -
+     -
+
+With ss transistors at 0.9 V, source stepping fails near 24 mV of supply and gmin stepping
+fails too, with either pivot setting, gmin at 1e-13 or 1e-14, a 1e14 ohm shunt or without the
+first Newton run. The same holds at slow with 0.9 V, so the thd row at slow with 0.9 V and the
+project's row ``rail_phase_margin_supply`` are listed as not measured there. The power-up bench
+shows the filter alive at slow with 0.9 V, so this is a failure of the DC solver and not a
+second state of the circuit. With ff transistors at 70 C both sections' Q rise by 13 % to 30 %
+over tt, most at 0.55 V, because the follower's unity-gain frequency falls. At code 10 the
+shape misses there by far, and at the code the search would find the miss is smaller but
+not measured. These cases stand in the pending list under ``crossings``, and the tracking of
+the replica with ss or ff transistors and typical passives is not run (``replica_tracking_corners``).
+
 Centring
 --------
 
