@@ -555,21 +555,79 @@ gate area of the 2/32 um loads and of the x and z PMOS (see the failure note
 holds the margin with it. The attempts are recorded in the attempts document,
 section DDCC follower margin.
 
+From the schematic to the extracted DDCC
+----------------------------------------
+
+The filter's configuration gives the DDCC its layout key, so every filter bench runs on the
+netlist that Magic extracts from the drawn cell, and the DDCC has no estimated wire loads. The
+move changed the Miller capacitor (2.4 pF to 3.75 pF, for the follower margin), the cancel
+(1.02 to 1.34 C_B units), the damping (0.9 and 0.918 to 0.81 and 0.8262) and ``filter_scale``
+(0.4473 to 0.4107).
+
+The same filter values on both netlists, ``ac`` at tt and code 10. The schematic column is a
+hand run of the deck that ``signoff sim`` wrote, the extracted one ``signoff sim
+signoff/taifilt.toml ac --corner tt``, both before the cancel and damping were retuned:
+
+==================================== ================ ================
+figure                               schematic        extracted
+==================================== ================ ================
+Miller capacitor, cancel             2.4 pF, 1.02     3.75 pF, 1.02
+cutoff at code 10                    142.7 Hz         151.0 Hz
+Q of section A and B                 0.567, 1.348     0.582, 1.398
+shape, 10 fc                         0.23 dB, 72.1 dB 1.16 dB, 75.0 dB
+residual zeros A1, A2, B1, B2 (kHz)  111, -3027, 70,  3.84, 9.85,
+                                     84               5.29, 5.56
+==================================== ================ ================
+
+The larger Miller capacitor and the wiring of x raised C_x by about 1.3 pF, which brought the
+zeros down to a few kHz and lifted the cutoff. With the cancel at 1.34 the ``zero`` bench reads
+-184, -136, 73.8 and 103 kHz at tt on the extracted DDCC. The smaller unity-gain frequency of
+the follower (1.6 kHz at tt, 1.0 kHz at fast in the ``loop`` bench) raises both sections' Q, so
+the damping came down by 10 %.
+
+Rows of the last schematic runs against the CI run on the extracted DDCC (README, Results):
+
+========================= ============================== ==============================
+row                       schematic                      extracted
+========================= ============================== ==============================
+cutoff, tt / fast         150.9 / 173.1 Hz               150.6 / 178.5 Hz
+cutoff, slow              132.6 Hz (code 0)              no operating point
+butterworth_shape, tt     0.56 dB                        0.72 dB
+butterworth_shape, fast   3.09 dB                        6.03 dB
+stopband, tt / fast       71.7 / 78.9 dB                 72.4 / 84.3 dB
+noise, tt                 177.0 uV                       184.3 uV
+THD, fast 0.55 / 0.9 V    0.55 / 0.69 %                  0.52 / 0.63 %
+follower margin, tt       62.9 deg (lowest stage)        67.1 deg (lowest stage)
+DC gain, tt               -0.58 dB                       -0.54 dB
+========================= ============================== ==============================
+
+The schematic cutoff and shape figures come from ``signoff sim signoff/taifilt.toml cutoff
+--samples 0`` at each corner with the schematic filter of attempt 4 in Attempts on missed
+rows, Shape and stopband, and the others from the Results table above. At slow, and in a few
+tt runs (the power bench, the class-AB runs of stages 2 and 4, the mismatch samples of the
+start-up bench), ngspice finds no DC operating point of the extracted filter, and those rows
+are listed as not measured.
+
 Open items
 ----------
 
 These targets are still missed:
 
-- The filter noise is 177.0 uV at tt against 150 uV. The noise table above
-  gives the parts and the floor that neither current nor device area within
-  0.8 uW and about 0.8 mm2 removes.
-- The unity-gain frequency is 1.7 kHz to 2.4 kHz against 10 kHz. The larger
-  loads, mirrors and Miller capacitor lower it. These filter figures predate
-  the 3.75 pF Miller capacitor, with which the follower bench gives 1.80 kHz
-  at tt on the extracted DDCC against 2.66 kHz on the schematic with 2.4 pF.
-- The follower bench finds no operating point at slow since the zero cancel
-  was added (see the failure note "DDCC follower bench at slow with the zero
-  cancel").
+- The filter noise is 184.3 uV at tt on the extracted DDCC against 150 uV.
+  The noise table above gives the parts and the floor that neither current
+  nor device area within 0.8 uW and about 0.8 mm2 removes.
+- The follower's unity-gain frequency is 1.3 kHz to 1.6 kHz at tt and about
+  1 kHz at fast in the filter (``loop``), against 10 kHz in the plan. The
+  DDCC bias is a fixed 10 nA, so gm falls with temperature, and at fast the
+  sections' Q rise by 30 % to 40 % and the shape misses by 5 dB. More current
+  in the output stage and the pair, or a bias that rises with temperature,
+  would let the Miller capacitor shrink again.
+- ngspice finds no DC operating point of the extracted filter at slow, nor
+  of the follower bench at slow on either netlist, since the zero cancel was
+  added (see the failure note "DDCC follower bench at slow with the zero
+  cancel"). Removing the cancel follower lets the slow deck converge. Its gate
+  node is held only by fA leakage at 0 C, so a defined DC path for that gate
+  is the next change to try.
 - The DC weight of y1 against y2 at fast is 0.942 at 0.01 Hz against 0.970 in
   the band. The larger pair devices leak more into the bulks (0.952 with the
   20 um resistors) and the longer resistors let that leakage weigh more.

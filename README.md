@@ -18,45 +18,52 @@ and all four integrators share.
 
 ## Results
 
-The figures below come from `signoff run signoff/taifilt.toml` on this revision (`make test`),
-with every block simulated from its schematic and estimated wire loads. No block is drawn yet,
-so no figure comes from an extracted layout, and the Verilog-A model is not built, so none comes
-from the model. Corners: tt (0.6 V, 27 C), slow (ss, wcs passives, 0.55 V, 0 C) and fast (ff,
-bcs passives, 0.9 V, 70 C). Rows that are missed or not built stand in `signoff/pending`, which
-CI prints.
+The figures below come from `signoff run signoff/taifilt.toml` and `signoff run signoff/ddcc.toml`
+in CI on a clean clone of this revision (`make test`). The DDCC is drawn, and every filter
+bench runs on its extracted netlist (source "extracted"). The bias block, trim banks, replica,
+threshold divider and comparator are simulated from their schematics with estimated wire
+loads. The Verilog-A model is not built, so no figure comes from the model. Corners: tt (0.6 V,
+27 C), slow (ss, wcs passives, 0.55 V, 0 C) and fast (ff, bcs passives, 0.9 V, 70 C). Rows
+that are missed or not measured stand in `signoff/pending`, which CI prints, with the reason.
 
 | row | limit | figure | where | source | state |
 |---|---|---|---|---|---|
-| cutoff_typical | 141 to 159 Hz | 150.5 Hz, code 10 | tt | schematic | met |
-| cutoff | 141 to 159 Hz | 121.1 (slow, code 0) to 188.6 Hz (fast, code 31) | all | schematic | pending |
-| cutoff_mismatch | 141 to 159 Hz | 148.2 to 153.7 Hz, 8 samples | tt | schematic | met |
-| cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 152.0 Hz at tt, 76.0 at slow, 204.5 at fast | all | schematic | printed |
-| dc_gain | -3 to 0 dB | -0.55 to -0.51 dB | all | schematic | met |
-| thd | 1 % | 0.005 to 1.18 %, worst at fast | all, 0.55 and 0.9 V | schematic | pending |
-| noise | 150 uV | 348.6 uV | tt | schematic (.noise estimate) | pending |
-| phase_margin | 55 deg | 62.4 to 83.7 deg, slow stage 4 not measured | all, stages 1 to 4, codes 0 and 31 | schematic | pending |
-| cmfb_phase_margin | 55 deg | 69.9 to 90.0 deg, slow stage 4 not measured | all, stages 1 to 4, codes 0 and 31 | schematic | pending |
-| rail_phase_margin | 55 deg | 62.2 to 70.3 deg | all | schematic | met |
-| classab_iq_p, classab_iq_n | 0.5 to 2 | 0.71 to 1.24 | all, stages 1 to 4 | schematic | met |
-| classab_iq_p_mismatch, classab_iq_n_mismatch | 0.5 to 2 | 0.70 to 1.29 | tt, 8 samples | schematic | met |
-| power | 1.0 uW | 0.482 uW | tt | schematic | met |
-| startup | 10 ms | 1.9 to 8.0 ms | all | schematic | met |
+| cutoff_typical | 141 to 159 Hz | 150.6 Hz, code 10 | tt | extracted | met |
+| cutoff | 141 to 159 Hz | 150.6 (tt), 178.5 Hz (fast, code 31); no operating point at slow (132.6 Hz, code 0, on the schematic) | all | extracted | pending |
+| cutoff_mismatch | 141 to 159 Hz | 149.3 to 154.2 Hz, 8 samples | tt | extracted | met |
+| cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 152.0 (tt), 62.9 (slow), 191.0 Hz (fast) | all | extracted | printed |
+| dc_gain | -3 to 0 dB | -0.54 dB at tt; slow not measured | all | extracted | pending |
+| thd | 1 % | 0.024 % (tt, 0.55 V), 0.52 and 0.63 % (fast); slow not measured | all, 0.55 and 0.9 V | extracted | pending |
+| noise | 150 uV | 184.3 uV (A1 107, A2 56, B1 121, B2 65) | tt | extracted (.noise estimate) | pending |
+| phase_margin | 55 deg | 67.1 to 83.8 deg at tt and fast; slow not measured | all, stages 1 to 4, codes 0 and 31 | extracted | pending |
+| cmfb_phase_margin | 55 deg | 83.1 to 90.6 deg at tt and fast; slow not measured | same | extracted | pending |
+| rail_phase_margin | 55 deg | 65.0 (tt), 59.1 deg (fast); slow not measured | all | extracted load | pending |
+| classab_iq_p, classab_iq_n | 0.5 to 2 | 1.04 (tt), 1.30 (fast); tt stages 2 and 4 and slow not measured | all, stages 1 to 4 | extracted | pending |
+| classab mismatch rows | 0.5 to 2 | 0.94 to 1.16 | tt, 8 samples | extracted | met |
+| power | 1.0 uW | not measured on the extracted DDCC (0.544 uW on the schematic) | tt | extracted | pending |
+| startup | 10 ms | 1.08 (tt), 7.26 ms (fast); slow not measured | all | extracted | pending |
+| powerup_gain (own row) | -3 to 0 dB | -0.27 to -0.81 dB at codes 0, 16, 31 | all | extracted | met |
+| butterworth_shape (own row) | 1 dB | 0.72 (tt), 6.03 dB (fast); slow not measured | all | extracted | pending |
+| stopband_attenuation (own row) | 70 dB | 72.4 (tt), 84.3 dB (fast); slow not measured | all | extracted | pending |
+| replica_tracking (own row) | +/-1.5 % | -1.87 to +0.22 % at fast; slow not measured | all | extracted | pending |
+| startup_mismatch (own row) | 10 ms | 2 of 4 samples not settled at 12 ms | tt, 4 samples | extracted | pending |
+| rail_phase_margin_supply (own row) | 55 deg | no operating point at slow with 0.9 V | all, 0.55 and 0.9 V | extracted load | pending |
 | cal_cycles, cal_code, model_agreement | 224 cycles, +/-1 code, +/-3 % | not built | all | model | pending |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns | tt | RTL in Icarus | met |
 | setup and hold slack, slow and fast | 0 ns | setup 18310 ns, hold 0.322 (slow) and 0.078 ns (fast) | kit libraries | routed logic | met |
 | route_drc, route_antenna | 0 | 0, 0 | - | routed logic | met |
-| replica_tracking (own row) | +/-1.5 % | -82.3 to +3.7 % | all | schematic | pending |
-| startup_mismatch (own row) | 10 ms | not settled in 12 ms | tt, 4 samples | schematic | pending |
 | gates_cycles, gates_code (own rows) | 224 cycles, +/-1 code | not measured, ngspice stops | all | routed logic on transistors | pending |
+| ddcc_phase_margin (ddcc) | 55 deg | 60.0 (tt), 74.6 deg (fast); slow not measured | tt, slow, fast | extracted | pending |
+| DRC, LVS, own rule rows (ddcc) | 0 errors, match, 0 | 0, match, 0 and 0 | - | layout | met |
 
-The logic's slack comes from the kit's own 1.08 V and 1.32 V libraries, not from the IP's
-supply. The calibration on the model and the model's agreement are not built yet. The DDCC is
-drawn and checked in `signoff/ddcc.toml` (DRC clean, LVS match, the project's rule script at
-0), where its follower margin on the extracted layout is 59.2 deg at tt and 73.7 deg at fast
-against 55 deg. At slow the follower bench finds no operating point, on the schematic too, so
-the row is pending. The filter's configuration does not take the
-drawn DDCC yet. Figures per corner are in `build/signoff/taifilt/spec/table.md` after a run,
-and the reasons for each miss in Attempts on missed rows.
+Most slow runs on the extracted DDCC end without a DC operating point: ngspice's gmin and
+source stepping fail, and the configuration does not let a run fall back to a transient
+operating point. The power-up bench, which starts from 0 V without an operating point, shows
+the filter working at slow with a gain of -0.51 to -0.81 dB, so the failure is the solver's
+and not a second state of the circuit (see the failure note "DDCC follower bench at slow with
+the zero cancel"). The logic's slack comes from the kit's own 1.08 V and 1.32 V libraries, not
+from the IP's supply. Figures per corner are in `build/signoff/taifilt/spec/table.md` after a
+run, and the reasons for each miss in Attempts on missed rows.
 
 ## Tools
 
