@@ -43,6 +43,16 @@ the solver, not of the drawing, because the schematic fails in the same way.
 Fix
 ---
 
-None yet. The row stays open at slow and is listed in ``signoff/pending``. The
-next things to try are a follower current source that keeps more headroom at
-0.55 V, or a defined DC path on the cancel gate that the zero bench accepts.
+None yet. The row stays open at slow and is listed in ``signoff/pending``.
+
+Once the filter's configuration took the extracted DDCC, the same failure
+spread to the whole filter at slow (``ac``, ``thd``, ``loop``, ``classab``,
+``rail``, ``startup``, ``tracking`` and the cutoff bench's AC run) and to a few
+tt runs (the power bench, the class-AB runs of stages 2 and 4). A hand run of
+the slow ``ac`` deck with a 100 Gohm test resistor from each cancel gate to vss
+still failed, so a DC path on the gate alone does not cure it. The power-up
+bench, which needs no operating point, shows the filter working at slow.
+
+The next thing to try is a follower current source that keeps more headroom at
+0.55 V, for example a lower-threshold device or a source that the follower's own
+level biases.
