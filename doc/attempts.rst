@@ -46,7 +46,20 @@ Cutoff at every corner and under mismatch
      - Extracted DDCC with the 3.75 pF Miller capacitor, cancel 1.34, damping 0.81 and
        0.8262, ``filter_scale`` 0.4107, which puts tt a little below 150 Hz to balance the
        two misses of attempt 5.
-     - See the sign-off run in the README's results table.
+     - Full sign-off run of that revision: 0.72 dB at tt, 6.03 dB at fast, no operating
+       point at slow.
+   * - 6
+     - Miller capacitor 4.06 pF and reltol 1e-3 (DDCC follower margin, attempt 4), which
+       left 1.13 dB at tt, 1.03 dB at slow and 6.87 dB at fast (``signoff run
+       signoff/taifilt.toml``). The error rose to -1.15 dB at 4 fc, as from a real pole
+       near 1.1 kHz, against +0.37 dB near 250 Hz, and the sections' f0 had moved apart
+       (136.8 and 145.1 Hz at code 10). Hand runs of the ``ac`` deck at tt (code 10) and
+       slow (code 0) over damping_a, damping_b and match_b put the balance at damping_a
+       0.80 and match_b 1.15, which brings both f0 together again (141.8 and 142.3 Hz), and
+       ``filter_scale`` 0.3916 re-centred the cutoff. Cutoff bench with ``--samples 0``.
+     - 0.987 dB and 73.09 dB at tt (code 10, 151.99 Hz), 0.994 dB and 69.1 dB at slow
+       (code 0, 131.7 Hz). The ``ac`` deck at fast and code 31 gave 6.85 dB before and
+       6.46 dB with match_b 1.18 and ``filter_scale`` 0.3889, so fast still misses by far.
 
 The 5.3 Hz of attempt 3 was the -3 dB point taken against a gain shelf of +5.8 dB below 3 Hz,
 which attempt 4 removed. What remains at slow and fast is the trim's reach. The search ends at
@@ -269,12 +282,27 @@ the measured fc, and the response at 10 fc at least 70 dB below the gain at 10 H
      - Extracted DDCC (3.75 pF Miller capacitor, cancel 1.34). Hand runs of the generated
        ``ac`` deck at tt, code 10, put the best damping near 0.90 times that of attempt 4
        (0.61 dB at 0.91, 1.02 dB at 0.895). Damping 0.81 and 0.8262.
-     - See the sign-off run in the README's results table.
+     - Full sign-off run of that revision: 0.72 dB at tt, 6.03 dB at fast, no operating
+       point at slow.
+   * - 6
+     - Miller capacitor 4.06 pF and reltol 1e-3 (DDCC follower margin, attempt 4), which
+       left 1.13 dB at tt, 1.03 dB at slow and 6.87 dB at fast (``signoff run
+       signoff/taifilt.toml``). The error rose to -1.15 dB at 4 fc, as from a real pole
+       near 1.1 kHz, against +0.37 dB near 250 Hz, and the sections' f0 had moved apart
+       (136.8 and 145.1 Hz at code 10). Hand runs of the ``ac`` deck at tt (code 10) and
+       slow (code 0) over damping_a, damping_b and match_b put the balance at damping_a
+       0.80 and match_b 1.15, which brings both f0 together again (141.8 and 142.3 Hz), and
+       ``filter_scale`` 0.3916 re-centred the cutoff. Cutoff bench with ``--samples 0``.
+     - 0.987 dB and 73.09 dB at tt (code 10, 151.99 Hz), 0.994 dB and 69.1 dB at slow
+       (code 0, 131.7 Hz). The ``ac`` deck at fast and code 31 gave 6.85 dB before and
+       6.46 dB with match_b 1.18 and ``filter_scale`` 0.3889, so fast still misses by far.
 
 Neither the Q rise at fast nor the floor at slow yields to Rq or the cancel. Both come from
-the follower's unity-gain frequency of 1.2 kHz to 2.7 kHz, against 10 kHz in the plan, and need
-more current in the DDCC or a smaller Miller capacitor, which the follower margin does not
-allow. The rows stay pending where they miss.
+the follower's unity-gain frequency of 1 kHz to 1.7 kHz in the filter, against 10 kHz in the
+plan, which also acts as a pole near 1.1 kHz on the response at tt. They need more current in
+the DDCC's output stage, so that its output pole lets the Miller capacitor shrink, or a bias
+that rises with temperature. The margins at tt and slow after attempt 6 are 0.013 and 0.006 dB,
+so the row stays pending at every corner until that change is made.
 
 Start-up under mismatch
 -----------------------
@@ -343,13 +371,21 @@ on the revision of the attempt. Codes 0 and 31 agree to 0.01 deg in every run.
        slow. The run took 267 s.
    * - 3
      - Slow operating point only: hand runs of the generated slow deck with other solver
-       options and nodesets on the cancel nodes (see the failure note "DDCC follower bench
-       at slow with the zero cancel").
+       options and nodesets on the cancel nodes (see the failure note "DDCC operating
+       point at slow").
      - No operating point with any of them. Removing the cancel follower or its current
-       source lets the slow deck converge, so the cause lies in the circuit at 0.55 V and
-       not in the drawing.
+       source let that revision's slow deck converge, which was then read as a cause in the
+       circuit at 0.55 V. A later, wider set of runs showed that reading to be wrong.
+   * - 4
+     - Both configurations at reltol 1e-3 in place of 1e-4 (see the same failure note),
+       then the Miller capacitor from 50 x 50 um (3.75 pF) to 52 x 52 um (4.06 pF) in the
+       schematic and the layout, same cell outline.
+     - At reltol 1e-3 and 3.75 pF: 54.97 deg at slow (1.68 kHz), extracted, ``signoff sim
+       signoff/ddcc.toml follower --corner slow``. Hand runs of that extracted slow deck
+       with xcc at 52 and 54 um gave 56.87 and 58.60 deg (1.57 and 1.48 kHz). With 4.06 pF
+       drawn: 56.87 deg at slow and 75.72 deg at the best corner, DRC 0, LVS match
+       (``signoff run signoff/ddcc.toml``).
 
-The row is met at tt and fast and has no figure at slow. It stays in ``signoff/pending`` until
-the zero cancel converges at slow. The 3.75 pF Miller capacitor also lowers the follower's
-unity-gain frequency and adds about 1.2 pF to the x node, which the zero cancel was not sized
-for, so every filter bench must be rerun on this revision.
+The row is met at every corner since attempt 4. The larger Miller capacitor lowers the
+follower's unity-gain frequency by about 6 %, which raises the sections' Q a little at every
+corner; the filter figures of the README come from the full run on this revision.

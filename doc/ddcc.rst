@@ -545,15 +545,15 @@ follower phase margin, schematic       61.7 deg   none       75.0 deg   55 deg
 ====================================== ========== ========== ========== ========
 
 The margin is the same at codes 0 and 31 to 0.01 deg. The whole run takes
-about 4 minutes (218 s). The row has no figure at slow, because ngspice finds no
-operating point there, on the schematic as well as on the extracted netlist
-(see the failure note "DDCC follower bench at slow with the zero cancel"). The
-row is listed in ``signoff/pending`` for that reason. The wiring adds about
-240 fF to n1, 220 fF to n2 and 215 fF to the gain node. Part of it follows the
-gate area of the 2/32 um loads and of the x and z PMOS (see the failure note
-"DDCC follower margin lost to wiring"), and the Miller capacitor of 3.75 pF
-holds the margin with it. The attempts are recorded in the attempts document,
-section DDCC follower margin.
+about 4 minutes (218 s). The table is the 3.75 pF revision at reltol 1e-4, where
+ngspice found no operating point at slow. With reltol 1e-3 (see the failure note
+"DDCC operating point at slow") that revision gave 54.97 deg at slow, and the
+Miller capacitor went to 4.06 pF (52 x 52 um): 56.87 deg at slow and 75.72 deg at
+the best corner, DRC 0 and LVS match (``signoff run signoff/ddcc.toml``). The
+wiring adds about 240 fF to n1, 220 fF to n2 and 215 fF to the gain node. Part of
+it follows the gate area of the 2/32 um loads and of the x and z PMOS (see the
+failure note "DDCC follower margin lost to wiring"). The attempts are recorded in
+the attempts document, section DDCC follower margin.
 
 From the schematic to the extracted DDCC
 ----------------------------------------
@@ -622,12 +622,10 @@ These targets are still missed:
   sections' Q rise by 30 % to 40 % and the shape misses by 5 dB. More current
   in the output stage and the pair, or a bias that rises with temperature,
   would let the Miller capacitor shrink again.
-- ngspice finds no DC operating point of the extracted filter at slow, nor
-  of the follower bench at slow on either netlist, since the zero cancel was
-  added (see the failure note "DDCC follower bench at slow with the zero
-  cancel"). Removing the cancel follower lets the slow deck converge. Its gate
-  node is held only by fA leakage at 0 C, so a defined DC path for that gate
-  is the next change to try.
+- With reltol 1e-4 ngspice found no DC operating point of the DDCC with ss
+  transistors; with reltol 1e-3 every sign-off run converges, but the ``ac`` deck
+  of the filter at ss, 0 C and 0.9 V still does not (see the failure note "DDCC
+  operating point at slow" and Verification, DDCC and filter at the crossings).
 - The DC weight of y1 against y2 at fast is 0.942 at 0.01 Hz against 0.970 in
   the band. The larger pair devices leak more into the bulks (0.952 with the
   20 um resistors) and the longer resistors let that leakage weigh more.

@@ -86,11 +86,12 @@ measurements (cutoff, phase margin, THD, settling, noise shares and tracking) ar
 ``benches/measure.tcl`` and ``benches/post.tcl``, and ``tests/measure_test.tcl`` tests them on
 signals with known answers.
 
-Every run uses ``rshunt=1e15 itl1=1000 pivtol=1e-20 pivrel=1e-6``. The last three keep
-ngspice's operating point convergent at slow once the zero cancel is in the DDCC (see the
-failure note "Operating point at slow with the zero cancel"). The ``loop`` bench still falls
-back to a transient operating point at slow for stages 1 to 3, and the cutoff bench's AC
-run at slow with every pivot setting, so those figures are not measured.
+Every run uses ``reltol=1e-3 rshunt=1e15 itl1=1000 pivtol=1e-20 pivrel=1e-6``. The pivot
+settings and itl1 kept the schematic's operating point convergent at slow once the zero cancel
+was in the DDCC (see the failure note "Operating point at slow with the zero cancel"), and
+reltol 1e-3, the SPICE default in place of 1e-4, does so on the extracted DDCC (see the failure
+note "DDCC operating point at slow"). The transient fallback is deselected, so a run whose
+Newton, gmin and source stepping fail stops with an error.
 
 Without the shunt, mismatch samples of the whole circuit stopped at the first clock edge with a timestep too small on the internal nodes of the rhigh strings. A
 1e15 ohm shunt is four orders above the bulk resistors and changes no figure.
@@ -515,15 +516,71 @@ set-reset latch jumped state for one step. The comparator and replica figures ab
 the changed circuit and decks. The whole-circuit benches (cutoff, gates) were not rerun with
 the changed comparator, and the rail at crossing 1 stays open.
 
-Filter at the crossings
-~~~~~~~~~~~~~~~~~~~~~~~
+DDCC and filter at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole filter was run once at each crossing with the ``ac`` deck that ``signoff sim
-signoff/taifilt.toml ac --corner tt`` writes, its ``.lib``, ``.temp`` and ``vdd`` lines
-swapped by hand, at code 10. These runs are on the schematic DDCC with the 2.4 pF Miller
-capacitor, cancel 1.02, ``filter_scale`` 0.4473 and damping 0.9 and 0.918, the revision
-before the DDCC was drawn. They were not repeated on the extracted DDCC. Q is read at the
--90 deg point of each section, and the shape is the ``butterworth_shape`` measure at code 10.
+The DDCC's block deck ``ddcc_dc`` (schematic, its own solver options) was run at the six
+crossings above with ``tclsh benches/blocks/corner.tcl ddcc_dc PROCESS RES CAP TEMP VDD``.
+The deck had lost its thick-oxide model since the cancel switch ``xkb`` was added and stopped
+on an unknown subcircuit, so every block deck now loads the hv models beside the lv ones and
+``corner.tcl`` swaps both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (process, res, cap, temp, vdd)
+     - Class-AB Iq (nA)
+     - Follower gain
+     - z/x current gain
+     - R_z (Gohm)
+     - x offset (mV)
+   * - 1: ss wcs wcs 0 0.9
+     - 18.1
+     - 0.968
+     - 1.0016
+     - 7.99
+     - -0.16
+   * - 2: ff bcs bcs 70 0.55
+     - 35.0
+     - 0.934
+     - 1.0060
+     - 0.96
+     - -3.09
+   * - 3: ss bcs bcs 0 0.55
+     - 18.0
+     - 0.967
+     - 1.0011
+     - 7.71
+     - -0.13
+   * - 3: ss bcs bcs 0 0.9
+     - 18.1
+     - 0.967
+     - 1.0010
+     - 8.53
+     - -0.16
+   * - 3: ff wcs wcs 70 0.55
+     - 35.0
+     - 0.943
+     - 1.0101
+     - 0.95
+     - -3.08
+   * - 3: ff wcs wcs 70 0.9
+     - 35.1
+     - 0.950
+     - 1.0073
+     - 1.69
+     - -3.68
+
+The DDCC works at every crossing. With ff devices at 70 C the class-AB current is about twice
+the ss figure and R_z falls to about 1 Gohm.
+
+The whole filter, with the extracted DDCC, was run once at each crossing with the ``ac`` deck
+that ``signoff sim signoff/taifilt.toml ac`` writes for tt, its ``.lib`` (lv and hv transistors,
+resistors, capacitors, diodes), ``.temp`` and both ``vdd`` lines swapped by hand, at code 10.
+This is the revision with the 4.06 pF Miller capacitor and reltol 1e-3. The deck's post
+(``tclsh benches/post.tcl ac``) gives the sections' Q and f0, and the project's
+``measure::cutoff_hz``, ``measure::butterworth_deviation`` and ``measure::stopband_db`` give
+fc, the shape and the attenuation at 10 fc from the same ``response.dat``:
 
 .. list-table::
    :header-rows: 1
@@ -533,47 +590,71 @@ before the DDCC was drawn. They were not repeated on the extracted DDCC. Q is re
      - fc at code 10
      - Q of A and B
      - Shape, 10 fc
-   * - ss, wcs, 0 C, 0.9 V
+   * - 1: ss, wcs, 0 C, 0.9 V
      - no operating point
      -
      -
      -
-   * - ss, bcs, 0 C, 0.9 V
+   * - 3: ss, bcs, 0 C, 0.9 V
      - no operating point
      -
      -
      -
-   * - ss, bcs, 0 C, 0.55 V
-     - -0.53 dB
-     - 217.0 Hz
-     - 0.608, 1.473
-     - 1.96 dB, 68.7 dB
-   * - ff, bcs, 70 C, 0.55 V
-     - -1.52 dB
-     - 268.7 Hz
-     - 0.783, 1.719
-     - 7.18 dB, 74.7 dB
-   * - ff, wcs, 70 C, 0.55 V
-     - -1.78 dB
-     - 124.2 Hz
-     - 0.678, 1.378
-     - 1.34 dB, 73.9 dB
-   * - ff, wcs, 70 C, 0.9 V
-     - not run
-     -
-     -
-     -
+   * - 3: ss, bcs, 0 C, 0.55 V
+     - -0.54 dB
+     - 224.1 Hz
+     - 0.629, 1.545
+     - 4.99 dB, 72.2 dB
+   * - 2: ff, bcs, 70 C, 0.55 V
+     - -1.59 dB
+     - 277.8 Hz
+     - 0.852, 1.979
+     - 15.33 dB, 82.6 dB
+   * - 3: ff, wcs, 70 C, 0.55 V
+     - -1.85 dB
+     - 131.0 Hz
+     - 0.697, 1.434
+     - 5.44 dB, 77.9 dB
+   * - 3: ff, wcs, 70 C, 0.9 V
+     - -1.02 dB
+     - 125.8 Hz
+     - 0.630, 1.410
+     - 3.44 dB, 78.1 dB
 
-With ss transistors at 0.9 V, source stepping fails near 24 mV of supply and gmin stepping
-fails too, with either pivot setting, gmin at 1e-13 or 1e-14, a 1e14 ohm shunt or without the
-first Newton run. The same holds at slow with 0.9 V, so the thd row at slow with 0.9 V and the
-project's row ``rail_phase_margin_supply`` are listed as not measured there. The power-up bench
-shows the filter alive at slow with 0.9 V, so this is a failure of the DC solver and not a
-second state of the circuit. With ff transistors at 70 C both sections' Q rise by 13 % to 30 %
-over tt, most at 0.55 V, because the follower's unity-gain frequency falls. At code 10 the
-shape misses there by far, and at the code the search would find the miss is smaller but
-not measured. These cases stand in the pending list under ``crossings``, and the tracking of
-the replica with ss or ff transistors and typical passives is not run (``replica_tracking_corners``).
+The ideal Q are 0.541 and 1.307. With ss transistors at 0.9 V ngspice finds no operating point
+of the extracted filter, at reltol 1e-3 as at 1e-4, with either passive corner; reltol 2e-3
+found one at ss, wcs, 0 C and 0.9 V (fc 96.8 Hz, shape 3.02 dB), but 0.7 V and 0.8 V did not, so
+that tolerance was not taken. The follower bench alone converges at ss, 0 C and 0.9 V on the
+schematic and at 27 C on the extracted DDCC, but not at 0 C on the extracted DDCC. These are the
+same failures as the thd row at slow with 0.9 V and ``rail_phase_margin_supply``, and are
+listed under ``crossing_ss_high_supply``.
+
+Wherever transistors are ff at 70 C, or the RC is small so that fc at code 10 is high, both
+sections' Q rise, by up to 57 % and 51 % at crossing 2. The follower's unity-gain frequency
+of 1 kHz to 1.7 kHz is too close to the sections' f0, and the ratio grows as the bias's fixed
+10 nA meets the higher thermal voltage and as f0 rises. At code 10 the shape misses at every
+crossing that converges, and at the code the search would find (31 at crossing 2) the miss
+is smaller but not measured. This is the cause of the ``butterworth_shape`` miss at fast, and
+is listed under ``crossing_shape``.
+
+The replica tracking row with slow or fast transistors and typical passives was run by hand
+from the ``tracking`` decks of the full sign-off run (revision with the 4.06 pF Miller
+capacitor, before the last filter retune), with only the resistor and capacitor ``.lib`` lines
+set to ``typ`` and the deck's own post (``tclsh benches/post.tcl tracking``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Error at codes 1, 2, 4, 8 and 16 against code 10
+   * - ss, typ passives, 0 C, 0.55 V
+     - -0.87 % to +0.64 %
+   * - ff, typ passives, 70 C, 0.9 V
+     - -0.70 % to +0.13 %
+
+Both hold within 1.5 %. With the corners' own passives the same run gave -0.72 % to +0.71 % at
+tt and slow and -2.24 % at fast (code 1), so the miss at fast comes with the bcs passives, where
+fc at code 1 is highest against the follower's bandwidth.
 
 Centring
 --------

@@ -37,6 +37,7 @@ set text [read $handle]
 close $handle
 set swaps [list \
     {cornerMOSlv\.lib mos_tt} "cornerMOSlv.lib mos_$process" \
+    {cornerMOShv\.lib mos_tt} "cornerMOShv.lib mos_$process" \
     {cornerRES\.lib res_typ} "cornerRES.lib res_$res" \
     {cornerCAP\.lib cap_typ} "cornerCAP.lib cap_$cap" \
     {(?n)^\.temp 27$} ".temp $temp" \

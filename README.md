@@ -56,12 +56,10 @@ that are missed or not measured stand in `signoff/pending`, which CI prints, wit
 | ddcc_phase_margin (ddcc) | 55 deg | 60.0 (tt), 74.6 deg (fast); slow not measured | tt, slow, fast | extracted | pending |
 | DRC, LVS, own rule rows (ddcc) | 0 errors, match, 0 | 0, match, 0 and 0 | - | layout | met |
 
-Most slow runs on the extracted DDCC end without a DC operating point: ngspice's gmin and
-source stepping fail, and the configuration does not let a run fall back to a transient
-operating point. The power-up bench, which starts from 0 V without an operating point, shows
-the filter working at slow with a gain of -0.51 to -0.81 dB, so the failure is the solver's
-and not a second state of the circuit (see the failure note "DDCC follower bench at slow with
-the zero cancel"). The logic's slack comes from the kit's own 1.08 V and 1.32 V libraries, not
+With reltol 1e-4 most slow runs on the extracted DDCC ended without a DC operating point;
+both configurations now run at reltol 1e-3 and every sign-off run finds its operating point by
+Newton, with the transient fallback still deselected (see the failure note "DDCC operating point
+at slow"). The logic's slack comes from the kit's own 1.08 V and 1.32 V libraries, not
 from the IP's supply. Figures per corner are in `build/signoff/taifilt/spec/table.md` after a
 run, and the reasons for each miss in Attempts on missed rows.
 
