@@ -60,6 +60,11 @@ Cutoff at every corner and under mismatch
      - 0.987 dB and 73.09 dB at tt (code 10, 151.99 Hz), 0.994 dB and 69.1 dB at slow
        (code 0, 131.7 Hz). The ``ac`` deck at fast and code 31 gave 6.85 dB before and
        6.46 dB with match_b 1.18 and ``filter_scale`` 0.3889, so fast still misses by far.
+       With these values the DDCC's follower bench, which carries the filter's resistors
+       as its load, found no operating point at fast for one of its runs in CI, while it
+       converges with the values before. The margins at tt and slow (0.013 and 0.006 dB)
+       did not justify that, so the retune was taken back: damping_a 0.81, match_b 1.073,
+       ``filter_scale`` 0.4107, and the row stands at the figures of the full run.
 
 The 5.3 Hz of attempt 3 was the -3 dB point taken against a gain shelf of +5.8 dB below 3 Hz,
 which attempt 4 removed. What remains at slow and fast is the trim's reach. The search ends at
@@ -296,13 +301,18 @@ the measured fc, and the response at 10 fc at least 70 dB below the gain at 10 H
      - 0.987 dB and 73.09 dB at tt (code 10, 151.99 Hz), 0.994 dB and 69.1 dB at slow
        (code 0, 131.7 Hz). The ``ac`` deck at fast and code 31 gave 6.85 dB before and
        6.46 dB with match_b 1.18 and ``filter_scale`` 0.3889, so fast still misses by far.
+       With these values the DDCC's follower bench, which carries the filter's resistors
+       as its load, found no operating point at fast for one of its runs in CI, while it
+       converges with the values before. The margins at tt and slow (0.013 and 0.006 dB)
+       did not justify that, so the retune was taken back: damping_a 0.81, match_b 1.073,
+       ``filter_scale`` 0.4107, and the row stands at the figures of the full run.
 
 Neither the Q rise at fast nor the floor at slow yields to Rq or the cancel. Both come from
 the follower's unity-gain frequency of 1 kHz to 1.7 kHz in the filter, against 10 kHz in the
 plan, which also acts as a pole near 1.1 kHz on the response at tt. They need more current in
 the DDCC's output stage, so that its output pole lets the Miller capacitor shrink, or a bias
-that rises with temperature. The margins at tt and slow after attempt 6 are 0.013 and 0.006 dB,
-so the row stays pending at every corner until that change is made.
+that rises with temperature. Attempt 6 showed that retuning the passives can at best just touch
+the limit at tt and slow, so the row stays pending at every corner until that change is made.
 
 Start-up under mismatch
 -----------------------

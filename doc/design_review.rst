@@ -154,7 +154,7 @@ Revision after the first transistor run
      - The cancel capacitor is a multiple of the C_B unit, driven from a follower of the
        other half's x whose own current is not copied to z, so it adds no zero to the next
        integrator. The Miller capacitor's share is cancelled by the same device (cancel 1.34
-       units with 3.75 pF).
+       units, tuned with 3.75 pF and kept with 4.06 pF).
      - the same rows
    * - A class-AB quiescent current of 3 to 5 nA puts the output pole near 8.6 kHz at 70 C and
        breaks the follower margin.
@@ -181,8 +181,9 @@ Revision after the first transistor run
      - The configuration deselects the transient operating point, so such a run fails with a
        message. The power-up bench starts the filter from 0 V with no operating point and
        shows its gain at codes 0, 16 and 31. With the extracted DDCC most benches at slow
-       find no operating point, and with ss transistors at 0.9 V none does on the schematic
-       either. Those runs fail and stay listed.
+       found no operating point at reltol 1e-4. At reltol 1e-3 every sign-off run finds it
+       by Newton, and the one deck that still does not (``ac`` with ss transistors at 0 C
+       and 0.9 V) fails and stays listed.
      - powerup (project row powerup_gain); every bench, which fails when its operating point
        does not converge
    * - THD at fast was 1.17 % at 0.55 V and 1.18 % at 0.9 V with the first output stage.
@@ -191,7 +192,7 @@ Revision after the first transistor run
      - thd at 0.55 V and 0.9 V at every corner
    * - The DDCC is drawn, and its wiring lowers the follower margin below 55 deg at tt.
      - serious
-     - Miller capacitor 3.75 pF, high-impedance tracks kept apart. At slow the follower bench
-       of the drawn cell finds no operating point, on the schematic as well.
+     - Miller capacitor 4.06 pF, high-impedance tracks kept apart: 56.87 deg at slow and
+       75.72 deg at the best corner on the extracted cell.
      - signoff/ddcc.toml (DRC, LVS, follower margin on the extracted netlist, rule script);
        every filter bench on the extracted DDCC

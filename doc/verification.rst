@@ -639,7 +639,7 @@ is listed under ``crossing_shape``.
 
 The replica tracking row with slow or fast transistors and typical passives was run by hand
 from the ``tracking`` decks of the full sign-off run (revision with the 4.06 pF Miller
-capacitor, before the last filter retune), with only the resistor and capacitor ``.lib`` lines
+capacitor and reltol 1e-3), with only the resistor and capacitor ``.lib`` lines
 set to ``typ`` and the deck's own post (``tclsh benches/post.tcl tracking``):
 
 .. list-table::

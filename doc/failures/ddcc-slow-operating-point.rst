@@ -76,3 +76,11 @@ The follower then read 54.97 deg at slow, 0.03 deg short of its row. The Miller
 capacitor went from 3.75 pF to 4.06 pF (52 by 52 um, inside the same cell
 outline), which gave 56.87 deg at slow and 75.72 deg at the best corner
 (``signoff run signoff/ddcc.toml``, DRC 0 and LVS match).
+
+Newton at reltol 1e-3 is still close to its edge. A retune of the filter's passives
+(damping_a 0.80, match_b 1.15, ``filter_scale`` 0.3916) changed the follower bench's load,
+and in CI that bench then found no operating point at fast for one of its runs, while it
+converges with the values kept (``signoff sim signoff/ddcc.toml follower``: 56.87 deg at
+slow to 75.72 deg at fast). The retune was taken back (Attempts, Shape and stopband,
+attempt 6). The ``ac`` deck at ss, 0 C and 0.9 V still finds no operating point at
+reltol 1e-3 (Verification, DDCC and filter at the crossings).

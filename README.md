@@ -19,41 +19,42 @@ and all four integrators share.
 ## Results
 
 The figures below come from `signoff run signoff/taifilt.toml` and `signoff run signoff/ddcc.toml`
-in CI on a clean clone of this revision (`make test`). The DDCC is drawn, and every filter
-bench runs on its extracted netlist (source "extracted"). The bias block, trim banks, replica,
-threshold divider and comparator are simulated from their schematics with estimated wire
-loads. The Verilog-A model is not built, so no figure comes from the model. Corners: tt (0.6 V,
-27 C), slow (ss, wcs passives, 0.55 V, 0 C) and fast (ff, bcs passives, 0.9 V, 70 C). Rows
-that are missed or not measured stand in `signoff/pending`, which CI prints, with the reason.
+on this revision, the same runs that CI makes on a clean clone (`make test`). The DDCC is drawn,
+and every filter bench runs on its extracted netlist (source "extracted"). The bias block, trim
+banks, replica, threshold divider and comparator are simulated from their schematics with
+estimated wire loads. The Verilog-A model is not built, so no figure comes from the model.
+Corners: tt (0.6 V, 27 C), slow (ss, wcs passives, 0.55 V, 0 C) and fast (ff, bcs passives,
+0.9 V, 70 C). Rows that are missed or not measured stand in `signoff/pending`, which CI prints,
+with the reason.
 
 | row | limit | figure | where | source | state |
 |---|---|---|---|---|---|
-| cutoff_typical | 141 to 159 Hz | 150.6 Hz, code 10 | tt | extracted | met |
-| cutoff | 141 to 159 Hz | 150.6 (tt), 178.5 Hz (fast, code 31); no operating point at slow (132.6 Hz, code 0, on the schematic) | all | extracted | pending |
-| cutoff_mismatch | 141 to 159 Hz | 149.3 to 154.2 Hz, 8 samples | tt | extracted | met |
-| cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 152.0 (tt), 62.9 (slow), 191.0 Hz (fast) | all | extracted | printed |
-| dc_gain | -3 to 0 dB | -0.54 dB at tt; slow not measured | all | extracted | pending |
-| thd | 1 % | 0.024 % (tt, 0.55 V), 0.52 and 0.63 % (fast); slow not measured | all, 0.55 and 0.9 V | extracted | pending |
-| noise | 150 uV | 184.3 uV (A1 107, A2 56, B1 121, B2 65) | tt | extracted (.noise estimate) | pending |
-| phase_margin | 55 deg | 67.1 to 83.8 deg at tt and fast; slow not measured | all, stages 1 to 4, codes 0 and 31 | extracted | pending |
-| cmfb_phase_margin | 55 deg | 83.1 to 90.6 deg at tt and fast; slow not measured | same | extracted | pending |
-| rail_phase_margin | 55 deg | 65.0 (tt), 59.1 deg (fast); slow not measured | all | extracted load | pending |
-| classab_iq_p, classab_iq_n | 0.5 to 2 | 1.04 (tt), 1.30 (fast); tt stages 2 and 4 and slow not measured | all, stages 1 to 4 | extracted | pending |
-| classab mismatch rows | 0.5 to 2 | 0.94 to 1.16 | tt, 8 samples | extracted | met |
-| power | 1.0 uW | not measured on the extracted DDCC (0.544 uW on the schematic) | tt | extracted | pending |
-| startup | 10 ms | 1.08 (tt), 7.26 ms (fast); slow not measured | all | extracted | pending |
-| powerup_gain (own row) | -3 to 0 dB | -0.27 to -0.81 dB at codes 0, 16, 31 | all | extracted | met |
-| butterworth_shape (own row) | 1 dB | 0.72 (tt), 6.03 dB (fast); slow not measured | all | extracted | pending |
-| stopband_attenuation (own row) | 70 dB | 72.4 (tt), 84.3 dB (fast); slow not measured | all | extracted | pending |
-| replica_tracking (own row) | +/-1.5 % | -1.87 to +0.22 % at fast; slow not measured | all | extracted | pending |
-| startup_mismatch (own row) | 10 ms | 2 of 4 samples not settled at 12 ms | tt, 4 samples | extracted | pending |
-| rail_phase_margin_supply (own row) | 55 deg | no operating point at slow with 0.9 V | all, 0.55 and 0.9 V | extracted load | pending |
+| cutoff_typical | 141 to 159 Hz | 151.3 Hz, code 10 | tt | extracted | met |
+| cutoff | 141 to 159 Hz | 151.3 (tt, code 10), 130.7 (slow, code 0), 179.3 Hz (fast, code 31) | all | extracted | pending |
+| cutoff_mismatch | 141 to 159 Hz | 149.8 to 155.8 Hz, 8 samples | tt | extracted | met |
+| cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 152.8 (tt), 63.3 (slow), 191.5 Hz (fast) | all | extracted | printed |
+| dc_gain | -3 to 0 dB | -0.54 (tt), -0.56 (slow), -0.84 dB (fast) | all | extracted | met |
+| thd | 1 % | 0.025 and 0.036 % (tt), 0.014 and 0.017 % (slow), 0.52 and 0.63 % (fast) | all, 0.55 and 0.9 V | extracted | met |
+| noise | 150 uV | 184.1 uV (A1 107, A2 56, B1 121, B2 65) | tt | extracted (.noise estimate) | pending |
+| phase_margin | 55 deg | 65.6 (slow) to 83.8 deg (fast) | all, stages 1 to 4, codes 0 and 31 | extracted | met |
+| cmfb_phase_margin | 55 deg | 82.7 to 90.5 deg | same | extracted | met |
+| rail_phase_margin | 55 deg | 64.7 (tt), 71.9 (slow), 59.1 deg (fast) | all | extracted load | met |
+| classab_iq_p, classab_iq_n | 0.5 to 2 | 1.04 (tt), 0.64 (slow), 1.30 (fast) | all, stages 1 to 4 | extracted | met |
+| classab mismatch rows | 0.5 to 2 | 0.95 to 1.13 | tt, 8 samples | extracted | met |
+| power | 1.0 uW | 0.600 uW | tt | extracted | met |
+| startup | 10 ms | 1.09 (tt), 1.63 (slow), 7.38 ms (fast) | all | extracted | met |
+| powerup_gain (own row) | -3 to 0 dB | -0.28 to -0.80 dB at codes 0, 16, 31 | all | extracted | met |
+| butterworth_shape (own row) | 1 dB | 1.13 (tt), 1.03 (slow), 6.87 dB (fast) | all | extracted | pending |
+| stopband_attenuation (own row) | 70 dB | 73.2 (tt), 69.2 (slow), 85.5 dB (fast) | all | extracted | pending |
+| replica_tracking (own row) | +/-1.5 % | -0.72 to +0.71 % (tt, slow), -2.24 to +0.38 % (fast) | all | extracted | pending |
+| startup_mismatch (own row) | 10 ms | 3 of 4 samples not settled by the end of the record | tt, 4 samples | extracted | pending |
+| rail_phase_margin_supply (own row) | 55 deg | 59.1 (fast, 0.9 V) to 71.9 deg (slow, 0.55 V) | all, 0.55 and 0.9 V | extracted load | met |
 | cal_cycles, cal_code, model_agreement | 224 cycles, +/-1 code, +/-3 % | not built | all | model | pending |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns | tt | RTL in Icarus | met |
 | setup and hold slack, slow and fast | 0 ns | setup 18310 ns, hold 0.322 (slow) and 0.078 ns (fast) | kit libraries | routed logic | met |
 | route_drc, route_antenna | 0 | 0, 0 | - | routed logic | met |
 | gates_cycles, gates_code (own rows) | 224 cycles, +/-1 code | not measured, ngspice stops | all | routed logic on transistors | pending |
-| ddcc_phase_margin (ddcc) | 55 deg | 60.0 (tt), 74.6 deg (fast); slow not measured | tt, slow, fast | extracted | pending |
+| ddcc_phase_margin (ddcc) | 55 deg | 56.9 (slow) to 75.7 deg (fast) | tt, slow, fast | extracted | met |
 | DRC, LVS, own rule rows (ddcc) | 0 errors, match, 0 | 0, match, 0 and 0 | - | layout | met |
 
 With reltol 1e-4 most slow runs on the extracted DDCC ended without a DC operating point;
