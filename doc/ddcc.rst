@@ -585,28 +585,33 @@ zeros down to a few kHz and lifted the cutoff. With the cancel at 1.34 the ``zer
 the follower (1.6 kHz at tt, 1.0 kHz at fast in the ``loop`` bench) raises both sections' Q, so
 the damping came down by 10 %.
 
-Rows of the last schematic runs against the CI run on the extracted DDCC (README, Results):
+Rows of the last schematic runs against the extracted DDCC, first with the 3.75 pF Miller
+capacitor at reltol 1e-4 (the previous CI run) and then with 4.06 pF at reltol 1e-3 (``signoff
+run signoff/taifilt.toml`` on the revision of the README's Results):
 
-========================= ============================== ==============================
-row                       schematic                      extracted
-========================= ============================== ==============================
-cutoff, tt / fast         150.9 / 173.1 Hz               150.6 / 178.5 Hz
-cutoff, slow              132.6 Hz (code 0)              no operating point
-butterworth_shape, tt     0.56 dB                        0.72 dB
-butterworth_shape, fast   3.09 dB                        6.03 dB
-stopband, tt / fast       71.7 / 78.9 dB                 72.4 / 84.3 dB
-noise, tt                 177.0 uV                       184.3 uV
-THD, fast 0.55 / 0.9 V    0.55 / 0.69 %                  0.52 / 0.63 %
-follower margin, tt       62.9 deg (lowest stage)        67.1 deg (lowest stage)
-DC gain, tt               -0.58 dB                       -0.54 dB
-========================= ============================== ==============================
+========================= =================== =================== ===================
+row                       schematic           extracted, 3.75 pF  extracted, 4.06 pF
+========================= =================== =================== ===================
+cutoff, tt / fast         150.9 / 173.1 Hz    150.6 / 178.5 Hz    151.3 / 179.3 Hz
+cutoff, slow              132.6 Hz (code 0)   no operating point  130.7 Hz (code 0)
+butterworth_shape, tt     0.56 dB             0.72 dB             1.13 dB
+butterworth_shape, slow   0.76 dB             no operating point  1.03 dB
+butterworth_shape, fast   3.09 dB             6.03 dB             6.87 dB
+stopband, tt / fast       71.7 / 78.9 dB      72.4 / 84.3 dB      73.2 / 85.5 dB
+stopband, slow            68.9 dB             no operating point  69.2 dB
+noise, tt                 177.0 uV            184.3 uV            184.1 uV
+THD, fast 0.55 / 0.9 V    0.55 / 0.69 %       0.52 / 0.63 %       0.52 / 0.63 %
+follower margin, lowest   62.9 deg (tt)       67.1 deg (tt)       65.6 deg (slow)
+DC gain, tt               -0.58 dB            -0.54 dB            -0.54 dB
+power, tt                 0.544 uW            no operating point  0.600 uW
+========================= =================== =================== ===================
 
 The schematic cutoff and shape figures come from ``signoff sim signoff/taifilt.toml cutoff
 --samples 0`` at each corner with the schematic filter of attempt 4 in Attempts on missed
-rows, Shape and stopband, and the others from the Results table above. At slow, and in a few
-tt runs (the power bench, the class-AB runs of stages 2 and 4, the mismatch samples of the
-start-up bench), ngspice finds no DC operating point of the extracted filter, and those rows
-are listed as not measured.
+rows, Shape and stopband. With 3.75 pF at reltol 1e-4, ngspice found no DC operating point
+of the extracted filter at slow and in a few tt runs. The larger Miller capacitor lowered the
+follower's unity-gain frequency by about 6 %, which moved the shape at tt from 0.72 dB to
+1.13 dB (Attempts on missed rows, Shape and stopband, attempt 6).
 
 Open items
 ----------
