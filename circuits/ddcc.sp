@@ -71,7 +71,7 @@ xm14 m14d n2 vss vss sg13_lv_nmos w=2u l=32u m=2 $ 1:2 with xm10
 xm14c gain vbnc m14d vss sg13_lv_nmos w=8u l=1u $ cascode
 
 * Miller compensation and class-AB coupling to the sinks
-xcc gain x cap_cmim w=52u l=52u $ 4.06 pF: 3.75 pF left the follower at 55.0 deg at slow on the extracted DDCC, 2.4 pF at 50 deg at tt
+xcc gain x cap_cmim w=52u l=52u $ 4.06 pF: 3.75 pF left the follower at 54.97 deg at slow on the extracted DDCC, 2.4 pF at 50 deg at tt
 xcq gain quasi cap_cmim w=26u l=26u $ 1 pF drives the sinks from the gain node
 xmq quasi nb nb vss sg13_lv_nmos w=1u l=2u $ tens of Mohm at Vgs = 0, so gate leakage cannot shift the sink bias
 xmqs quasi preset nb vss sg13_lv_nmos w=0.3u l=2u $ shorts the coupling node during preset

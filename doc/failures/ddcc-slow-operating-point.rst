@@ -17,7 +17,7 @@ power-up bench, which needs no operating point, showed the filter working at slo
 First reading, which was wrong
 ------------------------------
 
-On an earlier revision (2.4 pF Miller capacitor, cancel 1.02), hand runs of the
+On an earlier revision, hand runs of the
 slow follower deck found an operating point with the cancel follower xkf or its
 source xks removed, and with the whole cancel group removed, so the follower and
 its source were taken for the cause. Nodesets on the cancel nodes, pivot
