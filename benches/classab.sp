@@ -6,7 +6,7 @@ taifilt class-AB quiescent current of one DDCC in the filter
 .csparam opened_stage={stage}
 
 * Nominal current of one half's class-AB stage, from the DDCC design note
-.param iq_nominal=28n
+.param iq_nominal=39.2n
 .param trim_code=10
 .csparam nominal={iq_nominal}
 

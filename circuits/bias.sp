@@ -20,10 +20,10 @@ xnfloor     stack_floor iref vss     vss sg13_lv_nmos w=0.5u l=20u m=2 $ 20 nA f
 
 * PMOS diode and the four DDCC bias outputs
 xpref   pref    pref vdd vdd sg13_lv_pmos w=8u l=20u   $ wide for low Vsg at 0.55 V, long for output resistance
-xpib1   ib1     pref vdd vdd sg13_lv_pmos w=8u l=20u
-xpib2   ib2     pref vdd vdd sg13_lv_pmos w=8u l=20u
-xpib3   ib3     pref vdd vdd sg13_lv_pmos w=8u l=20u
-xpib4   ib4     pref vdd vdd sg13_lv_pmos w=8u l=20u
+xpib1   ib1     pref vdd vdd sg13_lv_pmos w=11.2u l=20u $ 14 nA: 10 nA left the followers' unity-gain frequency at 1.1 kHz at 70 C
+xpib2   ib2     pref vdd vdd sg13_lv_pmos w=11.2u l=20u
+xpib3   ib3     pref vdd vdd sg13_lv_pmos w=11.2u l=20u
+xpib4   ib4     pref vdd vdd sg13_lv_pmos w=11.2u l=20u
 
 * mid-supply divider
 xrtop   vdd     vcm  vss rhigh w=0.5u l=190u b=12      $ 8 Mohm, 37 nA at 0.6 V, settles the C_B load in 0.2 ms
@@ -41,7 +41,7 @@ xpout   gate    amirror    vdd  vdd sg13_lv_pmos w=8u l=10u
 * pass device and compensation
 * Keep PMOS fingers at 10 um or less, because the model loses current on a
 * wider finger (a 40 um single finger passes 30 times less than four of 10 um).
-xppass  vsrc    gate vdd vdd sg13_lv_pmos w=40u l=1u ng=4  $ 250 nA with 0.175 V across it on the slow corner at 0.55 V
+xppass  vsrc    gate vdd vdd sg13_lv_pmos w=40u l=1u ng=4  $ 0.5 uA with 0.2 V across it on the slow corner at 0.55 V
 xcmiller gate   vsrc     cap_cmim w=60u l=60u             $ 5.4 pF, splits the gate and rail poles
 xcrail  vsrc    vss      cap_cmim w=60u l=60u             $ 5.4 pF rail decoupling
 

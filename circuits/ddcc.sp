@@ -45,25 +45,25 @@ xzdp zdn preset_n z z sg13_lv_pmos w=80u l=0.5u ng=8 $ 0.3 Mohm at ss, well on z
 xzrd zdn vss vss rhigh w=0.5u l=150u b=9 $ matches the upper resistor
 
 * non-tailed bulk-driven pair, wells on the bulk nodes
-xm1 n1 gatea vsrc bulka sg13_lv_pmos w=80u l=10u ng=8 $ 800 um2 for flicker, 10 um fingers, 11.25 nA
+xm1 n1 gatea vsrc bulka sg13_lv_pmos w=80u l=10u ng=8 $ 800 um2 for flicker, 10 um fingers, 15.75 nA
 xm2 gatea gatea vsrc bulkb sg13_lv_pmos w=80u l=10u ng=8 $ replica of xm1 on the other bulk
-xm3 n2 gateb vsrc bulkb sg13_lv_pmos w=80u l=10u ng=8 $ 800 um2 for flicker, 11.25 nA
+xm3 n2 gateb vsrc bulkb sg13_lv_pmos w=80u l=10u ng=8 $ 800 um2 for flicker, 15.75 nA
 xm4 gateb gateb vsrc bulka sg13_lv_pmos w=80u l=10u ng=8 $ replica of xm3 on the other bulk
-xm5 gatea nb sinka vss sg13_lv_nmos w=1.2u l=80u m=9 $ stack of two, 11.25 nA, the most that the vsrc regulator carries at slow
+xm5 gatea nb sinka vss sg13_lv_nmos w=1.2u l=80u m=9 $ stack of two, 15.75 nA; at slow and 0.55 V the vsrc rail still holds vcm + 0.08 V with it
 xm5s sinka nb vss vss sg13_lv_nmos w=1.2u l=80u m=9 $ lower half of the stack
-xm6 gateb nb sinkb vss sg13_lv_nmos w=1.2u l=80u m=9 $ 11.25 nA, same stack
+xm6 gateb nb sinkb vss sg13_lv_nmos w=1.2u l=80u m=9 $ 15.75 nA, same stack
 xm6s sinkb nb vss vss sg13_lv_nmos w=1.2u l=80u m=9 $ lower half
 
 * cross-coupled load, m = 0.5
-xm9 n1 n1 vss vss sg13_lv_nmos w=2u l=32u m=4 $ 7.5 nA diode, 256 um2 for flicker
-xm10 n2 n2 vss vss sg13_lv_nmos w=2u l=32u m=4 $ 7.5 nA diode
+xm9 n1 n1 vss vss sg13_lv_nmos w=2u l=32u m=4 $ 10.5 nA diode, 256 um2 for flicker
+xm10 n2 n2 vss vss sg13_lv_nmos w=2u l=32u m=4 $ 10.5 nA diode
 xm7 n1 n2 vss vss sg13_lv_nmos w=2u l=32u m=2 $ half of xm9 sets m = 0.5
 xm8 n2 n1 vss vss sg13_lv_nmos w=2u l=32u m=2 $ half of xm10
 
 * mirrors onto the gain node
 xm12 m12d n1 vss vss sg13_lv_nmos w=2u l=32u m=2 $ 1:2 with xm9, larger loads this stage move the second pole
 xm12c mirror vbnc m12d vss sg13_lv_nmos w=8u l=1u $ matches the drain of xm14
-xm11 m11d mirror vdd vdd sg13_lv_pmos w=4u l=16u m=2 $ 3.75 nA, 128 um2 for flicker
+xm11 m11d mirror vdd vdd sg13_lv_pmos w=4u l=16u m=2 $ 5.25 nA, 128 um2 for flicker
 xm11c mirror vbpc m11d vdd sg13_lv_pmos w=4u l=1u $ matches the drain of xm13
 xm13 m13d mirror vdd vdd sg13_lv_pmos w=4u l=16u m=2 $ 1:1 with xm11
 xm13c gain vbpc m13d vdd sg13_lv_pmos w=4u l=1u $ cascode raises the DC gain
@@ -71,16 +71,16 @@ xm14 m14d n2 vss vss sg13_lv_nmos w=2u l=32u m=2 $ 1:2 with xm10
 xm14c gain vbnc m14d vss sg13_lv_nmos w=8u l=1u $ cascode
 
 * Miller compensation and class-AB coupling to the sinks
-xcc gain x cap_cmim w=52u l=52u $ 4.06 pF: 3.75 pF left the follower at 54.97 deg at slow on the extracted DDCC, 2.4 pF at 50 deg at tt
+xcc gain x cap_cmim w=56u l=56u $ 4.70 pF holds 57.3 deg at slow on the extracted DDCC with the 14 nA bias; 4.06 pF gave 56.87 deg at 10 nA and 53.4 deg at 14 nA
 xcq gain quasi cap_cmim w=26u l=26u $ 1 pF drives the sinks from the gain node
 xmq quasi nb nb vss sg13_lv_nmos w=1u l=2u $ tens of Mohm at Vgs = 0, so gate leakage cannot shift the sink bias
 xmqs quasi preset nb vss sg13_lv_nmos w=0.3u l=2u $ shorts the coupling node during preset
 
 * class-AB x stage
-xmp xsp gain vddx vddx sg13_lv_pmos w=4u l=16u m=6 $ 14.5 nA, nominal class-AB Iq is 28 nA a half (x and z), larger stalls the op
+xmp xsp gain vddx vddx sg13_lv_pmos w=4u l=16u m=6 $ 20.3 nA, nominal class-AB Iq is 39.2 nA a half (x and z), larger stalls the op
 xmpc x vbpc xsp vddx sg13_lv_pmos w=16u l=4u ng=2 $ long for the z copy accuracy, wide so xsp keeps 0.1 V
 xmnc x vbnc xsn vss sg13_lv_nmos w=16u l=2u $ long for the z copy accuracy, wide so xsn keeps 0.1 V
-xmn xsn quasi vss vss sg13_lv_nmos w=1.2u l=80u m=7 $ 14.5 nA, seven units hold the class-AB current at slow, flicker
+xmn xsn quasi vss vss sg13_lv_nmos w=1.2u l=80u m=7 $ 20.3 nA, seven units hold the class-AB current at slow, flicker
 
 * z copy
 xmpz zsp gain vddx vddx sg13_lv_pmos w=4u l=16u m=6 $ copy of xmp, W/L kept for headroom at 0.55 V
@@ -89,9 +89,9 @@ xmnzc z vbnc zsn vss sg13_lv_nmos w=16u l=2u $ copy of xmnc
 xmnz zsn quasi vss vss sg13_lv_nmos w=1.2u l=80u m=7 $ copy of xmn
 
 * common-mode correction into z
-xmcp czp vbcp vdd vdd sg13_lv_pmos w=4u l=64u $ 2.5 nA fixed, 256 um2 for flicker
+xmcp czp vbcp vdd vdd sg13_lv_pmos w=4u l=64u $ 3.5 nA fixed, 256 um2 for flicker
 xmcpc z vbpc czp vdd sg13_lv_pmos w=4u l=1u $ cascode for the z resistance
-xmcz czn vcmfb vss vss sg13_lv_nmos w=1.2u l=80u $ 2.5 nA at balance, 96 um2 for flicker
+xmcz czn vcmfb vss vss sg13_lv_nmos w=1.2u l=80u $ 3.5 nA at balance, 96 um2 for flicker
 xmczc z vbnc czn vss sg13_lv_nmos w=8u l=1u $ cascode
 
 .ends ddcc_half
@@ -103,14 +103,14 @@ xmczc z vbnc czn vss sg13_lv_nmos w=8u l=1u $ cascode
 .param weight=0.97
 
 * reference diode
-xmb ibias ibias vss vss sg13_lv_nmos w=1.2u l=80u m=4 $ 10 nA, 4 units, the unit of every NMOS mirror on it
+xmb ibias ibias vss vss sg13_lv_nmos w=1.2u l=80u m=4 $ 14 nA, 4 units, the unit of every NMOS mirror on it
 
 * PMOS bias and cascode gates
-xmbp vbcp ibias vss vss sg13_lv_nmos w=1.2u l=80u $ 2.5 nA
-xmbpd vbcp vbcp vdd vdd sg13_lv_pmos w=4u l=64u $ 2.5 nA diode, same unit as xmcp
-xmbn vbnc vbcp vdd vdd sg13_lv_pmos w=4u l=64u $ 2.5 nA
+xmbp vbcp ibias vss vss sg13_lv_nmos w=1.2u l=80u $ 3.5 nA
+xmbpd vbcp vbcp vdd vdd sg13_lv_pmos w=4u l=64u $ 3.5 nA diode, same unit as xmcp
+xmbn vbnc vbcp vdd vdd sg13_lv_pmos w=4u l=64u $ 3.5 nA
 xmbnd vbnc vbnc vss vss sg13_lv_nmos w=0.3u l=30u $ weak diode lifts vbnc about 0.1 V above the cascode Vgs
-xmbc vbpc ibias vss vss sg13_lv_nmos w=1.2u l=80u $ 2.5 nA
+xmbc vbpc ibias vss vss sg13_lv_nmos w=1.2u l=80u $ 3.5 nA
 xmbcd vbpc vbpc vdd vdd sg13_lv_pmos w=0.3u l=30u $ weak diode, same reason
 
 * preset inverter for the integrator reset
@@ -123,11 +123,11 @@ xmin rlg preset stack vss sg13_lv_nmos w=0.3u l=20u $ stacked and long to keep l
 xmin2 stack preset vss vss sg13_lv_nmos w=0.3u l=20u $ second of the stack
 
 * CMFB amplifier
-xmca cmfba cms tail vss sg13_lv_nmos w=8u l=16u $ 2.5 nA each side, 128 um2 so its offset stays under 1 mV
-xmcb cmfbb vcm tail vss sg13_lv_nmos w=8u l=16u $ 2.5 nA
-xmct tail ibias vss vss sg13_lv_nmos w=1.2u l=80u m=2 $ 5 nA tail
-xmpa cmfba cmfba vdd vdd sg13_lv_pmos w=4u l=16u $ 2.5 nA diode, 64 um2 against the output common-mode offset
-xmpb cmfbb cmfbb vdd vdd sg13_lv_pmos w=4u l=16u $ 2.5 nA diode
+xmca cmfba cms tail vss sg13_lv_nmos w=8u l=16u $ 3.5 nA each side, 128 um2 so its offset stays under 1 mV
+xmcb cmfbb vcm tail vss sg13_lv_nmos w=8u l=16u $ 3.5 nA
+xmct tail ibias vss vss sg13_lv_nmos w=1.2u l=80u m=2 $ 7 nA tail
+xmpa cmfba cmfba vdd vdd sg13_lv_pmos w=4u l=16u $ 3.5 nA diode, 64 um2 against the output common-mode offset
+xmpb cmfbb cmfbb vdd vdd sg13_lv_pmos w=4u l=16u $ 3.5 nA diode
 xmpm vcmfb cmfba vdd vdd sg13_lv_pmos w=4u l=16u $ 1:1 with xmpa
 xmnd vcmfb vcmfb vss vss sg13_lv_nmos w=1.2u l=80u $ same unit as xmcz
 
@@ -145,12 +145,12 @@ xhalfn vdd vsrc vss vddxn vcm y1n y2n fbn xn zn rlg preset preset_n ibias vbnc v
 * The loop holds bulk B at the same level as bulk A, so C_B of y2 passes the y1 signal
 * on to the y2 node, which in the first DDCC of a section is the section's output. The
 * follower takes that back through xky.
-.param cancel_side=73.5u cancel=1.34 cancel_y=0.445
+.param cancel_side=73.5u cancel=1.46 cancel_y=0.445
 xkgp xn kgatep cap_cmim w=52u l=26u $ 2 pF, small against the follower gate leakage
 xkbp kgatep preset vss vss sg13_hv_nmos w=0.3u l=1u $ thick oxide: shorts the gate in preset, over 200 Gohm after it
 xkdp vss vss kgatep kgatep sg13_lv_pmos w=0.3u l=40u $ 12 to 700 Gohm at the leakage current
 xkfp vss kgatep kfollowp kfollowp sg13_lv_pmos w=1u l=1u $ own well on the source for a gain near 1
-xksp kfollowp vbcp vdd vdd sg13_lv_pmos w=1u l=16u m=3 $ 7.5 nA, three CMFB source units
+xksp kfollowp vbcp vdd vdd sg13_lv_pmos w=1u l=16u m=3 $ 10.5 nA, three CMFB source units
 xkcp zp kfollowp cap_cmim w={cancel_side} l={cancel_side*cancel/2} m=2 $ cancel times the C_B unit, in two under the kit's largest MIM
 xkyp kfollowp y2p cap_cmim w={cancel_side} l={cancel_side*cancel_y} $ C_B times its share of the bulk node
 xkgn xp kgaten cap_cmim w=52u l=26u

@@ -76,7 +76,10 @@ of the square root of 2.39/2.0, 1.093, on each side, so slow can reach no higher
 137 Hz and fast no lower than about 164 Hz, 2.7 % and 3.1 % outside the specification's 141 to
 159 Hz. The filter's own spread over the corners (the follower's excess phase raises Q, and with
 it the cutoff, at fast) adds to that, which attempts 5 and 6 show. The row therefore stays
-pending at slow and fast with the best figures of these attempts.
+pending at slow and fast with the best figures of these attempts. The 14 nA bias of the shape's
+attempt 7, which was made for the shape and the replica tracking and not for this row, gives
+149.9 Hz at tt (code 10), 130.1 Hz at slow (code 0) and 177.6 Hz at fast (code 31), and 148.4 to
+153.3 Hz in eight mismatch samples at tt (``signoff run signoff/taifilt.toml``, extracted).
 
 DC gain, THD and noise
 ----------------------
@@ -242,6 +245,15 @@ Every figure is the ``zero`` bench (code 31), schematic, in the order A1, A2, B1
        capacitors under the kit's largest MIM area.
      - -184, -136, 73.8 and 103 kHz at tt (``signoff sim signoff/taifilt.toml zero --corner
        tt``, extracted).
+   * - 5
+     - The 4.70 pF Miller capacitor of the 14 nA bias (DDCC follower margin, attempt 5), with
+       the cancel still at 1.34, read 12.8, 89.4, 14.7 and 19.3 kHz at tt, 9.04, 13.0, 10.3
+       and 8.39 kHz at slow and 11.6, -80.3, 13.3 and 34.4 kHz at fast. Hand runs of the
+       generated decks with the cancel capacitor at 1.46 and 1.52 units: 1.52 over-cancels
+       at slow (-9.4 kHz for A1). The cancel is now 1.46 units.
+     - -89.4, -37.1, 155 and -122 kHz at tt, -34.2, 39.2, 383 and 30.1 kHz at slow, 28.8,
+       -26.0, 25.3 and -111 kHz at fast (met; ``signoff sim signoff/taifilt.toml zero``,
+       extracted, this revision's passives).
 
 Shape and stopband
 ------------------
@@ -306,13 +318,67 @@ the measured fc, and the response at 10 fc at least 70 dB below the gain at 10 H
        converges with the values before. The margins at tt and slow (0.013 and 0.006 dB)
        did not justify that, so the retune was taken back: damping_a 0.81, match_b 1.073,
        ``filter_scale`` 0.4107, and the row stands at the figures of the full run.
+   * - 7
+     - Every DDCC's bias from 10 nA to 14 nA, Miller capacitor 4.70 pF, cancel 1.46 units
+       (Replica tracking, DDCC follower margin attempt 5, Integrator zero attempt 5). Hand
+       runs of the generated ``ac`` decks at tt (code 10), slow (code 0) and fast (code 31),
+       shape in dB in that order: damping 0.81 and 0.8262 with the cancel at 1.34, 2.46 at
+       tt and 1.94 at fast; 0.826 and 0.858, 0.95, 1.40 and 3.71; 0.812 and 0.830, 2.11,
+       2.36 and 2.73. With the cancel at 1.46: 0.812 and 0.830, 1.37, 1.52 and 3.35; 0.79
+       and 0.80, 2.65, 2.65 and 1.87. The fast miss sits at 4 fc (-2.7 dB against the
+       ideal, the follower's pole), the tt and slow misses at 2 to 2.5 fc (+1.4 to +2.1 dB,
+       a soft knee), and the damping moves one against the other, so it was set where the
+       worst corner is least: damping 0.797 and 0.809, ``match_b`` 1.12 (both sections' f0
+       within 1 % at tt), ``filter_scale`` 0.3823.
+     - 1.86 dB at tt (code 10), 2.05 dB at slow (code 0), 2.67 dB at fast (code 31); stopband
+       74.7, 72.2 and 83.0 dB (met) (``signoff run signoff/taifilt.toml``, extracted).
 
-Neither the Q rise at fast nor the floor at slow yields to Rq or the cancel. Both come from
-the follower's unity-gain frequency of 1 kHz to 1.7 kHz in the filter, against 10 kHz in the
-plan, which also acts as a pole near 1.1 kHz on the response at tt. They need more current in
-the DDCC's output stage, so that its output pole lets the Miller capacitor shrink, or a bias
-that rises with temperature. Attempt 6 showed that retuning the passives can at best just touch
-the limit at tt and slow, so the row stays pending at every corner until that change is made.
+Attempt 7 lowered the worst corner from 6.87 dB to 2.67 dB and met the stopband at every corner,
+at the cost of tt and slow, which had just touched the limit. The followers' unity-gain frequency
+in the filter is now 1.1 kHz to 1.9 kHz (``loop`` bench, all stages and corners), against 10 kHz
+in the plan, and it still falls with temperature at a fixed bias. At tt the same damping reads
+4.37 dB at code 31 and 1.84 dB at code 0, so the Q moves with fc as well as with temperature.
+Closing the row needs a follower several times faster than fc at every corner: more output-stage
+current, so that the output pole lets the Miller capacitor shrink, or a bias that rises with
+temperature. The row stays pending with the figures of attempt 7.
+
+Replica tracking
+----------------
+
+The filter's cutoff times the replica's relative RC at codes 1, 2, 4, 8 and 16 must stay within
+1.5 % of its value at code 10, at every corner. With the 4.06 pF Miller capacitor and a 10 nA
+bias it read -0.72 % to +0.71 % at tt and slow and -2.24 % at fast, code 1 (``signoff run
+signoff/taifilt.toml``, extracted). At fast the bcs passives put fc at code 1 near 350 Hz
+against the follower's 1.1 kHz unity-gain frequency at 70 C. The hand runs below edit the
+``tracking`` deck that the sign-off run wrote for fast (ff, bcs, 70 C, 0.9 V) and run it with
+its own post; each row gives codes 1, 2, 4, 8 and 16 in that order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Result
+   * - 1
+     - Bias of every DDCC from 10 nA to 12.5, 14 and 15 nA (the four bias mirrors of the bias
+       block at 10, 11.2 and 12 um instead of 8 um), Miller capacitor still 4.06 pF.
+     - 12.5 nA: -0.54, -0.37, -0.14, +0.07, -0.53 %. 14 nA: +0.17, +0.18, +0.23, +0.11,
+       -0.72 %. 15 nA: +0.58, +0.47, +0.45, +0.19, -0.68 %. Power at tt 0.600 uW at 10 nA,
+       0.822 uW at 15 nA (``power`` deck by hand). 12, 12.5 and 14 nA each took the DDCC's
+       follower margin at slow under 55 deg (DDCC follower margin, attempt 5), so none was
+       kept alone.
+   * - 2
+     - 14 nA with the extracted Miller capacitor edited to 56 x 56 um (4.70 pF), which holds
+       the follower margin at slow.
+     - -0.33, -0.23, -0.06, +0.02, -0.65 %.
+   * - 3
+     - 14 nA, Miller capacitor drawn at 56 x 56 um, cancel 1.46 units (Integrator zero,
+       attempt 5), damping 0.797 and 0.809, ``match_b`` 1.12, ``filter_scale`` 0.3823
+       (Shape and stopband, attempt 7). Full sign-off run.
+     - -0.58 to +0.22 % at tt, -0.20 to +0.15 % at slow, -0.84 to -0.01 % at fast (met;
+       ``signoff run signoff/taifilt.toml``, extracted). Power at tt 0.778 uW.
+
+The row is met at every corner since attempt 3, and leaves the pending list.
 
 Start-up under mismatch
 -----------------------
@@ -395,7 +461,17 @@ on the revision of the attempt. Codes 0 and 31 agree to 0.01 deg in every run.
        with xcc at 52 and 54 um gave 56.87 and 58.60 deg (1.57 and 1.48 kHz). With 4.06 pF
        drawn: 56.87 deg at slow and 75.72 deg at the best corner, DRC 0, LVS match
        (``signoff run signoff/ddcc.toml``).
+   * - 5
+     - Bias of every DDCC raised from 10 nA to 14 nA in the bias block (Replica tracking,
+       attempt 1). Hand runs of the generated slow deck of the follower bench: 54.99,
+       54.55 and 53.38 deg at 12, 12.5 and 14 nA with 4.06 pF, so the margin needs a
+       larger Miller capacitor with any of them. With 14 nA and the extracted Miller
+       capacitor edited to 56 and 60 um: 57.00 and 60.04 deg (1.89 and 1.68 kHz). The
+       Miller capacitor is drawn at 56 x 56 um (4.70 pF), and the cancel capacitor grew
+       with it (Integrator zero, attempt 5).
+     - 57.30 deg at slow and 73.85 deg at the best corner, DRC 0, LVS match (``signoff
+       run signoff/ddcc.toml``, 14 nA, 4.70 pF, cancel 1.46).
 
-The row is met at every corner since attempt 4. The larger Miller capacitor lowers the
-follower's unity-gain frequency by about 6 %, which raises the sections' Q a little at every
-corner; the filter figures of the README come from the full run on this revision.
+The row is met at every corner since attempt 4. Attempt 5 keeps it met with 40 % more current
+in every DDCC, which raises the follower's unity-gain frequency at slow from 1.57 kHz to about
+1.9 kHz.

@@ -2,7 +2,7 @@ Bias block
 ==========
 
 The bias block (``circuits/bias.sp``, subcircuit ``bias``) turns the 10 nA
-reference from the bench into the four DDCC bias currents, makes the
+reference from the bench into the four DDCC bias currents of 14 nA each, makes the
 mid-supply voltage ``vcm``, and regulates the DDCC input-stage rail ``vsrc``
 at about 0.1 V above ``vcm``. Nothing in it is self-biased, so it starts with
 the supply and the reference and has no state that can hold it at zero.
@@ -16,11 +16,11 @@ Port                    Dir    Function
 ``vdd``                 supply 0.55 V to 0.9 V
 ``vss``                 supply ground
 ``iref``                in     10 nA into the pin, about 0.2 V at typical
-``ib1`` to ``ib4``      out    10 nA each, sourced into a DDCC ``ibias``
+``ib1`` to ``ib4``      out    14 nA each, sourced into a DDCC ``ibias``
                                diode
 ``vcm``                 out    half the supply, no DC load allowed
 ``vsrc``                out    input-stage rail, ``vcm`` + 0.1 V, 0 to
-                               250 nA
+                               0.5 uA
 ``vsrc_sense``          in     rail feedback input, tied to ``vsrc`` by the
                                level above
 ======================= ====== =============================================
@@ -38,8 +38,11 @@ PMOS diode drives the four PMOS outputs from ``vdd``. Every NMOS is a stack of
 a narrow long device (0.5/20 um) under a device with ten times its W/L, both
 on the same gate. The stack fixes the drain of the lower device at the same
 voltage in the diode and in each output, so the mirrors hold their ratio
-when their output voltage moves with the supply. The PMOS devices are 8/20 um,
-wide enough to leave the NMOS output saturated at 0.55 V on the slow corner.
+when their output voltage moves with the supply. The PMOS diode is 8/20 um,
+wide enough to leave the NMOS output saturated at 0.55 V on the slow corner,
+and each PMOS output is 11.2/20 um, so that it gives 1.4 times the reference.
+The outputs were 8/20 um (10 nA) until the followers' bandwidth at 70 C called
+for more current in every DDCC (DDCC design note, Design).
 
 Mid-supply divider
 ------------------
@@ -82,10 +85,10 @@ Results
 
 Every figure below comes from the schematic, with the estimated wire loads.
 The supply sweep (``benches/blocks/bias_dc.sp``) loads each output with an
-sg13_lv_nmos 2/20 um diode and the rail with a resistor that draws 160 nA at
-0.6 V, and sweeps the supply from 0.55 V to 0.9 V. The loop run
-(``benches/blocks/bias_loop.sp``) uses resistive rail loads of 200 nA and
-20 nA, and a third run with no external load. The start-up run
+sg13_lv_nmos 2/20 um diode and the rail with a resistor that draws 0.5 uA at
+0.6 V, the load of four DDCCs at 14 nA, and sweeps the supply from 0.55 V to
+0.9 V. The loop run (``benches/blocks/bias_loop.sp``) uses resistive rail loads
+of 0.5 uA and 20 nA, and a third run with no external load. The start-up run
 (``benches/blocks/bias_startup.sp``) ramps the supply from 0 V in 100 us and
 reports when ``vcm``, the rail offset and ``ib1`` are within 5 mV, 5 mV and
 1 % of their final values.
@@ -93,28 +96,36 @@ reports when ``vcm``, the rail offset and ``ib1`` are within 5 mV, 5 mV and
 ================================= ============ ============ ============
 Figure                            tt           slow         fast
 ================================= ============ ============ ============
-``ib1``, 0.55 V to 0.9 V          9.98-10.09   9.94-10.04   10.28-10.43
+``ib1``, 0.55 V to 0.9 V          13.74-13.90  13.71-13.85  14.10-14.32
                                   nA           nA           nA
 ``vcm`` at 0.6 V                  0.300 V      0.300 V      0.300 V
-``vsrc`` - ``vcm``, sweep         92-93 mV     84-85 mV     105-106 mV
+``vsrc`` - ``vcm``, sweep         89-92 mV     80-84 mV     103-105 mV
 own current at 0.6 V              73.6 nA      62.7 nA      93.7 nA
 own current, highest (0.9 V)      92.5 nA      76.9 nA      121.5 nA
-loop phase margin, 200 nA         86.8 deg     87.7 deg     85.9 deg
-loop phase margin, 20 nA          79.8 deg     82.3 deg     77.5 deg
-loop phase margin, no load        70.7 deg     75.6 deg     68.0 deg
-unity-gain frequency, 200 nA      2.6 kHz      2.0 kHz      3.3 kHz
-start-up settling                 0.19 ms      0.36 ms      0.28 ms
+loop phase margin, 0.5 uA         87.8 deg     88.9 deg     87.0 deg
+loop phase margin, 20 nA          79.8 deg     82.3 deg     77.4 deg
+loop phase margin, no load        70.7 deg     75.5 deg     68.0 deg
+unity-gain frequency, 0.5 uA      2.7 kHz      2.1 kHz      3.3 kHz
+``vsrc`` - ``vcm``, 0.5 uA, loop  91.3 mV      79.4 mV      104.5 mV
+start-up settling                 0.23 ms      0.38 ms      0.26 ms
 ================================= ============ ============ ============
+
+These are the runs of this revision (14 nA outputs, 0.5 uA rail load). At slow
+and 0.55 V the rail sits 79.4 mV to 79.8 mV above ``vcm`` with the full load,
+just under the 80 mV that Verification holds for this block, and that stays
+listed in ``signoff/pending`` as ``bias_rail_offset``. The input pairs keep their
+operating point there (the ``ac`` bench at slow gives vcm 0.275 V and the rail
+79.6 mV above it).
 
 The corners are the project's tt, slow and fast, run with ``tclsh
 benches/blocks/corner.tcl DECK PROCESS RES CAP TEMP VDD``. The runs at the
 crossings of the corners (slow at 0.9 V, fast at 0.55 V, and each process
 against the other passives) are in Verification, Runs outside CI.
 
-With an output pin held at 0.3 V instead of the diode, ``ib1`` stays within
-9.92 nA to 10.41 nA over the three corners. Swept down to 0.45 V, the offset
-stays between 79 mV and 107 mV and ``ib1`` falls to 9.44 nA on the slow
-corner.
+With the 10 nA outputs and 160 nA rail load of an earlier revision (not rerun
+at 14 nA), an output pin held at 0.3 V instead of the diode kept ``ib1`` within
+9.92 nA to 10.41 nA over the three corners, and swept down to 0.45 V the offset
+stayed between 79 mV and 107 mV and ``ib1`` fell to 9.44 nA on the slow corner.
 
 Running the decks
 -----------------

@@ -11,6 +11,13 @@ the x current to z with the same sign, as the paper's z+ output does.
 Design
 ------
 
+The bias block gives each DDCC 14 nA at ibias, mirrored from the IP's 10 nA reference.
+It was 10 nA until the follower's unity-gain frequency at 70 C (1.1 kHz in the filter's
+follower bench at fast) was found to set the replica tracking and the shape at fast
+(Attempts on missed rows, Replica tracking). Every DDCC current scales with it. The
+currents in the text and in the Sizes table are at 14 nA; the noise and planning tables
+below keep the currents of their own revision at 10 nA.
+
 Each half has two bulk nodes. Bulk A is fed from y1 and vcm, bulk B from y2
 and fb, each input through its own cmim capacitor C_B (8 pF) and its own
 cut-off PMOS resistor R_L. The loop forces bulk A to equal bulk B. The
@@ -68,9 +75,9 @@ the y1 and y2 weights at DC within 0.5 % of its value in the band (see the
 failure note "DDCC bulk resistors at different input levels"). The
 ``ddcc_levels`` deck gives 0.975 at 0.01 Hz against 0.971 at 100 Hz at fast.
 
-The CMFB amplifier is an NMOS pair (cms against vcm, 5 nA tail). Its output
+The CMFB amplifier is an NMOS pair (cms against vcm, 7 nA tail). Its output
 current is mirrored into an NMOS sink on each z node, balanced by a fixed
-2.5 nA PMOS source on each z node, both cascoded. When cms rises above vcm,
+3.5 nA PMOS source on each z node, both cascoded. When cms rises above vcm,
 both z nodes sink more.
 
 Preset
@@ -285,15 +292,16 @@ the calibration document, section Trim span).
 To retune the cancel after a change of C_B, of the Miller capacitor or of the
 output devices, size it from the x-node capacitance:
 
-* ``cancel`` = C_x / (0.97 x 4.06 pF), where 0.97 is the follower gain times the
-  gate coupling and 4.06 pF the 52 um C_B unit. C_x is about 0.565 C_B, plus 0.9
+* ``cancel`` = C_x / (0.97 x 8.1 pF), where 0.97 is the follower gain times the
+  gate coupling and 8.1 pF the 73.5 um C_B unit at 1.5 fF/um2. C_x is about 0.565 C_B, plus 0.9
   of the Miller capacitor, plus 0.3 to 0.6 pF of device and rhigh capacitance.
 * ``cancel_y`` = (C_B over the bulk node's total capacitance) / 0.978, 0.445 now.
 
 ``cancel`` was 1.02 with a Miller capacitor of 2.4 pF. The 3.75 pF capacitor
 that the drawn DDCC needs for its follower margin, and the wiring of x, moved
 it to 1.34, found with the ``zero`` bench on the extracted DDCC (see Attempts
-on missed rows, Integrator zero). At 1.34 C_B units the capacitor is larger
+on missed rows, Integrator zero). The 4.70 pF capacitor of the 14 nA bias moved
+it to 1.46 (same section, attempt 5). At 1.46 C_B units the capacitor is larger
 than the kit's largest MIM (75 x 75 um), so it is drawn as two in parallel
 (``m=2``).
 
@@ -316,7 +324,7 @@ port        use
 =========== ======================================================
 vdd, vss    supply
 vsrc        input-stage rail, vcm + 0.1 V from the bias block
-ibias       10 nA into the pin, NMOS diode reference
+ibias       14 nA into the pin, NMOS diode reference
 vcm         mid-supply reference, gates, C_B and R_L only
 cms         common-mode sense, gate input
 preset      high while the calibration is in reset, gates only
@@ -334,30 +342,30 @@ Sizes
 ========================== ================== ===============================
 device                     size               current, reason
 ========================== ================== ===============================
-input pair xm1 to xm4      80/10 um, 8 fgr    11.25 nA each, 800 um2 for flicker
+input pair xm1 to xm4      80/10 um, 8 fgr    15.75 nA each, 800 um2 for flicker
 C_B (four a half)          73.5 x 73.5 um     8 pF, bulk resistor and junction noise
 R_L, gate at vcm (four)    0.5/30 um          THD at fast
 R_L, diode (four)          0.8/30 um          weights at unequal levels
-input sinks xm5, xm6       2 x 9 x 1.2/80 um  11.25 nA, stack of two
-loads xm9, xm10            4 x 2/32 um        7.5 nA diodes, flicker
+input sinks xm5, xm6       2 x 9 x 1.2/80 um  15.75 nA, stack of two
+loads xm9, xm10            4 x 2/32 um        10.5 nA diodes, flicker
 cross-coupled xm7, xm8     2 x 2/32 um        m = 0.5
-NMOS mirrors xm12, xm14    2 x 2/32 um        3.75 nA, 8/1 um cascodes
-PMOS mirrors xm11, xm13    2 x 4/16 um        3.75 nA, 4/1 um cascodes
-Miller capacitor xcc       50 x 50 um         3.75 pF, follower margin
+NMOS mirrors xm12, xm14    2 x 2/32 um        5.25 nA, 8/1 um cascodes
+PMOS mirrors xm11, xm13    2 x 4/16 um        5.25 nA, 4/1 um cascodes
+Miller capacitor xcc       56 x 56 um         4.70 pF, follower margin
 coupling capacitor xcq     26 x 26 um         1 pF
-x and z PMOS               6 x 4/16 um        14.5 nA each at tt, flicker
-x and z NMOS sinks         7 x 1.2/80 um      14.5 nA each at tt, flicker
+x and z PMOS               6 x 4/16 um        20.3 nA each at tt, flicker
+x and z NMOS sinks         7 x 1.2/80 um      20.3 nA each at tt, flicker
 x and z cascodes           16/4 um, 16/2 um   copy accuracy, 0.1 V below
-CMFB pair                  8/16 um            2.5 nA each, offset under 1 mV
-CMFB source xmcp, xmbpd    4/64 um            2.5 nA, flicker
-CMFB sink xmcz, diode xmnd 1.2/80 um          2.5 nA, flicker
-reference diode xmb        4 x 1.2/80 um      10 nA, unit of every NMOS mirror on it
-CMFB mirrors xmpa to xmpm  4/16 um            2.5 nA, output common-mode offset
+CMFB pair                  8/16 um            3.5 nA each, offset under 1 mV
+CMFB source xmcp, xmbpd    4/64 um            3.5 nA, flicker
+CMFB sink xmcz, diode xmnd 1.2/80 um          3.5 nA, flicker
+reference diode xmb        4 x 1.2/80 um      14 nA, unit of every NMOS mirror on it
+CMFB mirrors xmpa to xmpm  4/16 um            3.5 nA, output common-mode offset
 preset switches xsw        1/0.5 um NMOS      bulk to its input in preset
 z reset xzun, xzdp         5/0.5, 80/0.5 um   z to mid-supply in preset
 z reset resistors          5 Mohm rhigh       0.15 ms with the integrator
-cancel follower xkf        1/1 um             7.5 nA, own well, small gate
-cancel source xks          3 x 1/16 um        7.5 nA from vbcp
+cancel follower xkf        1/1 um             10.5 nA, own well, small gate
+cancel source xks          3 x 1/16 um        10.5 nA from vbcp
 cancel diode xkd           0.3/40 um          holds the gate leakage
 cancel switch xkb          0.3/1 um, hv       preset, fA when off
 coupling capacitor xkg     52 x 26 um         2 pF
@@ -366,9 +374,20 @@ y2 capacitor xky           cancel_y C_B units into y2
 ========================== ================== ===============================
 
 The nominal class-AB quiescent current of one half, drawn from vddxp at tt
-with x at vcm and no load current, is 28 nA (x stage and z copy, about 14 nA
-each). The specification's class-AB row is held against this value, and the
-seven sink units put the stage at 1.04 of it at tt.
+with x at vcm and no load current, is 39.2 nA at the 14 nA bias (x stage and z
+copy, about 20 nA each); it was 28 nA at 10 nA. The specification's class-AB row
+is held against this value (``iq_nominal`` of the ``classab`` bench), and the
+seven sink units put the stage at 0.97 of it at tt, 0.57 at slow and 1.23 at fast
+(``signoff run signoff/taifilt.toml``, extracted). At the 10 nA bias slow read 0.64, so
+the margin to the 0.5 bound is smaller at 14 nA.
+
+The ``ddcc_dc`` block deck at tt with 14 nA (schematic, no wire loads) gives a supply
+current of 275.9 nA without ibias, 124.5 nA of it from vsrc, a class-AB current of
+38.5 nA a half, a follower gain of 0.969, a current gain of 1.0032, a z resistance of
+3.45 Gohm a side, the bulks 18.4 mV above vcm and x 0.50 mV below vcm. The bias block's
+``bias_dc`` deck with a 0.5 uA rail load gives 13.74 to 13.90 nA at ib1 from 0.55 V to
+0.9 V and vsrc 89 mV to 92 mV above vcm, and ``bias_loop`` a rail margin of 87.8 deg at
+that load.
 
 Each x node carries about 7.6 pF in the first DDCC of section A, all of whose
 current the z copy repeats: the fb capacitor about 4.7 pF (0.58 C_B, since
@@ -586,47 +605,52 @@ the follower (1.6 kHz at tt, 1.0 kHz at fast in the ``loop`` bench) raises both 
 the damping came down by 10 %.
 
 Rows of the last schematic runs against the extracted DDCC, first with the 3.75 pF Miller
-capacitor at reltol 1e-4 (the previous CI run) and then with 4.06 pF at reltol 1e-3 (``signoff
-run signoff/taifilt.toml`` on the revision of the README's Results):
+capacitor at reltol 1e-4, then with 4.06 pF at reltol 1e-3, and last with the 14 nA bias, the
+4.70 pF Miller capacitor and the cancel at 1.46 (``signoff run signoff/taifilt.toml`` on the
+revision of the README's Results):
 
-========================= =================== =================== ===================
-row                       schematic           extracted, 3.75 pF  extracted, 4.06 pF
-========================= =================== =================== ===================
-cutoff, tt / fast         150.9 / 173.1 Hz    150.6 / 178.5 Hz    151.3 / 179.3 Hz
-cutoff, slow              132.6 Hz (code 0)   no operating point  130.7 Hz (code 0)
-butterworth_shape, tt     0.56 dB             0.72 dB             1.13 dB
-butterworth_shape, slow   0.76 dB             no operating point  1.03 dB
-butterworth_shape, fast   3.09 dB             6.03 dB             6.87 dB
-stopband, tt / fast       71.7 / 78.9 dB      72.4 / 84.3 dB      73.2 / 85.5 dB
-stopband, slow            68.9 dB             no operating point  69.2 dB
-noise, tt                 177.0 uV            184.3 uV            184.1 uV
-THD, fast 0.55 / 0.9 V    0.55 / 0.69 %       0.52 / 0.63 %       0.52 / 0.63 %
-follower margin, lowest   62.9 deg (tt)       67.1 deg (tt)       65.6 deg (slow)
-DC gain, tt               -0.58 dB            -0.54 dB            -0.54 dB
-power, tt                 0.544 uW            no operating point  0.600 uW
-========================= =================== =================== ===================
+========================= =================== =================== =================== ===================
+row                       schematic           extracted, 3.75 pF  extracted, 4.06 pF  extracted, 14 nA
+========================= =================== =================== =================== ===================
+cutoff, tt / fast         150.9 / 173.1 Hz    150.6 / 178.5 Hz    151.3 / 179.3 Hz    149.9 / 177.6 Hz
+cutoff, slow              132.6 Hz (code 0)   no operating point  130.7 Hz (code 0)   130.1 Hz (code 0)
+butterworth_shape, tt     0.56 dB             0.72 dB             1.13 dB             1.86 dB
+butterworth_shape, slow   0.76 dB             no operating point  1.03 dB             2.05 dB
+butterworth_shape, fast   3.09 dB             6.03 dB             6.87 dB             2.67 dB
+stopband, tt / fast       71.7 / 78.9 dB      72.4 / 84.3 dB      73.2 / 85.5 dB      74.7 / 83.0 dB
+stopband, slow            68.9 dB             no operating point  69.2 dB             72.2 dB
+noise, tt                 177.0 uV            184.3 uV            184.1 uV            175.1 uV
+THD, fast 0.55 / 0.9 V    0.55 / 0.69 %       0.52 / 0.63 %       0.52 / 0.63 %       0.36 / 0.51 %
+follower margin, lowest   62.9 deg (tt)       67.1 deg (tt)       65.6 deg (slow)     65.7 deg (slow)
+DC gain, tt               -0.58 dB            -0.54 dB            -0.54 dB            -0.55 dB
+power, tt                 0.544 uW            no operating point  0.600 uW            0.778 uW
+========================= =================== =================== =================== ===================
 
 The schematic cutoff and shape figures come from ``signoff sim signoff/taifilt.toml cutoff
 --samples 0`` at each corner with the schematic filter of attempt 4 in Attempts on missed
 rows, Shape and stopband. With 3.75 pF at reltol 1e-4, ngspice found no DC operating point
 of the extracted filter at slow and in a few tt runs. The larger Miller capacitor lowered the
 follower's unity-gain frequency by about 6 %, which moved the shape at tt from 0.72 dB to
-1.13 dB (Attempts on missed rows, Shape and stopband, attempt 6).
+1.13 dB (Attempts on missed rows, Shape and stopband, attempt 6). The 14 nA bias raised the
+followers' unity-gain frequency in the filter to 1.1 kHz to 1.9 kHz (``loop``), which took the
+shape at fast from 6.87 dB to 2.67 dB, met the stopband and the replica tracking at every corner
+and lowered the noise, while the damping that balances the corners left tt and slow near 2 dB
+(same section, attempt 7).
 
 Open items
 ----------
 
 These targets are still missed:
 
-- The filter noise is 184.3 uV at tt on the extracted DDCC against 150 uV.
+- The filter noise is 175.1 uV at tt on the extracted DDCC against 150 uV.
   The noise table above gives the parts and the floor that neither current
   nor device area within 0.8 uW and about 0.8 mm2 removes.
-- The follower's unity-gain frequency is 1.3 kHz to 1.6 kHz at tt and about
-  1 kHz at fast in the filter (``loop``), against 10 kHz in the plan. The
-  DDCC bias is a fixed 10 nA, so gm falls with temperature, and at fast the
-  sections' Q rise by 30 % to 40 % and the shape misses by 5 dB. More current
-  in the output stage and the pair, or a bias that rises with temperature,
-  would let the Miller capacitor shrink again.
+- The follower's unity-gain frequency is 1.6 kHz to 1.9 kHz at tt and 1.1 kHz
+  to 1.4 kHz at fast in the filter (``loop``), against 10 kHz in the plan. The
+  DDCC bias is a fixed 14 nA, so gm falls with temperature, and the shape
+  misses by 0.9 dB to 1.7 dB over the corners. More current in the output
+  stage, so that the Miller capacitor can shrink, or a bias that rises with
+  temperature, is the next step.
 - With reltol 1e-4 ngspice found no DC operating point of the DDCC with ss
   transistors; with reltol 1e-3 every sign-off run converges, but the ``ac`` deck
   of the filter at ss, 0 C and 0.9 V still does not (see the failure note "DDCC
@@ -637,8 +661,11 @@ These targets are still missed:
 - Under mismatch at slow, five of eight class-AB runs (stage 2) reach their
   operating point only through the transient fallback and read 0.07 to 0.12
   of nominal, which the specification's class-AB row would count as a miss.
-- Larger pair current needs a larger pass device in the vsrc regulator (see
-  the failure note "DDCC input pair current against the vsrc rail").
+- The pair runs at 15.75 nA a device with the 14 nA bias, and the vsrc rail
+  holds vcm + 0.08 V with it at slow and 0.55 V (``signoff sim
+  signoff/taifilt.toml ac --corner slow``). A larger pair current may need a
+  larger pass device (see the failure note "DDCC input pair current against
+  the vsrc rail").
 - The DC operating point of the filter converges less easily with the diode
   R_L devices. Check the DC sweep of the ``ac`` bench at every corner after
   any change to the DDCC (see the failure note "DDCC bulk resistors with the

@@ -153,14 +153,15 @@ Revision after the first transistor run
      - serious
      - The cancel capacitor is a multiple of the C_B unit, driven from a follower of the
        other half's x whose own current is not copied to z, so it adds no zero to the next
-       integrator. The Miller capacitor's share is cancelled by the same device (cancel 1.34
-       units, tuned with 3.75 pF and kept with 4.06 pF).
+       integrator. The Miller capacitor's share is cancelled by the same device (cancel 1.46
+       units, tuned with the zero bench for the 4.70 pF capacitor).
      - the same rows
    * - A class-AB quiescent current of 3 to 5 nA puts the output pole near 8.6 kHz at 70 C and
        breaks the follower margin.
      - serious
-     - The quiescent current stays near its 15 nA nominal (14.5 nA a branch), and output-stage
-       noise is lowered through R, device area and gm/I instead.
+     - The quiescent current stays near its nominal (14.5 nA a branch at the 10 nA bias,
+       20.3 nA since the bias is 14 nA), and output-stage noise is lowered through R, device
+       area and gm/I instead.
      - phase_margin at every corner, stages 1 to 4, codes 0 and 31; classab rows
    * - The noise lines could not be met, and the output stage's share was overstated, so most
        of A1's 260 uV was flicker and input-pair noise.
@@ -192,7 +193,18 @@ Revision after the first transistor run
      - thd at 0.55 V and 0.9 V at every corner
    * - The DDCC is drawn, and its wiring lowers the follower margin below 55 deg at tt.
      - serious
-     - Miller capacitor 4.06 pF, high-impedance tracks kept apart: 56.87 deg at slow and
-       75.72 deg at the best corner on the extracted cell.
+     - Miller capacitor 4.70 pF, high-impedance tracks kept apart: 57.30 deg at slow and
+       73.85 deg at the best corner on the extracted cell.
      - signoff/ddcc.toml (DRC, LVS, follower margin on the extracted netlist, rule script);
        every filter bench on the extracted DDCC
+   * - With the bias of each DDCC at 10 nA, the follower's unity-gain frequency falls to
+       1.1 kHz at 70 C, so at fast the sections' Q rose by 15 % to 18 % over tt, the shape
+       missed by 6.9 dB and the replica tracking by -2.24 % at code 1.
+     - serious
+     - Each DDCC's bias raised to 14 nA (40 % more current in every DDCC), the Miller
+       capacitor to 4.70 pF for the margin at slow and the cancel to 1.46 units. The power at
+       tt rises from 0.600 uW to 0.778 uW, inside the 1.0 uW limit and the 0.8 uW that the
+       plan allowed for the noise table. The vsrc rail then carries about 0.5 uA, and still
+       holds vcm + 0.08 V at slow and 0.55 V.
+     - replica_tracking, butterworth_shape and stopband_attenuation at every corner; power;
+       the follower margin of signoff/ddcc.toml

@@ -54,7 +54,7 @@ Benches
      - Loop margin of the vsrc regulator with the filter as its load.
    * - classab
      - deck
-     - Quiescent current of each class-AB stage through vddxp and vddxn, over its 28 nA nominal.
+     - Quiescent current of each class-AB stage through vddxp and vddxn, over its 39.2 nA nominal.
    * - power
      - deck
      - Supply power at 0.6 V from a transient with the logic's outputs at their idle levels.
@@ -201,7 +201,7 @@ A block passes a crossing when it does what the calibration needs there:
      - Holds at every crossing
    * - bias
      - ``bias_dc``, ``bias_loop``, ``bias_startup``, rail bench
-     - ``ib1`` within 5 % of 10 nA, ``vsrc`` 80 mV to 120 mV above ``vcm``, rail phase margin
+     - ``ib1`` within 5 % of 14 nA, ``vsrc`` 80 mV to 120 mV above ``vcm``, rail phase margin
        at least 55 deg (the specification's rail row), start-up settled
    * - trim_bank
      - ``cal_trim_bank``
@@ -219,8 +219,8 @@ A block passes a crossing when it does what the calibration needs there:
      - offset within 2 mV, decision well within the 30.5 us strobe
 
 Bias block, ``corner.tcl`` with ``bias_dc`` (``ib1`` over the 0.55 V to 0.9 V sweep),
-``bias_loop`` (rail offset and lowest phase margin over loads of 200 nA, 20 nA and none) and
-``bias_startup``:
+``bias_loop`` (rail offset and lowest phase margin over loads of 0.5 uA, 20 nA and none) and
+``bias_startup``, on this revision (14 nA outputs, 0.5 uA rail load):
 
 .. list-table::
    :header-rows: 1
@@ -231,73 +231,76 @@ Bias block, ``corner.tcl`` with ``bias_dc`` (``ib1`` over the 0.55 V to 0.9 V sw
      - Lowest PM (deg)
      - Start-up (us)
    * - tt typ typ 27 0.6
-     - 9.98 to 10.09
-     - 92.9 to 94.8
+     - 13.74 to 13.90
+     - 91.3 to 94.8
      - 70.7
-     - 193
-   * - slow: ss wcs wcs 0 0.55
-     - 9.94 to 10.04
-     - 83.5 to 86.7
-     - 75.5
-     - 357
-   * - fast: ff bcs bcs 70 0.9
-     - 10.28 to 10.43
-     - 105.3 to 109.8
-     - 68.0
-     - 276
-   * - 1: ss wcs wcs 0 0.9
-     - 9.94 to 10.04
-     - 84.0 to 85.4
-     - 74.9
-     - 211
-   * - 2: ff bcs bcs 70 0.55
-     - 10.28 to 10.43
-     - 105.8 to 111.5
-     - 69.2
-     - 177
-   * - 3: ss bcs bcs 0 0.55
-     - 9.94 to 10.04
-     - 83.5 to 86.7
-     - 75.2
-     - 272
-   * - 3: ss bcs bcs 0 0.9
-     - 9.94 to 10.04
-     - 84.0 to 85.4
-     - 74.5
-     - 261
-   * - 3: ff wcs wcs 70 0.55
-     - 10.28 to 10.43
-     - 105.8 to 111.5
-     - 69.6
-     - 152
-   * - 3: ff wcs wcs 70 0.9
-     - 10.28 to 10.43
-     - 105.3 to 109.8
-     - 68.4
-     - 307
-   * - ss bcs bcs 70 0.55
-     - 10.00 to 10.10
-     - 102.1 to 110.4
-     - 75.2
      - 230
+   * - slow: ss wcs wcs 0 0.55
+     - 13.71 to 13.85
+     - 79.4 to 86.7
+     - 75.5
+     - 376
+   * - fast: ff bcs bcs 70 0.9
+     - 14.10 to 14.32
+     - 104.5 to 109.8
+     - 68.0
+     - 259
+   * - 1: ss wcs wcs 0 0.9
+     - 13.71 to 13.85
+     - 83.5 to 85.4
+     - 74.9
+     - 177
+   * - 2: ff bcs bcs 70 0.55
+     - 14.10 to 14.32
+     - 102.2 to 111.5
+     - 69.2
+     - 123
+   * - 3: ss bcs bcs 0 0.55
+     - 13.71 to 13.85
+     - 79.4 to 86.7
+     - 75.2
+     - 294
+   * - 3: ss bcs bcs 0 0.9
+     - 13.71 to 13.85
+     - 83.5 to 85.4
+     - 74.5
+     - 221
+   * - 3: ff wcs wcs 70 0.55
+     - 14.10 to 14.32
+     - 102.2 to 111.5
+     - 69.6
+     - 211
+   * - 3: ff wcs wcs 70 0.9
+     - 14.10 to 14.32
+     - 104.5 to 109.8
+     - 68.4
+     - 277
+   * - ss bcs bcs 70 0.55
+     - 13.82 to 13.96
+     - 91.9 to 110.4
+     - 75.2
+     - 256
    * - ss bcs bcs 70 0.9
-     - 10.00 to 10.10
-     - 104.8 to 107.0
+     - 13.82 to 13.96
+     - 104.0 to 107.0
      - 73.4
-     - 337
+     - 303
    * - ff wcs wcs 0 0.55
-     - 9.98 to 10.12
-     - 85.2 to 86.6
+     - 13.65 to 13.86
+     - 84.1 to 86.6
      - 66.6
-     - 229
+     - 240
    * - ff wcs wcs 0 0.9
-     - 9.98 to 10.12
-     - 84.4 to 85.7
+     - 13.65 to 13.86
+     - 83.9 to 85.7
      - 66.1
-     - 228
+     - 197
 
-Every run holds. The lowest margin is 66.1 deg (ff, wcs, 0 C, 0.9 V), the offset stays
-between 83.5 mV and 111.5 mV and ``ib1`` between 9.94 nA and 10.43 nA.
+Every run holds but the two with ss transistors at 0 C and 0.55 V, where the rail sits 79.4 mV
+above ``vcm`` at the full 0.5 uA load, 0.6 mV under the 80 mV bound; that is listed as
+``bias_rail_offset``. With the 160 nA load of the 10 nA bias the same runs gave 83.5 mV. The
+lowest margin is 66.1 deg (ff, wcs, 0 C, 0.9 V), the offset stays between 79.4 mV and 111.5 mV
+and ``ib1`` between 13.65 nA and 14.32 nA.
 
 The rail bench, with the filter as the load, gives 63.83 deg at crossing 2. With the row in
 place, ``signoff sim signoff/taifilt.toml rail -j 2`` gives 65.87 deg and 64.82 deg at tt with
@@ -519,8 +522,9 @@ the changed comparator, and the rail at crossing 1 stays open.
 DDCC and filter at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The DDCC's block deck ``ddcc_dc`` (schematic, its own solver options) was run at the six
-crossings above with ``tclsh benches/blocks/corner.tcl ddcc_dc PROCESS RES CAP TEMP VDD``.
+The DDCC's block deck ``ddcc_dc`` (schematic, its own solver options, 14 nA at ibias) was run
+at the six crossings above with ``tclsh benches/blocks/corner.tcl ddcc_dc PROCESS RES CAP TEMP
+VDD`` on this revision.
 The deck had lost its thick-oxide model since the cancel switch ``xkb`` was added and stopped
 on an unknown subcircuit, so every block deck now loads the hv models beside the lv ones and
 ``corner.tcl`` swaps both:
@@ -535,49 +539,50 @@ on an unknown subcircuit, so every block deck now loads the hv models beside the
      - R_z (Gohm)
      - x offset (mV)
    * - 1: ss wcs wcs 0 0.9
-     - 18.1
-     - 0.968
-     - 1.0016
-     - 7.99
-     - -0.16
+     - 22.8
+     - 0.969
+     - 1.0019
+     - 6.74
+     - -0.12
    * - 2: ff bcs bcs 70 0.55
-     - 35.0
-     - 0.934
-     - 1.0060
-     - 0.96
-     - -3.09
+     - 47.1
+     - 0.947
+     - 1.0070
+     - 0.85
+     - -2.68
    * - 3: ss bcs bcs 0 0.55
-     - 18.0
+     - 22.8
      - 0.967
-     - 1.0011
-     - 7.71
-     - -0.13
+     - 1.0014
+     - 5.84
+     - -0.09
    * - 3: ss bcs bcs 0 0.9
-     - 18.1
-     - 0.967
-     - 1.0010
-     - 8.53
-     - -0.16
+     - 22.8
+     - 0.968
+     - 1.0012
+     - 6.62
+     - -0.11
    * - 3: ff wcs wcs 70 0.55
-     - 35.0
-     - 0.943
-     - 1.0101
-     - 0.95
-     - -3.08
+     - 47.1
+     - 0.953
+     - 1.0116
+     - 0.86
+     - -2.68
    * - 3: ff wcs wcs 70 0.9
-     - 35.1
-     - 0.950
-     - 1.0073
-     - 1.69
-     - -3.68
+     - 47.3
+     - 0.960
+     - 1.0083
+     - 1.49
+     - -3.21
 
 The DDCC works at every crossing. With ff devices at 70 C the class-AB current is about twice
-the ss figure and R_z falls to about 1 Gohm.
+the ss figure and R_z falls to 0.85 Gohm to 1.5 Gohm.
 
 The whole filter, with the extracted DDCC, was run once at each crossing with the ``ac`` deck
 that ``signoff sim signoff/taifilt.toml ac`` writes for tt, its ``.lib`` (lv and hv transistors,
 resistors, capacitors, diodes), ``.temp`` and both ``vdd`` lines swapped by hand, at code 10.
-This is the revision with the 4.06 pF Miller capacitor and reltol 1e-3. The deck's post
+This is the revision with the 14 nA bias, the 4.70 pF Miller capacitor, the cancel at 1.46 and
+reltol 1e-3. The deck's post
 (``tclsh benches/post.tcl ac``) gives the sections' Q and f0, and the project's
 ``measure::cutoff_hz``, ``measure::butterworth_deviation`` and ``measure::stopband_db`` give
 fc, the shape and the attenuation at 10 fc from the same ``response.dat``:
@@ -601,28 +606,29 @@ fc, the shape and the attenuation at 10 fc from the same ``response.dat``:
      -
      -
    * - 3: ss, bcs, 0 C, 0.55 V
-     - -0.54 dB
-     - 224.1 Hz
-     - 0.629, 1.545
-     - 4.99 dB, 72.2 dB
+     - -0.55 dB
+     - 220.7 Hz
+     - 0.598, 1.413
+     - 2.40 dB, 74.1 dB
    * - 2: ff, bcs, 70 C, 0.55 V
-     - -1.59 dB
-     - 277.8 Hz
-     - 0.852, 1.979
-     - 15.33 dB, 82.6 dB
+     - -1.35 dB
+     - 281.3 Hz
+     - 0.757, 1.682
+     - 10.72 dB, 80.1 dB
    * - 3: ff, wcs, 70 C, 0.55 V
-     - -1.85 dB
-     - 131.0 Hz
-     - 0.697, 1.434
-     - 5.44 dB, 77.9 dB
+     - -1.63 dB
+     - 129.6 Hz
+     - 0.643, 1.312
+     - 2.19 dB, 77.7 dB
    * - 3: ff, wcs, 70 C, 0.9 V
-     - -1.02 dB
-     - 125.8 Hz
-     - 0.630, 1.410
-     - 3.44 dB, 78.1 dB
+     - -0.86 dB
+     - 123.9 Hz
+     - 0.589, 1.300
+     - 0.87 dB, 77.6 dB
 
 The ideal Q are 0.541 and 1.307. With ss transistors at 0.9 V ngspice finds no operating point
-of the extracted filter, at reltol 1e-3 as at 1e-4, with either passive corner; reltol 2e-3
+of the extracted filter, on this revision as on the one with the 10 nA bias, and there at reltol
+1e-3 as at 1e-4, with either passive corner. On the 10 nA revision reltol 2e-3
 found one at ss, wcs, 0 C and 0.9 V (fc 96.8 Hz, shape 3.02 dB), but 0.7 V and 0.8 V did not, so
 that tolerance was not taken. The follower bench alone converges at ss, 0 C and 0.9 V on the
 schematic and at 27 C on the extracted DDCC, but not at 0 C on the extracted DDCC. These are the
@@ -630,16 +636,18 @@ same failures as the thd row at slow with 0.9 V and ``rail_phase_margin_supply``
 listed under ``crossing_ss_high_supply``.
 
 Wherever transistors are ff at 70 C, or the RC is small so that fc at code 10 is high, both
-sections' Q rise, by up to 57 % and 51 % at crossing 2. The follower's unity-gain frequency
-of 1 kHz to 1.7 kHz is too close to the sections' f0, and the ratio grows as the bias's fixed
-10 nA meets the higher thermal voltage and as f0 rises. At code 10 the shape misses at every
-crossing that converges, and at the code the search would find (31 at crossing 2) the miss
-is smaller but not measured. This is the cause of the ``butterworth_shape`` miss at fast, and
-is listed under ``crossing_shape``.
+sections' Q rise, by up to 40 % and 29 % at crossing 2 (57 % and 51 % with the 10 nA bias).
+The follower's unity-gain frequency of 1.1 kHz to 1.9 kHz is too close to the sections' f0, and
+the ratio grows as the bias's fixed 14 nA meets the higher thermal voltage and as f0 rises. At
+code 10 the shape misses at every crossing that converges except ff, wcs, 70 C and 0.9 V
+(0.87 dB), and at the code the search would find (31 at crossing 2) the miss is smaller but not
+measured. This is the cause of the ``butterworth_shape`` miss at fast, and is listed under
+``crossing_shape``. The crossing runs of this table were made once by hand on this revision,
+with the DC gain read from each run's log and the rest as above.
 
 The replica tracking row with slow or fast transistors and typical passives was run by hand
-from the ``tracking`` decks of the full sign-off run (revision with the 4.06 pF Miller
-capacitor and reltol 1e-3), with only the resistor and capacitor ``.lib`` lines
+from the ``tracking`` decks of the full sign-off run of the earlier revision (4.06 pF Miller
+capacitor, 10 nA bias, reltol 1e-3), with only the resistor and capacitor ``.lib`` lines
 set to ``typ`` and the deck's own post (``tclsh benches/post.tcl tracking``):
 
 .. list-table::
@@ -653,8 +661,10 @@ set to ``typ`` and the deck's own post (``tclsh benches/post.tcl tracking``):
      - -0.70 % to +0.13 %
 
 Both hold within 1.5 %. With the corners' own passives the same run gave -0.72 % to +0.71 % at
-tt and slow and -2.24 % at fast (code 1), so the miss at fast comes with the bcs passives, where
-fc at code 1 is highest against the follower's bandwidth.
+tt and slow and -2.24 % at fast (code 1), so the miss at fast came with the bcs passives, where
+fc at code 1 is highest against the follower's bandwidth. On this revision, with the 14 nA bias,
+the row is met with each corner's own passives (-0.84 % to +0.22 %, ``signoff run
+signoff/taifilt.toml``); the typical-passive runs were not repeated on it.
 
 Centring
 --------

@@ -88,9 +88,9 @@ HALF_CAPS = {
     "cb3": (73.5, 75.705, "vcm", "bulka"),
     "cb2": (73.5, 73.5, "y2", "bulkb"),
     "cbf": (73.5, 73.5, "fb", "bulkb"),
-    "cc": (52, 52, "gain", "x"),
+    "cc": (56, 56, "gain", "x"),
     "cq": (26, 26, "gain", "quasi"),
-    "kc": (73.5, 49.245, "z", "kfollow"),
+    "kc": (73.5, 53.655, "z", "kfollow"),
     "ky": (73.5, 32.71, "kfollow", "y2"),
     "kg": (52, 26, "xo", "kgate"),
 }

@@ -5,7 +5,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 .param vdd=0.6
-.param iload=160n
+.param iload=500n
 
 .include ../../circuits/bias.sp
 
@@ -25,7 +25,7 @@ xload2 ld2 ld2 0 0 sg13_lv_nmos w=2u l=20u
 xload3 ld3 ld3 0 0 sg13_lv_nmos w=2u l=20u
 xload4 ld4 ld4 0 0 sg13_lv_nmos w=2u l=20u
 
-* DDCC input stages as a resistor drawing iload at 0.6 V
+* four DDCC input stages at 14 nA bias (about 0.5 uA) as a resistor drawing iload at 0.6 V
 vprobe_rail vsrc rail 0
 rrail rail 0 {0.4/iload}
 

@@ -5,7 +5,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 .param vdd=0.6
-.param iload=200n
+.param iload=500n
 
 .include ../../circuits/bias.sp
 
@@ -34,7 +34,7 @@ set num_threads=1
 save vsrc vsrc_sense vcm
 
 * run both loads
-foreach load 200n 20n 1f
+foreach load 500n 20n 1f
   alterparam iload=$load
   reset
   op

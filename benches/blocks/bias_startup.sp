@@ -18,7 +18,7 @@ xload1 ld1 ld1 0 0 sg13_lv_nmos w=2u l=20u
 xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=20u
 xload3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=20u
 xload4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=20u
-rrail vsrc 0 {(vdd/2+0.1)/160n}
+rrail vsrc 0 {(vdd/2+0.1)/500n}
 
 xbias vdd 0 iref ib1 ib2 ib3 ib4 vcm vsrc vsrc bias
 

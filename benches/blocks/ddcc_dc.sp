@@ -13,7 +13,7 @@ vxp vdd vddxp 0
 vxn vdd vddxn 0
 vcm vcm 0 {vdd/2}
 vsrc vsrc 0 {vdd/2+0.1}
-ib vdd ibias 10n
+ib vdd ibias 14n
 vpreset preset 0 0
 
 * differential input through 1 Mohm
@@ -55,7 +55,7 @@ op
 
 * quiescent figures
 setplot op1
-let supply_na = (-i(vdd) - 10n - i(vsrc))*1e9
+let supply_na = (-i(vdd) - 14n - i(vsrc))*1e9
 let vsrc_na = -i(vsrc)*1e9
 let iq_p_na = i(vxp)*1e9
 let iq_n_na = i(vxn)*1e9

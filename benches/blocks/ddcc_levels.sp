@@ -16,7 +16,7 @@
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm_level}
 vsrc vsrc 0 {vcm_level+0.105}
-ib vdd ibias 10n
+ib vdd ibias 14n
 vpreset preset 0 0
 
 * inputs, one driven at a time

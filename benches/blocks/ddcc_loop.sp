@@ -14,7 +14,7 @@ vxp vdd vddxp 0
 vxn vdd vddxn 0
 vcm vcm 0 {vdd/2}
 vsrc vsrc 0 {vdd/2+0.1}
-ib vdd ibias 10n
+ib vdd ibias 14n
 vpreset preset 0 0
 
 * inputs through the source impedance of a z node

@@ -15,7 +15,7 @@ vxp vdd vddxp 0
 vxn vdd vddxn 0
 vcm vcm 0 dc {vdd/2} pwl(0 0 100u {vdd/2})
 vsrc vsrc 0 dc {vdd/2+0.1} pwl(0 0 100u {vdd/2+0.1})
-ib vdd ibias 10n
+ib vdd ibias 14n
 
 * preset follows the supply, then falls at 1 ms with a 1 us edge
 vpreset preset 0 dc 0 pwl(0 0 100u {vdd} 1m {vdd} 1.001m 0)

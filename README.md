@@ -2,7 +2,7 @@
 
 taifilt is a self-calibrating fourth-order Butterworth low-pass filter with a 150 Hz cutoff for
 the ECG front end of a wearable patch chip in IHP SG13G2. It runs from 0.55 V to 0.9 V and from
-0 C to 70 C, and draws about 0.5 uW at 0.6 V. Two fully differential biquads of two bulk-driven
+0 C to 70 C, and draws about 0.8 uW at 0.6 V. Two fully differential biquads of two bulk-driven
 DDCCs each carry the signal. At start-up a replica RC, a StrongARM comparator and a
 successive-approximation search in SystemVerilog set one 5-bit capacitor trim, which the replica
 and all four integrators share.
@@ -11,7 +11,7 @@ and all four integrators share.
             +---------- section A (Q 0.541) ----------+   +---------- section B (Q 1.307) ----------+
  inp/inn -->| DDCC A1 -> C1 (trim) -> DDCC A2 -> C2||Rq |-->| DDCC B1 -> C1 (trim) -> DDCC B2 -> C2||Rq |--> outp/outn
             +-----------------------------------------+   +-----------------------------------------+
- iref (10 nA) --> bias: ib1..ib4, vcm = vdd/2, vsrc = vcm + 0.1 V
+ iref (10 nA) --> bias: ib1..ib4 (14 nA each), vcm = vdd/2, vsrc = vcm + 0.1 V
  clk, rst_n --> search logic --> trim[4:0], charge, discharge, strobe, threshold_enable, preset, done
                      ^--- comparator <--- replica RC (32 clock cycles) against 0.597 vdd
 ```
@@ -29,32 +29,32 @@ with the reason.
 
 | row | limit | figure | where | source | state |
 |---|---|---|---|---|---|
-| cutoff_typical | 141 to 159 Hz | 151.3 Hz, code 10 | tt | extracted | met |
-| cutoff | 141 to 159 Hz | 151.3 (tt, code 10), 130.7 (slow, code 0), 179.3 Hz (fast, code 31) | all | extracted | pending |
-| cutoff_mismatch | 141 to 159 Hz | 149.8 to 155.8 Hz, 8 samples | tt | extracted | met |
-| cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 152.8 (tt), 63.3 (slow), 191.5 Hz (fast) | all | extracted | printed |
-| dc_gain | -3 to 0 dB | -0.54 (tt), -0.56 (slow), -0.84 dB (fast) | all | extracted | met |
-| thd | 1 % | 0.025 and 0.036 % (tt), 0.014 and 0.017 % (slow), 0.52 and 0.63 % (fast) | all, 0.55 and 0.9 V | extracted | met |
-| noise | 150 uV | 184.1 uV (A1 107, A2 56, B1 121, B2 65) | tt | extracted (.noise estimate) | pending |
-| phase_margin | 55 deg | 65.6 (slow) to 83.8 deg (fast) | all, stages 1 to 4, codes 0 and 31 | extracted | met |
-| cmfb_phase_margin | 55 deg | 82.7 to 90.5 deg | same | extracted | met |
-| rail_phase_margin | 55 deg | 64.7 (tt), 71.9 (slow), 59.1 deg (fast) | all | extracted load | met |
-| classab_iq_p, classab_iq_n | 0.5 to 2 | 1.04 (tt), 0.64 (slow), 1.30 (fast) | all, stages 1 to 4 | extracted | met |
-| classab mismatch rows | 0.5 to 2 | 0.95 to 1.13 | tt, 8 samples | extracted | met |
-| power | 1.0 uW | 0.600 uW | tt | extracted | met |
-| startup | 10 ms | 1.09 (tt), 1.63 (slow), 7.38 ms (fast) | all | extracted | met |
-| powerup_gain (own row) | -3 to 0 dB | -0.28 to -0.80 dB at codes 0, 16, 31 | all | extracted | met |
-| butterworth_shape (own row) | 1 dB | 1.13 (tt), 1.03 (slow), 6.87 dB (fast) | all | extracted | pending |
-| stopband_attenuation (own row) | 70 dB | 73.2 (tt), 69.2 (slow), 85.5 dB (fast) | all | extracted | pending |
-| replica_tracking (own row) | +/-1.5 % | -0.72 to +0.71 % (tt, slow), -2.24 to +0.38 % (fast) | all | extracted | pending |
+| cutoff_typical | 141 to 159 Hz | 149.9 Hz, code 10 | tt | extracted | met |
+| cutoff | 141 to 159 Hz | 149.9 (tt, code 10), 130.1 (slow, code 0), 177.6 Hz (fast, code 31) | all | extracted | pending |
+| cutoff_mismatch | 141 to 159 Hz | 148.4 to 153.3 Hz, 8 samples | tt | extracted | met |
+| cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 152.0 (tt), 63.7 (slow), 191.0 Hz (fast) | all | extracted | printed |
+| dc_gain | -3 to 0 dB | -0.55 (tt), -0.57 (slow), -0.73 dB (fast) | all | extracted | met |
+| thd | 1 % | 0.052 and 0.022 % (tt), 0.035 and 0.010 % (slow), 0.36 and 0.51 % (fast) | all, 0.55 and 0.9 V | extracted | met |
+| noise | 150 uV | 175.1 uV (A1 107, A2 47, B1 116, B2 58) | tt | extracted (.noise estimate) | pending |
+| phase_margin | 55 deg | 65.7 (slow) to 82.6 deg (fast) | all, stages 1 to 4, codes 0 and 31 | extracted | met |
+| cmfb_phase_margin | 55 deg | 81.9 to 90.1 deg | same | extracted | met |
+| rail_phase_margin | 55 deg | 67.9 (tt), 74.3 (slow), 61.9 deg (fast) | all | extracted load | met |
+| classab_iq_p, classab_iq_n | 0.5 to 2, nominal 39.2 nA | 0.97 (tt), 0.57 (slow), 1.23 (fast) | all, stages 1 to 4 | extracted | met |
+| classab mismatch rows | 0.5 to 2 | 0.87 to 1.04 | tt, 8 samples | extracted | met |
+| power | 1.0 uW | 0.778 uW | tt | extracted | met |
+| startup | 10 ms | 1.40 (tt), 1.10 (slow), 5.88 ms (fast) | all | extracted | met |
+| powerup_gain (own row) | -3 to 0 dB | -0.16 to -0.79 dB at codes 0, 16, 31 | all | extracted | met |
+| butterworth_shape (own row) | 1 dB | 1.86 (tt), 2.05 (slow), 2.67 dB (fast) | all | extracted | pending |
+| stopband_attenuation (own row) | 70 dB | 74.7 (tt), 72.2 (slow), 83.0 dB (fast) | all | extracted | met |
+| replica_tracking (own row) | +/-1.5 % | -0.58 to +0.22 % (tt), -0.20 to +0.15 % (slow), -0.84 to -0.01 % (fast) | all | extracted | met |
 | startup_mismatch (own row) | 10 ms | 3 of 4 samples not settled by the end of the record | tt, 4 samples | extracted | pending |
-| rail_phase_margin_supply (own row) | 55 deg | 59.1 (fast, 0.9 V) to 71.9 deg (slow, 0.55 V) | all, 0.55 and 0.9 V | extracted load | met |
+| rail_phase_margin_supply (own row) | 55 deg | 61.9 (fast, 0.9 V) to 74.3 deg (slow, 0.55 V) | all, 0.55 and 0.9 V | extracted load | met |
 | cal_cycles, cal_code, model_agreement | 224 cycles, +/-1 code, +/-3 % | not built | all | model | pending |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns | tt | RTL in Icarus | met |
 | setup and hold slack, slow and fast | 0 ns | setup 18310 ns, hold 0.322 (slow) and 0.078 ns (fast) | kit libraries | routed logic | met |
 | route_drc, route_antenna | 0 | 0, 0 | - | routed logic | met |
 | gates_cycles, gates_code (own rows) | 224 cycles, +/-1 code | not measured, ngspice stops | all | routed logic on transistors | pending |
-| ddcc_phase_margin (ddcc) | 55 deg | 56.9 (slow) to 75.7 deg (fast) | tt, slow, fast | extracted | met |
+| ddcc_phase_margin (ddcc) | 55 deg | 57.3 (slow) to 73.9 deg (fast) | tt, slow, fast | extracted | met |
 | DRC, LVS, own rule rows (ddcc) | 0 errors, match, 0 | 0, match, 0 and 0 | - | layout | met |
 
 With reltol 1e-4 most slow runs on the extracted DDCC ended without a DC operating point;
