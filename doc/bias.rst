@@ -115,7 +115,11 @@ and 0.55 V the rail sits 79.4 mV to 79.8 mV above ``vcm`` with the full load,
 just under the 80 mV that Verification holds for this block, and that stays
 listed in ``signoff/pending`` as ``bias_rail_offset``. The input pairs keep their
 operating point there (the ``ac`` bench at slow gives vcm 0.275 V and the rail
-79.6 mV above it).
+79.6 mV above it). At 0.5 uA the loop's DC gain falls to 34 dB at slow, against
+60 dB at 20 nA, so the rail droops by a few mV. A hand run of ``bias_loop`` at
+slow with the pass device at 80/1 um in eight fingers gave 82.9 mV, a DC gain of
+39.7 dB and 88.5 deg at 0.5 uA (75.4 deg with no load); that change is not yet
+in the design, because every filter figure would then need a new sign-off run.
 
 The corners are the project's tt, slow and fast, run with ``tclsh
 benches/blocks/corner.tcl DECK PROCESS RES CAP TEMP VDD``. The runs at the

@@ -393,8 +393,8 @@ Each x node carries about 7.6 pF in the first DDCC of section A, all of whose
 current the z copy repeats: the fb capacitor about 4.7 pF (0.58 C_B, since
 C_TOT/C_B is near 2.4 with the larger pair), the Miller capacitor 2.4 pF and
 the end of R1's body about 0.5 pF (32 Mohm). These are estimates from the
-sizes, not a measurement, and they predate the 3.75 pF Miller capacitor, which
-adds about 1.2 pF. The same DDCC in section B sees about 0.35 pF of
+sizes, not a measurement, and they predate the larger Miller capacitor (4.70 pF
+now), which adds about 2.1 pF. The same DDCC in section B sees about 0.35 pF of
 R1 body instead (21 Mohm).
 
 Results
@@ -544,8 +544,9 @@ it misses a gap between two wide lines. The planted fault of the
 configuration (``tests/cases/layout_packed_caps.patch``) packs the capacitor
 rows to 0.25 um, which the kit's deck passes and the rule script catches.
 
-All figures below come from ``signoff run signoff/ddcc.toml`` on this
-revision, on the extracted layout unless marked schematic. The schematic
+The figures of the table come from ``signoff run signoff/ddcc.toml`` on the
+3.75 pF revision, on the extracted layout unless marked schematic; the
+paragraph after it gives the later revisions. The schematic
 figures come from ``signoff sim signoff/ddcc.toml follower --corner CORNER
 --schematic``, without wire loads.
 
@@ -568,7 +569,11 @@ about 4 minutes (218 s). The table is the 3.75 pF revision at reltol 1e-4, where
 ngspice found no operating point at slow. With reltol 1e-3 (see the failure note
 "DDCC operating point at slow") that revision gave 54.97 deg at slow, and the
 Miller capacitor went to 4.06 pF (52 x 52 um): 56.87 deg at slow and 75.72 deg at
-the best corner, DRC 0 and LVS match (``signoff run signoff/ddcc.toml``). The
+the best corner, DRC 0 and LVS match (``signoff run signoff/ddcc.toml``). With
+the 14 nA bias, the Miller capacitor at 56 x 56 um (4.70 pF) and the cancel at
+1.46 units, the same run gives 61.51, 57.30 and 73.84 deg at tt, slow and fast
+(unity gain at 2.08, 1.88 and 1.48 kHz), DRC 0, LVS match, both rule counts 0,
+the planted fault caught and a cell of 685.4 x 797.3 um. The
 wiring adds about 240 fF to n1, 220 fF to n2 and 215 fF to the gain node. Part of
 it follows the gate area of the 2/32 um loads and of the x and z PMOS (see the
 failure note "DDCC follower margin lost to wiring"). The attempts are recorded in
