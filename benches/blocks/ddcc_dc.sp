@@ -13,7 +13,9 @@ vxp vdd vddxp 0
 vxn vdd vddxn 0
 vcm vcm 0 {vdd/2}
 vsrc vsrc 0 {vdd/2+0.1}
-ib vdd ibias 14n
+.param ibias_current=14n
+.csparam ibias_current={ibias_current}
+ib vdd ibias {ibias_current}
 vpreset preset 0 0
 
 * differential input through 1 Mohm
@@ -55,7 +57,7 @@ op
 
 * quiescent figures
 setplot op1
-let supply_na = (-i(vdd) - 14n - i(vsrc))*1e9
+let supply_na = (-i(vdd) - ibias_current - i(vsrc))*1e9
 let vsrc_na = -i(vsrc)*1e9
 let iq_p_na = i(vxp)*1e9
 let iq_n_na = i(vxn)*1e9
