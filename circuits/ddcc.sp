@@ -49,7 +49,7 @@ xm1 n1 gatea vsrc bulka sg13_lv_pmos w=80u l=10u ng=8 $ 800 um2 for flicker, 10 
 xm2 gatea gatea vsrc bulkb sg13_lv_pmos w=80u l=10u ng=8 $ replica of xm1 on the other bulk
 xm3 n2 gateb vsrc bulkb sg13_lv_pmos w=80u l=10u ng=8 $ 800 um2 for flicker, 15.75 nA
 xm4 gateb gateb vsrc bulka sg13_lv_pmos w=80u l=10u ng=8 $ replica of xm3 on the other bulk
-xm5 gatea nb sinka vss sg13_lv_nmos w=1.2u l=80u m=9 $ stack of two, 15.75 nA; at slow and 0.55 V the vsrc rail still holds vcm + 0.08 V with it
+xm5 gatea nb sinka vss sg13_lv_nmos w=1.2u l=80u m=9 $ stack of two, 15.75 nA; at slow and 0.55 V the vsrc rail sits 79.6 mV above vcm with it
 xm5s sinka nb vss vss sg13_lv_nmos w=1.2u l=80u m=9 $ lower half of the stack
 xm6 gateb nb sinkb vss sg13_lv_nmos w=1.2u l=80u m=9 $ 15.75 nA, same stack
 xm6s sinkb nb vss vss sg13_lv_nmos w=1.2u l=80u m=9 $ lower half

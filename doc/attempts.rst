@@ -322,7 +322,8 @@ the measured fc, and the response at 10 fc at least 70 dB below the gain at 10 H
      - Every DDCC's bias from 10 nA to 14 nA, Miller capacitor 4.70 pF, cancel 1.46 units
        (Replica tracking, DDCC follower margin attempt 5, Integrator zero attempt 5). Hand
        runs of the generated ``ac`` decks at tt (code 10), slow (code 0) and fast (code 31),
-       shape in dB in that order: damping 0.81 and 0.8262 with the cancel at 1.34, 2.46 at
+       shape in dB in that order, each run with ``match_b`` 1.07 to 1.10 and ``filter_scale``
+       0.391 to 0.411 re-centring it: damping 0.81 and 0.8262 with the cancel at 1.34, 2.46 at
        tt and 1.94 at fast; 0.826 and 0.858, 0.95, 1.40 and 3.71; 0.812 and 0.830, 2.11,
        2.36 and 2.73. With the cancel at 1.46: 0.812 and 0.830, 1.37, 1.52 and 3.35; 0.79
        and 0.80, 2.65, 2.65 and 1.87. The fast miss sits at 4 fc (-2.7 dB against the
@@ -369,7 +370,7 @@ its own post; each row gives codes 1, 2, 4, 8 and 16 in that order.
        kept alone.
    * - 2
      - 14 nA with the extracted Miller capacitor edited to 56 x 56 um (4.70 pF), which holds
-       the follower margin at slow.
+       the follower margin at slow; cancel still 1.34, passives of the previous revision.
      - -0.33, -0.23, -0.06, +0.02, -0.65 %.
    * - 3
      - 14 nA, Miller capacitor drawn at 56 x 56 um, cancel 1.46 units (Integrator zero,

@@ -667,7 +667,8 @@ These targets are still missed:
   operating point only through the transient fallback and read 0.07 to 0.12
   of nominal, which the specification's class-AB row would count as a miss.
 - The pair runs at 15.75 nA a device with the 14 nA bias, and the vsrc rail
-  holds vcm + 0.08 V with it at slow and 0.55 V (``signoff sim
+  sits 79.6 mV above vcm with it at slow and 0.55 V, just under the
+  block's own 80 mV bound (``signoff sim
   signoff/taifilt.toml ac --corner slow``). A larger pair current may need a
   larger pass device (see the failure note "DDCC input pair current against
   the vsrc rail").

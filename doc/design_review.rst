@@ -204,7 +204,7 @@ Revision after the first transistor run
      - Each DDCC's bias raised to 14 nA (40 % more current in every DDCC), the Miller
        capacitor to 4.70 pF for the margin at slow and the cancel to 1.46 units. The power at
        tt rises from 0.600 uW to 0.778 uW, inside the 1.0 uW limit and the 0.8 uW that the
-       plan allowed for the noise table. The vsrc rail then carries about 0.5 uA, and still
-       holds vcm + 0.08 V at slow and 0.55 V.
+       plan allowed for the noise table. The vsrc rail then carries about 0.5 uA, and sits
+       79.6 mV above vcm at slow and 0.55 V (listed as bias_rail_offset).
      - replica_tracking, butterworth_shape and stopband_attenuation at every corner; power;
        the follower margin of signoff/ddcc.toml

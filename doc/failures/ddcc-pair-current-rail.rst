@@ -31,6 +31,6 @@ Later
 With the bias of each DDCC raised from 10 nA to 14 nA, the nine stacked units
 carry 15.75 nA a device with the same pass device, and the ``ac`` bench at slow
 (``signoff sim signoff/taifilt.toml ac --corner slow``, extracted DDCC, reltol
-1e-3) finds vcm at 0.275 V and vsrc 80 mV above it. The cause above was a
+1e-3) finds vcm at 0.275 V and vsrc 79.6 mV above it. The cause above was a
 reading, not a measurement, and this run does not confirm it; the failure of the
 larger sinks may have come from their own bias instead.
