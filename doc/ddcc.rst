@@ -448,6 +448,78 @@ still loads the DDCC with the section A resistors of the first cut
 (R2 = 26.9 Mohm, Rq = 27 Mohm). In the filter the same position (``loop``,
 stage 2) has 69.1 deg at tt.
 
+Follower poles
+--------------
+
+The gain node is the follower's dominant pole, set by the Miller capacitor xcc.
+The phase lost above the unity-gain frequency f_u comes from the poles and zeros
+of the table below, at the slow corner (ss, 0.55 V, 0 C, cap wcs, so xcc is
+5.17 pF), where the margin is lowest. The loop figures come from ``signoff sim
+signoff/ddcc.toml follower --corner slow`` on the extracted DDCC and with
+``--schematic``. At code 0 these give 57.46 deg at 1.872 kHz (extracted) and
+59.60 deg at 1.938 kHz (schematic).
+
+The node figures come from hand-edited copies of the two decks that ``signoff
+sim`` wrote, each run with ``ngspice -b run.sp`` in a copy of its run folder.
+The copies run code 0 only, print the .op of half p (gm, gds, gmb, the PSP
+charge derivatives cgg, cdd, css and their cross terms, and the junction
+capacitances cjd and cjs) and write the differential voltage of every inner node.
+The conductance g of a node is what its own devices give it, and C is the sum of
+the device capacitances on it, in the half-circuit of the differential signal.
+The extracted figures add the node's wiring capacitance from the extracted
+netlist to the device values of the schematic's .op, because the extracted
+devices are unnamed fingers. Phases are in degrees at f_u, schematic and
+extracted. The last column checks each estimate with two more copies of the
+decks, in which a capacitor equal to the node's own capacitance is added to the
+node in both halves. The margin change in degrees is then about the phase that a
+pole well above f_u costs. The output pole row adds 1 pF on x instead, and the
+class-AB row doubles the capacitance of quasi.
+
+================= ============ ======================= ========== ================ =============== ============ =============
+pole or zero      node         devices                 g          C, sch. (ext.)   f, sch. / ext.  phase at f_u C doubled
+================= ============ ======================= ========== ================ =============== ============ =============
+output pole       x            xmp, xmn through xcq    467 nS     see below        6.5 / 5.9 kHz   16.6 / 17.6  -1.59 / -1.55
+Miller zero       gain, x      xcc                     467 nS     5.17 pF          14.4 / 14.2 kHz 7.7 / 7.5
+load              n1, n2       xm9 less xm7, xm12, xm1 167 nS     0.98 (1.22) pF   27.1 / 21.8 kHz 4.1 / 4.9    -3.79 / -4.41
+gate replica      gatea, gateb xm2, xm1, xm5           556 nS     3.55 (3.98) pF   24.9 / 22.3 kHz 2.2 / 2.4    -1.96 / -2.08
+PMOS mirror       mirror       xm11, xm11c, xm13       160 nS     0.65 (0.71) pF   39.4 / 35.7 kHz 1.4 / 1.5    -1.24 / -1.32
+gate-well zeros   gatea, gateb xm1 to xm4              101 nS     1.63 pF          9.8 kHz         about 0      see below
+cascode sources   m11d to xsn  xm11c to xmnc           195-468 nS 5-25 (18-145) fF 0.5 to 7 MHz    under 0.2
+class-AB coupling quasi        xmq, xcq, xmn, xmnz     78.5 pS    4.6 pF           2.7 Hz          0            -1.31 / -1.25
+================= ============ ======================= ========== ================ =============== ============ =============
+
+The output pole is p2 = gm C_c / (C_gain C_x + C_c (C_gain + C_x)) of a Miller
+stage, with gm the transconductance of xmp plus that of xmn times the share of
+the gain swing that reaches quasi (0.239 schematic, 0.221 extracted). C_x is the
+fb capacitor in series with the rest of bulk B (bulk B follows fb by 0.41 at
+f_u), the end of R1's body (0.5 pF, an estimate) and, extracted, 0.23 pF of
+wiring. C_gain holds the gates of xmp and xmpz (1.85 pF) and xcq in series with
+quasi. Adding the gate capacitance of the gain node (1.85 pF) moved the margin
+by -2.37 deg (schematic) and -2.45 deg (extracted), and f_u by 5 %.
+
+The signal of a half takes two paths of equal strength to the gain node. The n2
+path runs from bulk B through the bulk of xm3, the n1 path through the replica
+xm2, the gatea node and xm1, and then through the PMOS mirror. A pole on the n1
+path alone costs half its phase in the loop, so the gate and mirror rows give
+half of 4.5 deg and 2.8 deg (schematic). The gate capacitance of the pair
+devices lies almost wholly to their well (cgb 1.63 pF of cgg 1.74 pF), and
+gmb / cgb puts a zero at 9.8 kHz on each path. It lags on the n1 path, where bulk
+B reaches gatea through xm2's gate in the opposite sense to its transconductance,
+and leads on the n2 path, where it reaches gateb through xm3 in the same sense,
+so the pair cancels in the sum. Cancelling only the xm2 and xm4 coupling in the
+schematic deck (a negative capacitor from gate to well and the same capacitance
+to ground) raised the margin to 63.23 deg, and cancelling only that of xm1 and
+xm3 lowered it to 52.60 deg.
+
+The rows add up to 122.3 deg of lag in the schematic and 124.4 deg extracted
+with the dominant pole's 90 deg, so about 57.7 deg and 55.6 deg of margin,
+about 2 deg under the measured figures. Note that the n1 and n2 pole is near
+27 kHz (22 kHz with wiring) and not near 9 kHz. The output stage, p2 and its
+Miller zero, takes about 24 deg of the 30 deg lost at slow, and both move with
+gm of the output stage, so the stage's current and its gate capacitance on the
+gain and quasi nodes are the lever. The n1 and n2 nodes come next (4 to 5 deg),
+where the wiring adds 24 % to the device capacitance.
+
 Layout
 ------
 
