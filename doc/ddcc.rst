@@ -663,6 +663,52 @@ it follows the gate area of the 2/32 um loads and of the x and z PMOS (see the
 failure note "DDCC follower margin lost to wiring"). The attempts are recorded in
 the attempts document, section DDCC follower margin.
 
+Fewer drawn devices
+~~~~~~~~~~~~~~~~~~~
+
+Every filter bench evaluates the extracted DDCCs at each Newton iteration, one
+device a drawn finger or unit. To lower their number, the input pair is drawn in six fingers
+of 13.3 um instead of eight of 10 um, and the PMOS mirrors xm11 and xm13 as one
+8/16 um device each instead of two 4/16 um units, both at the same W/L and area.
+The 1.2/80 um units, the 2/32 um loads and mirrors and the cancel source stay
+as they are (see the failure note "DDCC mirror units merged into wider
+devices"), and so do the x and z stage and its coupling, whose sizes the script
+now takes from named values at its top.
+
+Each figure below comes from one run on the extracted DDCC before and one after
+the change. The DDCC rows come from ``signoff run signoff/ddcc.toml``, the
+filter rows from ``signoff sim signoff/taifilt.toml BENCH --corner tt``.
+
+==================================== ===================== =====================
+figure                               before                after
+==================================== ===================== =====================
+MOS devices in the extracted DDCC    337                   317
+follower margin, tt / slow / fast    61.63 / 57.44 / 73.97 61.65 / 57.48 / 73.99
+                                     deg                   deg
+follower f_u, tt / slow / fast       2.070 / 1.872 / 1.473 2.073 / 1.873 / 1.474
+                                     kHz                   kHz
+wiring capacitance                   11779 fF              11635 fF
+cell                                 685.4 x 797.3 um      685.4 x 808.0 um
+filter noise (``noise``)             175.13 uV             174.98 uV
+noise shares A1 / A2                 106.73 / 47.30 uV     106.66 / 47.24 uV
+noise shares B1 / B2                 115.80 / 57.94 uV     115.69 / 57.89 uV
+DC gain (``ac``)                     -0.546 dB             -0.546 dB
+Q and f0 of section A (``ac``)       0.5491, 148.62 Hz     0.5489, 148.65 Hz
+Q and f0 of section B (``ac``)       1.2802, 149.49 Hz     1.2798, 149.50 Hz
+bulk of A1 above vcm (``ac``)        14.03 mV              14.02 mV
+IP power (``power``)                 0.7783 uW             0.7782 uW
+==================================== ===================== =====================
+
+The filter's ``power`` bench at tt (``signoff sim signoff/taifilt.toml power
+--corner tt``, run alone) took 141.3 s, 130.0 s and 126.8 s of wall time before
+and 129.0 s, 129.8 s and 142.0 s after, so the change is within the spread that
+the shared machine gives. Hand runs of the two generated decks side by side,
+with ngspice's ``rusage``, took 148.3 s of analysis before and 136.3 s after,
+of which the transient took 14.9 s and 15.5 s. The rest is the operating point
+(both gmin steppings fail and source stepping succeeds), which took 5247 and
+5644 iterations at about 25 ms and 21 ms each. For this bench the operating point, which Newton does not reach directly,
+is the larger lever, and the device count only shortens each iteration.
+
 From the schematic to the extracted DDCC
 ----------------------------------------
 

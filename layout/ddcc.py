@@ -134,6 +134,7 @@ SHARED = {
     "mnd": ("nmos", 1.2, 80, 1, "vcmfb vcmfb vss"),
 }
 
+
 def output_sink_rows():
     """Rows of x and z sinks, alternating, with the CMFB sink last."""
     units = ["mn", "mnz"] * OUTPUT_NMOS[2] + ["mcz"]
