@@ -463,7 +463,9 @@ of the table below, at the slow corner (ss, 0.55 V, 0 C, cap wcs, so xcc is
 5.17 pF), where the margin is lowest. The loop figures come from ``signoff sim
 signoff/ddcc.toml follower --corner slow`` on the extracted DDCC and with
 ``--schematic``. At code 0 these give 57.46 deg at 1.872 kHz (extracted) and
-59.60 deg at 1.938 kHz (schematic).
+59.60 deg at 1.938 kHz (schematic). They come from the drawing before the pair
+and the PMOS mirrors were merged (see Fewer drawn devices), which moved the
+extracted margin at slow by 0.04 deg.
 
 The node figures come from hand-edited copies of the two decks that ``signoff
 sim`` wrote, each run with ``ngspice -b run.sp`` in a copy of its run folder.
