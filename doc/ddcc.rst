@@ -498,11 +498,12 @@ class-AB coupling quasi        xmq, xcq, xmn, xmnz     78.5 pS    4.6 pF        
 
 The output pole is p2 = gm C_c / (C_gain C_x + C_c (C_gain + C_x)) of a Miller
 stage, with gm the transconductance of xmp plus that of xmn times the share of
-the gain swing that reaches quasi (0.239 schematic, 0.221 extracted). C_x is the
-fb capacitor in series with the rest of bulk B (bulk B follows fb by 0.41 at
-f_u), the end of R1's body (0.5 pF, an estimate) and, extracted, 0.23 pF of
-wiring. C_gain holds the gates of xmp and xmpz (1.85 pF) and xcq in series with
-quasi. Adding the gate capacitance of the gain node (1.85 pF) moved the margin
+the gain swing that reaches quasi (0.239 schematic, 0.221 extracted). C_x, about
+5.7 pF (6.0 pF extracted), is the fb capacitor in series with the rest of bulk B
+(5.2 pF, since bulk B follows fb by 0.41 at f_u), the end of R1's body (0.5 pF,
+the estimate of the Sizes section) and, extracted, 0.23 pF of wiring. C_gain,
+2.70 pF (2.94 pF), holds the gates of xmp and xmpz (1.85 pF) and xcq in series
+with quasi. Adding the gate capacitance of the gain node (1.85 pF) moved the margin
 by -2.37 deg (schematic) and -2.45 deg (extracted), and f_u by 5 %.
 
 The signal of a half takes two paths of equal strength to the gain node. The n2
