@@ -6,7 +6,7 @@
 
 * Resistors are scaled by impedance_scale and every integrator and trim unit by its
 * inverse, so RC holds. The replica keeps the 26.2 um unit.
-.param impedance_scale=0.4
+.param impedance_scale=0.45
 .param integrator_side={26.2u/sqrt(impedance_scale)}
 
 * resistor of a given number of units
