@@ -2,8 +2,9 @@
 
 import pya
 
-# Output stage of a half: unit width and length in um and number of units. The
-# rows below are built from these, so a resize of the x and z stage is an edit here.
+# Output stage of a half: unit width and length in um and number of units. The rows
+# below are built from these, so a resize of the x and z stage, its class-AB control
+# or the minimum selector is an edit here.
 OUTPUT_PMOS = (4, 16, 6)  # xmp, xmpz
 OUTPUT_PMOS_CASCODE = (8, 4, 2)  # xmpc, xmpzc
 OUTPUT_NMOS_CASCODE = (16, 2, 1)  # xmnc, xmnzc
@@ -197,15 +198,18 @@ def mirror_row():
     return [("mirrors", [("vdd", "T " + sources + " T m11 T m13 T m11c m13c T mcpc mcp T ks ks T ks T")])]
 
 
-def selector_rows():
-    """The selector's NMOS with the mirror amid the diode units, and its PMOS pair with
-    the gainp side towards half p."""
+def selector_row():
+    """The selector's NMOS, the mirror amid the diode units."""
     units = ["msd"] * SELECTOR_DIODE[2]
     middle = (len(units) + 1) // 2
     units = units[:middle] + ["msm"] * SELECTOR_MIRROR[2] + units[middle:]
-    pairs = ["msa"] * SELECTOR_PMOS[2] + ["msb"] * SELECTOR_PMOS[2]
-    return [[("selector", [(None, "T " + " T ".join(units) + " T")])]], \
-        [[("selector_pmos", [("vdd", "T " + " T ".join(pairs) + " T")])]]
+    return [("selector", [(None, "T " + " T ".join(units) + " T")])]
+
+
+def selector_pmos_row():
+    """The selector's PMOS pair, the gainp side towards half p."""
+    units = ["msa"] * SELECTOR_PMOS[2] + ["msb"] * SELECTOR_PMOS[2]
+    return [("selector_pmos", [("vdd", "T " + " T ".join(units) + " T")])]
 
 
 # Rows of a half from the bottom up, items from the axis outwards. A row holds
@@ -260,12 +264,12 @@ SHARED_ROWS = [
     [("bias1", [(None, "T mb T mb T mbp T mbc T")])],
     [("bias2", [(None, "T mb T mb T mct T mct T mnd T")])],
     [("cmfb", [(None, "T min T min2 T mca T mcb T mbnd T presetn T")])],
-    *selector_rows()[0],
+    selector_row(),
 
     # vdd well rows, kept adjacent because a well is drawn over all its rows
     [("references", [("vdd", "T mbpd T mbn T " + " T ".join(["msr"] * SELECTOR_REFERENCE[2])
                       + " T mbcd T mip T mpa T mpm T mpb T presetp T")])],
-    *selector_rows()[1],
+    selector_pmos_row(),
 ]
 SHARED_CAP_ROWS = ["cs"]
 
@@ -281,7 +285,8 @@ SHARED_LANES = "ssense cmfba cmfbb tail stack cms"
 QUIET_NETS = {"vss", "vdd", "vddx", "vsrc", "vcm", "nb", "ibias", "vbnc", "vbpc", "vbcp", "rlg", "preset",
               "preset_n", "vcmfb"}
 
-# Nets that the halves share; every other net of a half takes its suffix, and xo the other half's
+# Nets that the halves share; every other net of a half takes its suffix, and xo and
+# opposite the other half's
 SHARED_NETS = {"vss", "vdd", "vsrc", "vcm", "ibias", "rlg", "preset", "preset_n", "vbnc", "vbpc", "vbcp",
                "vcmfb", "cms", "vclass"}
 HALF_NET_NAMES = {"nb": "ibias"}
@@ -738,12 +743,13 @@ shared = Side(1, None, shared_lanes_of)
 left = Side(-1, "p", half_lanes_of(-1, "p"))
 right = Side(1, "n", half_lanes_of(1, "n"))
 
-# shared block at the bottom, centred on the axis, with the selector capacitor below it
+# shared block at the bottom, centred on the axis, with the selector capacitor beside it
 print("ddcc: placing the shared block")
-y = 0.0
+shared_width = max(band_starts(SHARED, band)[1] for band in SHARED_ROWS)
+cap_top = 0.0
 for row in SHARED_CAP_ROWS:
-    y = draw_caps(shared, SHARED_CAPS, row, y, -SELECTOR_CAP[0] / 2) + ROW_GAP
-y = draw_rows(shared, SHARED, SHARED_ROWS, lambda width: -width / 2, y)
+    cap_top = draw_caps(shared, SHARED_CAPS, row, cap_top, shared_width / 2 + WELL_GAP)
+y = max(cap_top, draw_rows(shared, SHARED, SHARED_ROWS, lambda width: -width / 2, 0.0))
 
 # Bridge the two lanes of a shared net that no shared row reaches, and the
 # lanes of each x that the other half's zero cancel takes
