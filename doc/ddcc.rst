@@ -539,22 +539,30 @@ into ``doc/plots/ddcc_layout.png``.
 .. image:: plots/ddcc_layout.png
 
 The two halves mirror about the vertical axis, with half p on the left. The
-bias, the bulk resistor gate driver, the preset inverter and the CMFB amplifier
-are shared and sit below the halves, centred on the axis. From the bottom up,
-each half holds five rows of x and z sinks, twelve rows of input sinks, two
+bias, the bulk resistor gate driver, the preset inverter, the CMFB amplifier and
+the minimum selector of the class-AB stages are shared and sit below the halves,
+centred on the axis. The selector's diode and mirror (xmsd, xmsm) have a row of
+their own, its reference source xmsr sits in the vdd well beside the vbcp diode
+and the vbnc source, and its PMOS pair (xmsa on the half p side, xmsb on the half n side)
+fills a second vdd row above it. The selector capacitor xcs stands to the right
+of the shared rows. From the bottom up,
+each half holds four rows of x and z sinks (the vclass units xmn and xmnz, the
+steered units xmns and xmnzs, the quasi diode xmqd and the CMFB sink), twelve
+rows of input sinks, two
 reset rows (the z reset resistors, switches and bulk preset switches, and the
-PMOS reset switch in a well of its own on z), the cascodes, the PMOS mirrors
-and cancel current source in the vdd well, the x and z PMOS in the well of its
+PMOS reset switch in a well of its own on z), the cascodes, the PMOS mirrors,
+the class-AB source xmqc next to the axis and the cancel current source in the
+vdd well, the x and z PMOS in the well of its
 own vddx pin, two load rows, the well of bulk A, the well of bulk B, the cancel
 row and three capacitor rows. The wells of bulk A and bulk B each hold the
 twelve input fingers driven from that bulk and the four R_L devices whose source
 and body are that bulk. The cancel row holds the thick-oxide switch xkb, the
 diode xkd in a well on the cancel gate and the follower xkf in a well on its
-source. The cell is 685.4 um by 808.0 um (0.554 mm2), most of it in the
+source. The cell is 697.4 um by 825.1 um (0.575 mm2), most of it in the
 1.2/80 um NMOS units and the capacitors.
 
 Every device finger and every m copy is placed as a unit of its own, and
-Magic extracts each as a device, so the extracted DDCC holds 317 MOS devices. The
+Magic extracts each as a device, so the extracted DDCC holds 318 MOS devices. The
 input fingers of a well alternate in pairs (m1 m4 m4 m1 m1 m4 m4 m1 m1 m4 m4
 m1 in well A, the same with m3 and m2 in well B), so each device of a well has
 its centroid at the middle of the row, and the rows of the two wells line up
@@ -578,8 +586,13 @@ else an empty track. Nets that leave a row run on Metal3 lanes in a spine next
 to the axis, in the order of ``HALF_LANES``, where supplies and bias lines
 separate the high-impedance nets. The cancel group of each half takes the
 other half's x (``xo`` in the script) through a Metal2 bridge under the
-halves. The capacitor rows use Metal4 tracks and Metal5 stubs in the same way.
-Every port is labelled on Metal3 in the top cell.
+halves. Each class-AB source takes the other half's gain node (``opposite``)
+on a Metal4 crossing at the height of its own gate track, gainp one track above
+it and gainn one track below, so both crossings are 46.8 um long and an empty
+track lies between them. The gain lanes run down to the selector's gate track
+in the shared block, and the lane list holds an empty lane (a dot) on the far
+side of ``opposite`` and of ``vclass``. The capacitor rows use Metal4 tracks and
+Metal5 stubs in the same way. Every port is labelled on Metal3 in the top cell.
 
 To change the circuit, you edit the script in these places:
 
@@ -589,15 +602,19 @@ change                           where
 size of a device                 its row in ``HALF`` or ``SHARED`` (unit width,
                                  length, number of units)
 size or unit count of the x and  ``OUTPUT_PMOS``, ``OUTPUT_PMOS_CASCODE``,
-z stage or its coupling          ``OUTPUT_NMOS_CASCODE``, ``OUTPUT_NMOS``,
-                                 ``QUASI_BIAS``, ``QUASI_SHORT`` and
-                                 ``COUPLING_CAP`` at the top, from which the
-                                 output rows are built
+z stage or its class-AB control  ``OUTPUT_NMOS_CASCODE``, ``OUTPUT_NMOS``,
+                                 ``OUTPUT_NMOS_STEERED``, ``QUASI_SOURCE``,
+                                 ``QUASI_DIODE`` and ``COUPLING_CAP`` at the
+                                 top, from which the output rows are built
+size or unit count of the        ``SELECTOR_PMOS``, ``SELECTOR_DIODE``,
+minimum selector                 ``SELECTOR_MIRROR``, ``SELECTOR_REFERENCE``
+                                 and ``SELECTOR_CAP`` at the top
 more or fewer units              the tokens of ``HALF_ROWS`` or ``SHARED_ROWS``
 a new group of devices           its entries in ``HALF``, a new row or new
                                  tokens, and a lane for each net that leaves
                                  its row
-a capacitor                      ``HALF_CAPS`` and ``HALF_CAP_ROWS``
+a capacitor                      ``HALF_CAPS`` and ``HALF_CAP_ROWS``, or
+                                 ``SHARED_CAPS`` and ``SHARED_CAP_ROWS``
 ================================ =============================================
 
 The script stops when a row places more or fewer units than the table gives,
@@ -666,6 +683,31 @@ it follows the gate area of the 2/32 um loads and of the x and z PMOS (see the
 failure note "DDCC follower margin lost to wiring"). The attempts are recorded in
 the attempts document, section DDCC follower margin.
 
+With the class-AB control of the current schematic drawn (the class-AB source and
+diode of each half, the split x and z sinks and the minimum selector), the same run
+gives these figures. The margin is the lower one of codes 0 and 31, the unity-gain
+frequency is at code 0, and the schematic rows come from ``signoff sim
+signoff/ddcc.toml follower --corner CORNER --schematic``.
+
+====================================== ========== ========== ========== ========
+figure                                 tt         slow       fast       limit
+====================================== ========== ========== ========== ========
+DRC errors, kit deck                   0                                0
+LVS                                    match
+N+ beyond tie reach (rule script)      0                                0
+wide-metal spaces (rule script)        0                                0
+planted fault (packed capacitors)      caught
+extracted wiring capacitance           11812 fF
+follower phase margin                  64.59 deg  64.77 deg  78.53 deg  55 deg
+follower unity-gain frequency          1.81 kHz   1.79 kHz   1.10 kHz
+follower phase margin, schematic       66.59 deg  66.80 deg  79.43 deg  55 deg
+follower unity-gain frequency, sch.    1.88 kHz   1.85 kHz   1.15 kHz
+====================================== ========== ========== ========== ========
+
+The cell is 697.4 x 825.1 um (0.575 mm2). The unity-gain frequency at fast was
+1.47 kHz on the drawing before. The schematic alone now reads 1.15 kHz there, so
+the fall comes from the circuit and not from the drawing.
+
 Fewer drawn devices
 ~~~~~~~~~~~~~~~~~~~
 
@@ -675,8 +717,8 @@ of 13.3 um instead of eight of 10 um, and the PMOS mirrors xm11 and xm13 as one
 8/16 um device each instead of two 4/16 um units, both at the same W/L and area.
 The 1.2/80 um units, the 2/32 um loads and mirrors and the cancel source stay
 as they are (see the failure note "DDCC mirror units merged into wider
-devices"), and so do the x and z stage and its coupling, whose sizes the script
-now takes from named values at its top.
+devices"), and so do the x and z stage and its class-AB control, whose sizes the
+script takes from named values at its top.
 
 Each figure below comes from one run on the extracted DDCC before and one after
 the change. The DDCC rows come from ``signoff run signoff/ddcc.toml``, the
