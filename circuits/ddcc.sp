@@ -73,18 +73,18 @@ xm14c gain vbnc m14d vss sg13_lv_nmos w=8u l=1u $ cascode
 * Miller compensation
 xcc gain x cap_cmim w=56u l=56u $ 4.70 pF holds 57.3 deg at slow on the extracted DDCC with the 14 nA bias; 4.06 pF gave 56.87 deg at 10 nA and 53.4 deg at 14 nA
 
-* class-AB control of the sinks
+* steered part of the sinks
 * The other half's gain node moves against this one, so a copy of its PMOS current
-* sets the steered part of this half's sinks down to DC. The fixed part on nb sets the
-* quiescent current at (fixed sink) / (1 - steered share), and the z sink sees the same
-* gate as the x sink, so noise on the control node reaches z and x alike and the loop
-* takes it out of z.
+* steers half of this half's sink current down to DC. The common part on vclass comes
+* from the minimum selector in the ddcc cell. The z sinks share both gates with the
+* x sinks, so noise on quasi and vclass reaches z and x alike and the loop takes it
+* out of z.
 xmqc quasi opposite vdd vdd sg13_lv_pmos w=4u l=16u $ one xmp unit, from vdd so classab reads the output stage alone
 xmqd quasi quasi vss vss sg13_lv_nmos w=1.2u l=80u $ one sink unit
 xcq gain quasi cap_cmim w=26u l=26u $ 1 pF carries this half's own gain node to the control node above the diode's pole
 
 * class-AB x stage
-xmp xsp gain vddx vddx sg13_lv_pmos w=4u l=16u m=6 $ 20.3 nA, nominal class-AB Iq is 39.2 nA a half (x and z), larger stalls the op
+xmp xsp gain vddx vddx sg13_lv_pmos w=4u l=16u m=6 $ 15.1 nA at tt, set by xmsr; larger stalls the op
 xmpc x vbpc xsp vddx sg13_lv_pmos w=16u l=4u ng=2 $ long for the z copy accuracy, wide so xsp keeps 0.1 V
 xmnc x vbnc xsn vss sg13_lv_nmos w=16u l=2u $ long for the z copy accuracy, wide so xsn keeps 0.1 V
 xmn xsn vclass vss vss sg13_lv_nmos w=1.2u l=80u m=2 $ common part, set by the minimum selector
@@ -153,8 +153,8 @@ xmsa smid gainp vdd vdd sg13_lv_pmos w=4u l=16u m=2
 xmsb ssense gainn smid vdd sg13_lv_pmos w=4u l=16u m=2 $ well on vdd, so the pair acts as one device
 xmsd ssense ssense vss vss sg13_lv_nmos w=1.2u l=80u m=3
 xmsm vclass ssense vss vss sg13_lv_nmos w=1.2u l=80u $ a third of the sensed current
-xmsr vclass vbcp vdd vdd sg13_lv_pmos w=0.85u l=64u $ 0.74 nA against a third of the sensed current
-xcs vclass vss cap_cmim w=60u l=60u $ 5.4 pF with the sink gates, loop well under the follower's f_u
+xmsr vclass vbcp vdd vdd sg13_lv_pmos w=0.85u l=64u $ 0.85/4 of a vbcp unit against a third of the sensed current
+xcs vclass vss cap_cmim w=60u l=60u $ 5.4 pF, integrates the selector's error
 
 * zero cancel
 * The z copy carries the current of every capacitance on x, and R1 floats, so the

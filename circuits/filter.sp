@@ -7,12 +7,15 @@
 * Section B has less fixed capacitance on its z nodes, so match_b raises its resistors until
 * its natural frequency meets section A's at code 10 (f0_hz_a and f0_hz_b of the ac bench).
 .param match_b=1.1495
+* The DDCCs' capacitance on z does not scale with impedance_scale, so the floating
+* integrator units make up the rest of the fixed part that the 2 to 1 span needs.
 .param section_a_c1=21 section_a_c2=20.2 section_b_c1=21 section_b_c2=20.46
 .param section_a_r1={12.344*filter_scale} section_a_r2={5.185*0.97*filter_scale}
 .param section_b_r1={8*filter_scale*match_b} section_b_r2={8*0.97*filter_scale*match_b}
 
 * Rq sets Q against the square root of R1 R2. The damping factors correct it for the loaded
-* filter. They are set where the shape's worst corner is least: lower damping softens the
+* filter. They hold each section's Q at code 10 and tt (0.554, 1.298) where it was before the
+* impedance was scaled, which balanced the shape's worst corner: lower damping softens the
 * knee at tt and slow, higher damping deepens the follower's extra attenuation at 4 fc at fast.
 .param quality_a=0.541 quality_b=1.307 damping_a=0.7639 damping_b=0.7789
 .param section_a_rq={quality_a*damping_a*sqrt(section_a_r1*section_a_r2/0.97)}

@@ -53,8 +53,8 @@ both halves. A minimum selector sets it. Two xmp units in series (xmsa on
 gainp above xmsb on gainn, both in the vdd well) act as one device, whose
 current is close to the harmonic mean of the two halves' PMOS currents. That
 is, close to the smaller of them. A third of that current (xmsd, xmsm) is held
-against 0.74 nA from a 0.85/64 um source on vbcp (xmsr), and the difference
-charges vclass, which 5.4 pF (xcs) and the sink gates hold. So the smaller
+against a 0.85/64 um source on vbcp (xmsr, 0.85/4 of the 3.5 nA unit), and the
+difference charges vclass, which 5.4 pF (xcs) and the sink gates hold. So the smaller
 PMOS current stays near its quiescent value, and the sink of the other half
 rises as far as the signal needs. A sink on nb or on the steered part alone
 cannot do this. The common mode of the x currents then holds the sum of the
@@ -572,10 +572,10 @@ figure                             tt           slow         fast         bench 
 filter noise, 1 Hz to 150 Hz       143.3 uV                               noise       150 uV
 IP power                           0.765 uW                               power       1.0 uW
 THD at 0.55 V / 0.9 V              0.039/0.012% 0.042/0.016% 0.42/0.59 %  thd         1 %
-follower phase margin, stages 1-4  not run      71.7 deg     74.7 deg     loop        55 deg
-follower unity gain, stages 1-4    not run      1.32 to      0.73 to      loop
-                                                1.69 kHz     1.12 kHz
-CMFB phase margin, stages 1-4      not run      86.4 deg     86.1 deg     loop        55 deg
+follower phase margin, stages 1-4  70.9 deg     71.7 deg     74.7 deg     loop        55 deg
+follower unity gain, stages 1-4    1.27 to      1.32 to      0.73 to      loop
+                                   1.73 kHz     1.69 kHz     1.12 kHz
+CMFB phase margin, stages 1-4      86.2 deg     86.4 deg     86.1 deg     loop        55 deg
 DDCC follower margin, alone        66.6 deg     66.8 deg     79.4 deg     follower    55 deg
 DDCC follower unity gain           1.87 kHz     1.85 kHz     1.15 kHz     follower
 class-AB Iq over nominal, 1-4      0.77         0.71         0.73 to 0.78 classab     0.5 to 2
@@ -585,6 +585,12 @@ replica tracking, codes 1 to 16    -0.22 to                               tracki
 residual zeros A1, A2 (kHz)        -160, -569                             zero
 residual zeros B1, B2 (kHz)        127, -217                              zero
 ================================== ============ ============ ============ =========== ===========
+
+The ``loop`` bench drives the
+feedback inputs differentially, so it does not see the common mode of the
+followers, which the steered sinks and the selector now also close. A hand run
+of the bench's stage 1 deck at code 0 with both feedback inputs driven in
+phase reads 61.5 deg at 1.86 kHz at tt and 62.9 deg at 1.70 kHz at slow.
 
 The figures below are from the revision before, on the schematic.
 
