@@ -563,8 +563,8 @@ The class-AB control with the filter's resistors scaled by 0.45 gives the
 following figures on the schematic DDCC (``signoff sim signoff/taifilt.toml
 BENCH --corner CORNER --schematic``, the follower row from ``signoff sim
 signoff/ddcc.toml follower --schematic``). The drawn DDCC does not have this
-output stage yet, and the cutoff, start-up, power-up and rail benches were not
-run on this revision.
+output stage yet. The cutoff bench ran at tt alone (``--samples 0``), and the
+power-up and rail benches were not run on this revision.
 
 ================================== ============ ============ ============ =========== ===========
 figure                             tt           slow         fast         bench       limit
@@ -584,6 +584,11 @@ replica tracking, codes 1 to 16    -0.22 to                               tracki
                                    0.12 %
 residual zeros A1, A2 (kHz)        -160, -569                             zero
 residual zeros B1, B2 (kHz)        127, -217                              zero
+start-up settling                  4.57 ms      3.16 ms      8.23 ms      startup     10 ms
+cutoff after calibration, code 10  152.0 Hz                               cutoff      141-159 Hz
+same at 0.45 V                     154.5 Hz                               cutoff      141-159 Hz
+Butterworth shape                  2.23 dB                                cutoff      1 dB
+stopband at 10 fc                  79.6 dB                                cutoff      70 dB
 ================================== ============ ============ ============ =========== ===========
 
 The ``loop`` bench drives the
@@ -847,8 +852,9 @@ These targets are still missed:
   give 138.6 uV (Noise, Impedance scaling). The drawn DDCC does not have the
   new class-AB control yet, so the extracted figures are still to come.
 - The lower class-AB current lowers the follower's unity-gain frequency at
-  fast to 1.15 kHz in the DDCC's own bench (schematic), and the shape row,
-  which that frequency sets at fast, was not run on this revision.
+  fast to 1.15 kHz in the DDCC's own bench (schematic). The shape reads
+  2.23 dB at tt on the schematic (``cutoff``), and was not run at slow and
+  fast on this revision.
 - The follower's unity-gain frequency is 1.6 kHz to 1.9 kHz at tt and 1.1 kHz
   to 1.4 kHz at fast in the filter (``loop``), against 10 kHz in the plan. The
   DDCC bias is a fixed 14 nA, so gm falls with temperature, and the shape
