@@ -2,6 +2,7 @@
 
 namespace eval measure {
     namespace export read_columns cutoff_hz phase_margin thd_pct settle_time residual_zero_hz
+    namespace export residual startup
     namespace export section_q butterworth_deviation stopband_db
 }
 
@@ -168,8 +169,9 @@ proc measure::thd_pct {time value frequency {periods 1} {harmonics 5}} {
     return [expr {100.0 * sqrt($power) / $fundamental}]
 }
 
-# Time from which a waveform stays within a tolerance of its target.
-proc measure::settle_time {time value target tolerance} {
+# Time from which a waveform stays within a tolerance of its target. A waveform that has not
+# settled by the end of its record is an error, unless a value is given for that case.
+proc measure::settle_time {time value target tolerance {unsettled {}}} {
     if {[llength $time] < 2 || [llength $time] != [llength $value]} {
         error "measure: settling needs matching time and value lists"
     }
@@ -182,9 +184,48 @@ proc measure::settle_time {time value target tolerance} {
         }
     }
     if {$settled eq "" || $settled == [lindex $time end]} {
+        if {$unsettled ne ""} {
+            return $unsettled
+        }
         error "measure: not within $tolerance of $target by the end of the record"
     }
     return $settled
+}
+
+# Largest distance of a waveform from its target over the last window of its record
+proc measure::residual {time value target window} {
+    if {[llength $time] < 2 || [llength $time] != [llength $value]} {
+        error "measure: the residual needs matching time and value lists"
+    }
+    set start [expr {[lindex $time end] - $window}]
+    if {!($window > 0.0) || $start < [lindex $time 0]} {
+        error "measure: the record is shorter than a window of $window"
+    }
+    set largest {}
+    foreach t $time v $value {
+        if {$t >= $start && ($largest eq "" || abs($v - $target) > $largest)} {
+            set largest [expr {abs($v - $target)}]
+        }
+    }
+    return $largest
+}
+
+# Settling of a power-up whose errors must all fall within a tolerance of zero. Returns the
+# time from which every error stays there, and the largest error over the last window. A
+# record in which one never settles gives its own end as the time, which fails any limit
+# inside the record, so that every run has a figure.
+proc measure::startup {time errors tolerance window} {
+    if {[llength $errors] == 0} {
+        error "measure: start-up needs at least one error waveform"
+    }
+    set settled 0.0
+    set remaining 0.0
+    foreach value $errors {
+        set found [settle_time $time $value 0.0 $tolerance [lindex $time end]]
+        set settled [expr {max($settled, $found)}]
+        set remaining [expr {max($remaining, [residual $time $value 0.0 $window])}]
+    }
+    return [list $settled $remaining]
 }
 
 # Input-referred noise of each group of devices, from ngspice's noise summary (print all of

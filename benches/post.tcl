@@ -87,11 +87,12 @@ switch -- [lindex $argv 0] {
         }
     }
     startup {
+        # judge both errors within 5 mV, and report what is left over the last 2 ms
         set columns [table startup.dat]
-        set time [dict get $columns time]
-        set common [measure::settle_time $time [dict get $columns common] 0.0 0.005]
-        set differential [measure::settle_time $time [dict get $columns differential] 0.0 0.005]
-        puts "settle_ms = [format %.3f [expr {1e3 * max($common, $differential)}]]"
+        set errors [list [dict get $columns common] [dict get $columns differential]]
+        lassign [measure::startup [dict get $columns time] $errors 0.005 0.002] settled remaining
+        puts "settle_ms = [format %.3f [expr {1e3 * $settled}]]"
+        puts "residual_mv = [format %.3f [expr {1e3 * $remaining}]]"
     }
     default {
         error "post: unknown figure set '[lindex $argv 0]'"

@@ -61,7 +61,10 @@ Benches
    * - startup
      - deck and post
      - Supply ramped from 0 V in 100 us, preset released 1 ms later, settling of the output
-       against the DC operating point of the same run.
+       against the DC operating point of the same run, timed from the start of the ramp
+       (settle_ms), and the largest common or differential error over the last 2 ms of the
+       12 ms record (residual_mv). A run that has not settled within 5 mV by the end of its
+       record prints the record's length, 12 ms, which fails the row.
    * - tracking
      - deck and post
      - Filter cutoff times (31 + code) at codes 1, 2, 4, 8 and 16 against code 10.

@@ -183,6 +183,38 @@ check "decay from above, tau 1 ms" [near $found [expr {1e-3 * log(20.0)}] 2e-6] 
 set found [measure::settle_time $time $rising 0.3 0.005]
 check "rise from below, tau 2 ms" [near $found [expr {2e-3 * log(20.0)}] 2e-6] "found $found"
 expect_error "never settles" {measure::settle_time $time $falling 0.05 0.001} "*by the end*"
+set found [measure::settle_time $time $falling 0.05 0.001 [lindex $time end]]
+check "unsettled gives the value asked for" [near $found 0.01 1e-12] "found $found"
+
+# Residual and start-up figures, errors offset by a few mV
+puts "start-up"
+set found [measure::residual $time $falling 0.0 0.002]
+check "residual of a decay over the last 2 ms" [near $found [expr {0.1 * exp(-8.0)}] 1e-7] "found $found"
+set found [measure::residual $time $rising 0.3 0.004]
+check "residual of a rise over the last 4 ms" [near $found [expr {0.1 * exp(-3.0)}] 1e-6] "found $found"
+set fast {}
+set slow {}
+set stuck {}
+set sunk {}
+foreach t $time {
+    lappend fast [expr {0.1 * exp(-$t / 1e-3)}]
+    lappend slow [expr {-0.1 * exp(-$t / 2e-3)}]
+    lappend stuck [expr {0.008 + 0.05 * exp(-$t / 1e-3)}]
+    lappend sunk [expr {-0.012 + 0.05 * exp(-$t / 1e-3)}]
+}
+foreach {label errors settled remaining} [list \
+    "fast, then slow from below" [list $fast $slow] [expr {2e-3 * log(20.0)}] [expr {0.1 * exp(-4.0)}] \
+    "slow from below, then fast" [list $slow $fast] [expr {2e-3 * log(20.0)}] [expr {0.1 * exp(-4.0)}] \
+    "fast, then stuck at +8 mV" [list $fast $stuck] 0.01 0.008 \
+    "stuck at +8 mV, then at -12 mV" [list $stuck $sunk] 0.01 0.012 \
+    "stuck at -12 mV, then at +8 mV" [list $sunk $stuck] 0.01 0.012] {
+    lassign [measure::startup $time $errors 0.005 0.002] found left
+    check "start-up, $label" [expr {[near $found $settled 2e-6] && [near $left $remaining 5e-5]}] "found $found s, $left V"
+}
+expect_error "no error waveform" {measure::startup $time {} 0.005 0.002} "*at least one*"
+expect_error "short error column" {measure::startup $time [list $falling [lrange $stuck 1 end]] 0.005 0.002} "*matching*"
+expect_error "window past the record" {measure::residual $time $falling 0.0 0.02} "*shorter than*"
+expect_error "garbled error value" {measure::startup [lrange $time 0 2] {{0.1 nan? 0.0}} 0.005 1e-6} "*non-numeric*"
 
 # Tables from ngspice
 puts "tables"
@@ -431,6 +463,42 @@ check "zeros of four stages in order" [expr {$status == 0 && [llength $values] =
 file delete [file join $folder admittance_3]
 lassign [run_zero_post $folder] status lines
 check "missing stage fails" [expr {$status != 0}] "status $status"
+
+# Start-up figures of the post script from a power-up table
+puts "start-up post"
+proc run_startup_post {folder} {
+    global env
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join [file dirname [info script]] .. benches post.tcl] startup 2>@1} output]
+    return [list $status [regexp -all -inline -line {^\w+ = \S+$} $output]]
+}
+set folder [file join $scratch startup_post]
+file mkdir $folder
+foreach {label offset expected} {
+    "settled sample" 0.0 {settle_ms 2.996 residual_mv 0.005}
+    "sample left 7 mV off" -0.007 {settle_ms 12.000 residual_mv 7.000}
+} {
+    set rows {}
+    for {set index 0} {$index <= 1200} {incr index} {
+        set t [expr {$index * 1e-5}]
+        lappend rows [list $t [expr {0.1 * exp(-$t / 1e-3)}] [expr {$offset - 0.05 * exp(-$t / 0.5e-3)}]]
+    }
+    write_table [file join $folder startup.dat] {time common differential} $rows
+    lassign [run_startup_post $folder] status lines
+    set found [dict create]
+    foreach line $lines {
+        dict set found [lindex $line 0] [lindex $line 2]
+    }
+    check "start-up post, $label" [expr {$status == 0 && [dict size $found] == 2
+        && [near [dict get $found settle_ms] [dict get $expected settle_ms] 0.011]
+        && [near [dict get $found residual_mv] [dict get $expected residual_mv] 0.002]}] "status $status, $lines"
+}
+write_table [file join $folder startup.dat] {time common differential} {{0 0.1 0.0} {1e-3 nan? 0.0} {2e-3 0.0 0.0}}
+lassign [run_startup_post $folder] status lines
+check "garbled start-up table fails" [expr {$status != 0}] "status $status, $lines"
+file delete [file join $folder startup.dat]
+lassign [run_startup_post $folder] status lines
+check "missing start-up table fails" [expr {$status != 0}] "status $status, $lines"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
