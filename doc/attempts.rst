@@ -412,10 +412,126 @@ signoff/taifilt.toml startup --corner tt --samples 4``, schematic.
        point at 12 ms, and it moves by less than 2 mV over the last 8 ms, so the drift is
        set by the R_L conductances of the bulks with time constants of seconds.
 
-The row stays pending at 2 of 4 samples. The bulks start at the average of their inputs, but
-under mismatch the operating point of each bulk is set by the leakage of its R_L devices and
-junctions, which the preset cannot know. Closing it needs R_L devices of lower resistance, which
-raise the noise, or an offset that the filter tolerates at start-up.
+The bulks start at the average of their inputs, but under mismatch the operating point of each
+bulk is set by the leakage of its R_L devices and junctions, which the preset cannot know.
+
+The attempts below run on the extracted DDCC. Each one is a hand-edited copy of the decks that
+``signoff sim signoff/taifilt.toml startup --corner tt --samples 4`` writes, rerun with ngspice,
+and the figures come from the bench's own post (``tclsh benches/post.tcl startup``). As the row
+stands, that command gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - settle_ms
+     - residual_mv
+   * - tt, no mismatch
+     - 1.399
+     - 0.492
+   * - sample 1
+     - 0.952
+     - 2.139
+   * - sample 2
+     - 12.000 (not settled)
+     - 6.881
+   * - sample 3
+     - 12.000 (not settled)
+     - 7.917
+   * - sample 4
+     - 12.000 (not settled)
+     - 6.053
+
+The common mode settles within 0.6 mV in every sample, and the error left is differential. An
+operating point of each sample's deck, with every DC path of each of the 16 bulk nodes split
+through a 0 V source, gives the bulk's level above the average of its own inputs (the shift)
+and the currents:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Shift (mV)
+     - From the pair (fA)
+     - Out through R_L (fA)
+     - Out through the switches (fA)
+     - Output apart at the operating point (mV)
+   * - tt, no mismatch
+     - 13.9 to 14.2
+     - 191 to 194
+     - 165 to 169
+     - 25.5
+     - 0.0
+   * - sample 1
+     - 12.4 to 15.1
+     - 172 to 200
+     - 146 to 174
+     - 24.9 to 25.9
+     - -0.18
+   * - sample 2
+     - 11.2 to 20.3
+     - 158 to 267
+     - 132 to 239
+     - 25.0 to 27.0
+     - 11.14
+   * - sample 3
+     - 9.6 to 16.6
+     - 142 to 218
+     - 117 to 192
+     - 24.8 to 25.7
+     - -16.76
+   * - sample 4
+     - 11.7 to 18.3
+     - 167 to 237
+     - 141 to 211
+     - 25.3 to 26.4
+     - -12.78
+
+R_L is 82 Gohm to 87 Gohm in every bulk. A ``show`` of the pair fingers of A2, half n, in
+sample 2 splits the pair's current: each 10/10 um finger passes 52.6 fA forward through its
+source junction and takes 44.6 fA (drain at n1) or 27.3 fA (drain at its gate) back through its
+drain junction, so the 16 fingers put about 0.84 pA into the bulk and take 0.57 pA out. What
+is known of the cause is in the failure note "Start-up offset under mismatch".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Result
+   * - 4
+     - Forward bias 20 mV lower: a 20 mV source in the rail's sense line of the bias block
+       (``vsrc`` 71.0 mV above vcm instead of 90.8 mV), sample 2.
+     - The pair's net current into a bulk falls about four times (21 fA to 115 fA) and the
+       shifts to -0.2 mV to 9.1 mV, but the operating point still puts the output 11.2 mV
+       apart (11.1 mV as built), and the start-up gives 12 ms and 6.844 mV.
+   * - 5
+     - Forward bias 20 mV higher, the same way, sample 2.
+     - 12 ms and 6.777 mV.
+   * - 6
+     - A preset whose bulk levels include the settled inputs: the bulk switches and the R_L
+       gate held by a second preset until 6 ms, while the integrator reset is released at
+       1.1 ms as before (a DDCC change in the extracted netlist, what-if only), sample 2.
+     - At 5.9 ms, with the bulks still switched to their inputs, the output is 1.3 mV apart,
+       9.8 mV from the operating point. After the release it ends at 12 ms and 7.954 mV, worse
+       than as built.
+   * - 7
+     - Less junction current into the bulks: the source and drain areas and perimeters of
+       every pair finger halved, as shared diffusions would give (a DDCC change in the
+       extracted netlist, what-if only), sample 3.
+     - 12 ms and 7.904 mV, against 7.917 mV as built.
+
+The offset is present only while the bulks rest on R_L. With the bulks switched to their
+inputs the output of sample 2 is 1.3 mV apart (attempt 6), and at the operating point 11.1 mV,
+whatever the junction current: a four times smaller net current (attempt 4), a larger one
+(attempt 5) and half the junction area (attempt 7) all leave the residual within 0.11 mV of
+the build. So the I x R_L shift is not the cause, and a preset cannot
+supply the missing part because it does not know it. A 20 mV differential DC step at the
+filter's input (tt, no mismatch) moves the difference between the two bulks A of the first
+DDCC by only 0.28 of the difference of their input averages, where the preset gives 1, and
+moves both by -8.4 mV in common; what sets that DC gain was not found. The rail is already at
+its lower bound at slow and 0.55 V (``bias_rail_offset``), and no change outside the DDCC
+removed the offset. The row stays pending with its figures.
 
 DDCC follower margin
 --------------------

@@ -97,9 +97,10 @@ Second reading
      - Fixed at the cause in the DDCC: preset pulls the R_L gates low, so each bulk settles to
        the average of its own inputs with the loop closed. The startup bench now compares the
        output with the DC operating point of the same run. Without mismatch it settles in 1.9
-       to 8.0 ms. Under mismatch the differential output is still tens of mV from its
-       operating point at 12 ms, because the true DC point is set by the R_L conductances and
-       junction currents, so the case is still open.
+       to 8.0 ms. Under mismatch three of four samples end 6.1 to 7.9 mV from their
+       operating point at 12 ms on the extracted DDCC. The offset appears only while the bulks rest
+       on R_L, and it does not follow the junction currents (failure note "Start-up offset
+       under mismatch"), so the case is still open.
      - startup; the project's own row startup_mismatch (4 samples), listed as pending
    * - The cutoff runs end near code 10 and at the end stops, so a swapped trim bit or a replica
        that does not track the filter over the code goes unseen.
