@@ -8,7 +8,7 @@ COSIM := build/cosim/taifilt_cal_cosim.so
 RTL := rtl/taifilt_cal.sv rtl/taifilt_cal_cosim.sv
 MAIN := build/signoff/taifilt.sim.cutoff/spec/cutoff/tt_vdd_0.6
 
-.PHONY: all cosim main centre flow layout layout-picture test unit signoff blocks clean
+.PHONY: all cosim main centre flow layout layout-picture test unit signoff blocks classab-mismatch clean
 
 all: main
 
@@ -72,6 +72,16 @@ test: unit signoff
 # Run the block decks of each designer at typical
 blocks:
 	tclsh benches/blocks/run.tcl
+
+# Run the class-AB bench under mismatch at slow and fast, eight samples and every stage
+# a corner. It takes about 42 minutes on two cores, so it is kept out of CI and its
+# results are recorded in the verification note.
+CLASSAB := build/signoff/classab-mismatch
+classab-mismatch: layout
+	@status=0; $(SIGNOFF) sim $(CONFIG) classab --corner slow,fast --samples 8 -j 2 \
+		--out $(CLASSAB) || status=$$?; \
+	echo "figures of each run ($(CLASSAB)/spec/values.csv):"; \
+	cat $(CLASSAB)/spec/values.csv; exit $$status
 
 clean:
 	rm -rf build

@@ -666,6 +666,10 @@ These targets are still missed:
 - Under mismatch at slow, five of eight class-AB runs (stage 2) reach their
   operating point only through the transient fallback and read 0.07 to 0.12
   of nominal, which the specification's class-AB row would count as a miss.
+  With reltol 1e-3 every run of ``make classab-mismatch`` converges by Newton,
+  a power-up of its lowest sample shows no second state, and one of its 64
+  runs reads 0.492 (slow, stage 2, sample 8, positive half). See
+  Verification, Class-AB current under mismatch at slow and fast.
 - The pair runs at 15.75 nA a device with the 14 nA bias, and the vsrc rail
   sits 79.6 mV above vcm with it at slow and 0.55 V, just under the
   block's own 80 mV bound (``signoff sim

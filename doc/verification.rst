@@ -638,6 +638,24 @@ schematic and at 27 C on the extracted DDCC, but not at 0 C on the extracted DDC
 same failures as the thd row at slow with 0.9 V and ``rail_phase_margin_supply``, and are
 listed under ``crossing_ss_high_supply``.
 
+The filter does have an operating point there. ``signoff sim signoff/taifilt.toml ac --corner
+slow --at vdd=0.9`` (ss, wcs, 0 C, 0.9 V, extracted DDCC) fails in its DC sweep and again in
+its operating point: direct Newton, dynamic and true gmin stepping fail, and source stepping
+stalls at 10.4 % of every source (vdd at 0.093 V), where the cancel follower and cancel gate
+nodes of the DDCCs (``kfollowp``, ``kfollown``, ``kgatep``, ``kgaten``) move most between
+iterations. A hand-edited copy
+of that deck, with the input common mode and the code bits taken from the supply through
+controlled sources, sweeps the supply from 0.55 V to 0.9 V in 10 mV steps (``dc vsupply 0.55
+0.9 0.01``) and converges at every step. An ``op`` right after the sweep then converges by
+Newton from that solution: vcm 0.4500 V, vsrc 83.5 mV above it (as in the bias block's own run
+at crossing 1) and both outputs at 0.4534 V. So what stops the bench is the search from a dead
+circuit, not a missing state. The same sweep placed ahead of the unchanged bench's own DC
+sweep of the input does not help, because that sweep starts its search again and fails
+(ngspice then reports too many iterations). A mend outside the DDCC would have to hand the
+swept solution to the bench's own analyses as node sets, for example in a command bench, and
+that was not built. The case stays listed under
+``crossing_ss_high_supply``.
+
 Wherever transistors are ff at 70 C, or the RC is small so that fc at code 10 is high, both
 sections' Q rise, by up to 40 % and 29 % at crossing 2 (57 % and 51 % with the 10 nA bias).
 The follower's unity-gain frequency of 1.1 kHz to 1.9 kHz is too close to the sections' f0, and
@@ -668,6 +686,96 @@ tt and slow and -2.24 % at fast (code 1), so the miss at fast came with the bcs 
 fc at code 1 is highest against the follower's bandwidth. On this revision, with the 14 nA bias,
 the row is met with each corner's own passives (-0.84 % to +0.22 %, ``signoff run
 signoff/taifilt.toml``); the typical-passive runs were not repeated on it.
+
+Class-AB current under mismatch at slow and fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's class-AB mismatch rows run at tt in CI. ``make classab-mismatch`` runs the
+same bench with eight mismatch samples at slow and at fast, at every stage, on the extracted
+DDCC (``signoff sim signoff/taifilt.toml classab --corner slow,fast --samples 8 -j 2``, 72 runs,
+42 minutes on two cores). Its last run, on this revision, gave the current over its 39.2 nA
+nominal:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, stage
+     - No mismatch
+     - 8 samples, positive half
+     - 8 samples, negative half
+   * - slow, 1
+     - 0.573
+     - 0.544 to 0.592
+     - 0.561 to 0.612
+   * - slow, 2
+     - 0.573
+     - 0.492 to 0.618
+     - 0.557 to 0.626
+   * - slow, 3
+     - 0.573
+     - 0.554 to 0.592
+     - 0.545 to 0.591
+   * - slow, 4
+     - 0.573
+     - 0.535 to 0.598
+     - 0.512 to 0.613
+   * - fast, 1
+     - 1.233
+     - 1.213 to 1.264
+     - 1.200 to 1.266
+   * - fast, 2
+     - 1.233
+     - 1.017 to 1.425
+     - 1.101 to 1.468
+   * - fast, 3
+     - 1.233
+     - 1.208 to 1.268
+     - 1.200 to 1.274
+   * - fast, 4
+     - 1.233
+     - 1.115 to 1.342
+     - 1.087 to 1.294
+
+Every run found its operating point by Newton. One value misses the specification's 0.5 to 2:
+the positive half of stage 2 at slow in sample 8 reads 0.492, and the lowest elsewhere at slow
+is 0.512 (stage 4, sample 8, negative half). The target exits with an error while a value is
+outside, and prints every run's figure from ``spec/values.csv``. Stages 2 and 4, the second
+DDCC of each section, spread about twice as far as stages 1 and 3.
+
+The DDCC note (Open items) records a hand run in which five of eight stage-2 runs at slow
+reached their operating point only through ngspice's transient fallback and read 0.07 to 0.12.
+Whether the stage has a second state was decided on the lowest sample of this run (slow, stage
+2, sample 8) with two hand-edited copies of its generated deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Positive half
+     - Negative half
+   * - the bench, operating point by Newton, 1 ms to 2 ms
+     - 0.492
+     - 0.584
+   * - power-up, supply ramped from 0 V in 100 us, preset released 1 ms later (as in the
+       ``powerup`` bench), at 10 ms
+     - 0.942
+     - 1.002
+   * - same, at 100 ms, 300 ms, 1 s and 3 s
+     - 0.525, 0.522, 0.521, 0.520
+     - 0.560, 0.555, 0.556, 0.557
+   * - operating point forced through the transient fallback (``optran 0 0 0 100n 10u 0``,
+       supply and preset at their DC values), 1 ms to 2 ms, 9 ms to 10 ms, 19 ms to 20 ms
+     - 0.261, 0.218, 0.335
+     - 0.291, 0.246, 0.362
+
+The power-up settles within about 100 ms and then creeps toward the Newton operating point,
+and the forced fallback starts from a state with x at 0.145 V instead of vcm and is still
+moving at 20 ms. So this sample has no second state, and the low readings come from the
+fallback's unsettled start, which the configuration deselects. Note that right after preset the
+stage runs near its nominal current and loses half of it within 100 ms. The likely node is the
+class-AB coupling node, which the preset shorts to the sink bias and which then settles
+through its pseudo-resistor to a lower DC level; its voltage was not probed. The slow ratio of
+about 0.57 is set there.
 
 Centring
 --------

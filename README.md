@@ -47,7 +47,7 @@ with the reason.
 | butterworth_shape (own row) | 1 dB | 1.86 (tt), 2.05 (slow), 2.67 dB (fast) | all | extracted | pending |
 | stopband_attenuation (own row) | 70 dB | 74.7 (tt), 72.2 (slow), 83.0 dB (fast) | all | extracted | met |
 | replica_tracking (own row) | +/-1.5 % | -0.58 to +0.22 % (tt), -0.20 to +0.15 % (slow), -0.84 to -0.01 % (fast) | all | extracted | met |
-| startup_mismatch (own row) | 10 ms | 3 of 4 samples not settled by the end of the record | tt, 4 samples | extracted | pending |
+| startup_mismatch (own row) | 10 ms | 0.95 ms (sample 1); samples 2 to 4 not settled, 12 ms with 6.1 to 7.9 mV left | tt, 4 samples | extracted | pending |
 | rail_phase_margin_supply (own row) | 55 deg | 61.9 (fast, 0.9 V) to 74.3 deg (slow, 0.55 V) | all, 0.55 and 0.9 V | extracted load | met |
 | cal_cycles, cal_code, model_agreement | 224 cycles, +/-1 code, +/-3 % | not built | all | model | pending |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns | tt | RTL in Icarus | met |
@@ -87,7 +87,9 @@ the filter at the code found), prints the code and the cutoff, and writes a Bode
 layout-picture` renders it into `doc/plots/ddcc_layout.png`.
 
 `make centre` sweeps the filter's cutoff over the code at typical, `make blocks` runs the block
-decks under `benches/blocks`, and `make clean` removes `build/`. `tclsh benches/blocks/corner.tcl
+decks under `benches/blocks`, and `make clean` removes `build/`. `make classab-mismatch` runs the
+class-AB bench with eight mismatch samples at slow and fast (about 42 minutes on two cores, outside
+CI, recorded in Verification). `tclsh benches/blocks/corner.tcl
 DECK PROCESS RES CAP TEMP VDD` runs one block deck at another corner, passives included.
 
 ## Documents
