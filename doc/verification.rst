@@ -646,14 +646,17 @@ nodes of the DDCCs (``kfollowp``, ``kfollown``, ``kgatep``, ``kgaten``) move mos
 iterations. A hand-edited copy
 of that deck, with the input common mode and the code bits taken from the supply through
 controlled sources, sweeps the supply from 0.55 V to 0.9 V in 10 mV steps (``dc vsupply 0.55
-0.9 0.01``) and converges at every step. An ``op`` right after the sweep then converges by
-Newton from that solution: vcm 0.4500 V, vsrc 83.5 mV above it (as in the bias block's own run
-at crossing 1) and both outputs at 0.4534 V. So what stops the bench is the search from a dead
+0.9 0.01``) and converges at every step. An ``op`` right after the sweep then converges from
+that solution, through the dynamic gmin stepping that fails from a dead circuit: vcm 0.4500 V,
+vsrc 83.5 mV above it (as in the bias block's own run at crossing 1) and both outputs at
+0.4534 V. The same deck with bcs passives (crossing 3) gives the same figures. So what stops the bench is the search from a dead
 circuit, not a missing state. The same sweep placed ahead of the unchanged bench's own DC
 sweep of the input does not help, because that sweep starts its search again and fails
-(ngspice then reports too many iterations). A mend outside the DDCC would have to hand the
-swept solution to the bench's own analyses as node sets, for example in a command bench, and
-that was not built. The case stays listed under
+(ngspice then reports too many iterations). Nor does taking the DC gain from two operating
+points after the sweep: with the input moved to -20 mV (``alter vd dc=-0.02``) the ``op``
+fails again through gmin and source stepping. A mend outside the DDCC would have to hand a
+swept solution at each input level to the bench's own analyses as node sets, for example in a
+command bench, and that was not built. The case stays listed under
 ``crossing_ss_high_supply``.
 
 Wherever transistors are ff at 70 C, or the RC is small so that fc at code 10 is high, both
