@@ -743,7 +743,7 @@ Every run found its operating point by Newton. One value misses the specificatio
 the positive half of stage 2 at slow in sample 8 reads 0.492, and the lowest elsewhere at slow
 is 0.512 (stage 4, sample 8, negative half). The target exits with an error while a value is
 outside, and prints every run's figure from ``spec/values.csv``. Stages 2 and 4, the second
-DDCC of each section, spread about twice as far as stages 1 and 3.
+DDCC of each section, spread further than stages 1 and 3.
 
 The DDCC note (Open items) records a hand run in which five of eight stage-2 runs at slow
 reached their operating point only through ngspice's transient fallback and read 0.07 to 0.12.
