@@ -9,77 +9,38 @@ of reach.
 Cutoff at every corner and under mismatch
 -----------------------------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - What was changed
-     - Result
-   * - 1
-     - First-cut DDCC, filter resistors at the plan's values (square root of R1 R2 = 50 Mohm).
-     - ``make centre`` read 130.5, 108.7, 92.9 and 80.3 Hz at codes 0, 10, 20 and 31, so the
-       calibrated cutoff at typical was 108 Hz. The response follows K/(31 + code + 17.6): the
-       DDCC copies the capacitive x current (fb capacitor, compensation, rhigh body) to z.
-   * - 2
-     - Filter resistors scaled by 0.72 (``filter_scale`` in the filter netlist).
-     - Typical 153.2 Hz at code 10 (met). Fast read 7.8 Hz and the mismatch samples 129 to
-       250.7 Hz.
-   * - 3
-     - Second DDCC (cascoded gain node and copies, larger loads, 10 um fingers) and
-       ``filter_scale`` 0.742, from ``make centre`` (180.5, 149.4, 127.7 and 109.6 Hz at codes
-       0, 10, 20 and 31).
-     - Typical 150.24 Hz at code 10 (met). Fast read 5.3 Hz, slow missed at code 0, and the
-       mismatch samples read 129.0 to 255.1 Hz, 5 of 8 outside.
-   * - 4
-     - Third DDCC, whose bulk resistors keep their weights over the input level (see the next
-       section). ``make centre`` gave 180.9, 149.6, 127.9 and 109.7 Hz.
-     - Typical 150.49 Hz at code 10 and the 8 mismatch samples 148.2 to 153.7 Hz (both met).
-       Slow reads 121.1 Hz at code 0 and fast 188.6 Hz at code 31. At 0.45 V (stretch row)
-       typical reads 152.0 Hz.
-   * - 5
-     - Zero cancel and 13 fixed bank units, so the filter spans 2.0 to 1 as the replica does
-       (see Trim span). ``filter_scale`` 0.4473, damping 0.9 and 0.918. Schematic, with
-       ``signoff sim signoff/taifilt.toml cutoff --samples 0`` at each corner.
-     - 150.9 Hz at tt (code 10), 132.6 Hz at slow (code 0), 173.1 Hz at fast (code 31), so
-       6.0 % low and 8.9 % high.
-   * - 6
-     - Extracted DDCC with the 3.75 pF Miller capacitor, cancel 1.34, damping 0.81 and
-       0.8262, ``filter_scale`` 0.4107, which puts tt a little below 150 Hz to balance the
-       two misses of attempt 5.
-     - Full sign-off run of that revision: 0.72 dB at tt, 6.03 dB at fast, no operating
-       point at slow.
-   * - 6
-     - Miller capacitor 4.06 pF and reltol 1e-3 (DDCC follower margin, attempt 4), which
-       left 1.13 dB at tt, 1.03 dB at slow and 6.87 dB at fast (``signoff run
-       signoff/taifilt.toml``). The error rose to -1.15 dB at 4 fc, as from a real pole
-       near 1.1 kHz, against +0.37 dB near 250 Hz, and the sections' f0 had moved apart
-       (136.8 and 145.1 Hz at code 10). Hand runs of the ``ac`` deck at tt (code 10) and
-       slow (code 0) over damping_a, damping_b and match_b put the balance at damping_a
-       0.80 and match_b 1.15, which brings both f0 together again (141.8 and 142.3 Hz), and
-       ``filter_scale`` 0.3916 re-centred the cutoff. Cutoff bench with ``--samples 0``.
-     - 0.987 dB and 73.09 dB at tt (code 10, 151.99 Hz), 0.994 dB and 69.1 dB at slow
-       (code 0, 131.7 Hz). The ``ac`` deck at fast and code 31 gave 6.85 dB before and
-       6.46 dB with match_b 1.18 and ``filter_scale`` 0.3889, so fast still misses by far.
-       With these values the DDCC's follower bench, which carries the filter's resistors
-       as its load, found no operating point at fast for one of its runs in CI, while it
-       converges with the values before. The margins at tt and slow (0.013 and 0.006 dB)
-       did not justify that, so the retune was taken back: damping_a 0.81, match_b 1.073,
-       ``filter_scale`` 0.4107, and the row stands at the figures of the full run.
+Each attempt on this row has its own record under ``doc/attempts`` (``cutoff-1.rst`` onwards),
+with what was changed, its figures and the run that gave them. The row is listed as out of
+reach in the specification's limits, and it is still run and printed at every corner.
 
 The 5.3 Hz of attempt 3 was the -3 dB point taken against a gain shelf of +5.8 dB below 3 Hz,
 which attempt 4 removed. What remains at slow and fast is the trim's reach. The search ends at
 the end codes there, as the expected codes (0 and 31) from each corner's own replica units say.
 The kit's RC spreads 2.39 to 1 between those corners, while the trim spans 2.0 to 1 by the
 specification. Since attempt 5 the filter spans the full 2.0 to 1, because the zero cancel takes
-the capacitive x current back out of z. With the trim centred on tt, the end codes leave a factor
-of the square root of 2.39/2.0, 1.093, on each side, so slow can reach no higher than about
-137 Hz and fast no lower than about 164 Hz, 2.7 % and 3.1 % outside the specification's 141 to
-159 Hz. The filter's own spread over the corners (the follower's excess phase raises Q, and with
-it the cutoff, at fast) adds to that, which attempts 5 and 6 show. The row therefore stays
-pending at slow and fast with the best figures of these attempts. The 14 nA bias of the shape's
-attempt 7, which was made for the shape and the replica tracking and not for this row, gives
-149.9 Hz at tt (code 10), 130.1 Hz at slow (code 0) and 177.6 Hz at fast (code 31), and 148.4 to
-153.3 Hz in eight mismatch samples at tt (``signoff run signoff/taifilt.toml``, extracted).
+the capacitive x current back out of z. With code 10 at 149.9 Hz at tt, the end codes bound the
+calibrated cutoff at 135.6 Hz at slow and 162.3 Hz at fast, 3.8 % and 2.1 % outside the
+specification's 141 to 159 Hz.
+
+The filter must still follow its replica at the end codes. Its own error against what the
+replica's RC asks for at code 0 and code 31 must stay within 1.5 %, so at least 133.6 Hz at slow
+and at most 164.7 Hz at fast. The ``ac`` bench splits that error into its RC part (each
+section's f0) and its Q part. On the revision with the 14 nA bias (extracted DDCC, ``signoff sim
+signoff/taifilt.toml ac --corner CORNER --at trim_code=CODE``) it read:
+
+======== ====== ========= ========= ========= =========
+corner   code   f0, A     Q, A      f0, B     Q, B
+======== ====== ========= ========= ========= =========
+tt       10     148.6 Hz  0.549     149.5 Hz  1.280
+slow     0      130.8 Hz  0.547     131.6 Hz  1.268
+fast     31     152.2 Hz  0.620     159.9 Hz  1.418
+======== ====== ========= ========= ========= =========
+
+The ideal Q are 0.541 and 1.307. At fast both f0 lie inside the 164.7 Hz line, and the cutoff of
+177.6 Hz comes from Q, 15 % and 8.5 % high, which the followers' unity-gain frequency of about
+1.1 kHz at 70 C sets (Shape and stopband). At slow Q is close to ideal, and both f0 sit about 3 %
+below the 135.6 Hz that the replica asks for, so there the filter's own RC does not follow the
+replica's over the corner.
 
 DC gain, THD and noise
 ----------------------
@@ -178,6 +139,39 @@ The estimate in the noise table of the DDCC design note shows why. A share of ab
 DDCC's own input does not fall with current at C_B = 8 pF, B1 sees it through 1/\|H_A\|, and the
 output stage adds its thermal noise at the quiescent current that the follower's output pole
 needs.
+
+The next three attempts come from the noise table of the DDCC design note (DDCC, Impedance
+scaling), where every step is given with its shares, THD, power, follower margin and cmim area.
+Their figures are from the schematic DDCC with ``signoff sim signoff/taifilt.toml noise --corner
+tt --schematic`` and ``thd --corner fast --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Result
+   * - 4
+     - Every filter resistor at 0.5 of its scale and every integrator and trim unit at twice
+       its area, with the x and z sinks split into a fixed part and a part steered by the other
+       half's PMOS current (steps 3 and 5 of the table).
+     - 145.7 uV with three steered units, but THD 3.67 % at fast and 0.9 V, because the steered
+       sink is bounded (failure note "DDCC sinks steered by the other half alone"). With five
+       steered units on one fixed unit, 145.4 uV and THD 0.54 % and 0.42 %.
+   * - 5
+     - Resistors at 0.4 and units at 2.5 times, with a minimum selector of both halves setting
+       the fixed part of the sinks at 15 nA an output (steps 8 and 9).
+     - 142.3 uV centred, THD 0.60 % and 0.44 %, but no operating point at ss, 0 C and 0.9 V
+       (failure note "Filter operating point at slow and 0.9 V with lower resistors").
+   * - 6
+     - Resistors at 0.45 and units at 1/0.45 times, centred again (step 10), then drawn.
+     - 143.3 uV on the schematic (A1 82.5, A2 42.3, B1 97.4, B2 48.2, resistors 10.6 uV).
+       NOISE_EXTRACTED
+
+The row is met on the extracted DDCC. The 140 uV line of the plan is not, because the input
+stages and resistors alone give 138.6 uV. A C_B of 12 pF read 132.9 uV in a hand run of the
+noise deck (DDCC, Impedance scaling), which would need C_B drawn as two capacitors and the
+cancel retuned, and is not in the circuit.
 
 Trim span
 ---------

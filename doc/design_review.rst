@@ -2,11 +2,12 @@ Design review
 =============
 
 Before design work, the plan was read against the requirement alone to find faults that can be
-shown with a concrete case. A second reading of the plan added four more cases, and a review of the revision after
-the first transistor run added the third table. Each case
-below gives the failing case, its severity, what the design does about it and the run that
-covers it. Bench names are those of the sign-off configuration (signoff/taifilt.toml), run with
-``signoff sim signoff/taifilt.toml BENCH --corner CORNER`` or as part of ``make test``.
+shown with a concrete case. A second reading of the plan added four more cases, a review of the
+revision after the first transistor run added the third table, and a reading of the revision on
+the extracted DDCC added the fourth. Each case below gives the failing case, its severity, what
+the design does about it and the run that covers it. Bench names are those of the sign-off
+configuration (signoff/taifilt.toml), run with ``signoff sim signoff/taifilt.toml BENCH --corner
+CORNER`` or as part of ``make test``.
 
 First review
 ------------
@@ -209,3 +210,76 @@ Revision after the first transistor run
        79.6 mV above vcm at slow and 0.55 V (listed as bias_rail_offset).
      - replica_tracking, butterworth_shape and stopband_attenuation at every corner; power;
        the follower margin of signoff/ddcc.toml
+
+Revision after the extracted DDCC
+---------------------------------
+
+The revision that ran every filter bench on the extracted DDCC was read again, with the noise,
+the follower's bandwidth, the cutoff bounds, the start-up under mismatch and the CI time as the
+cases. Figures below are from the extracted DDCC unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The follower's unity-gain frequency cannot be raised by current. At slow the DDCC alone
+       gave 60.0, 57.3 and 53.4 deg at 1.68, 1.88 and 2.18 kHz, which one second pole near
+       2.9 kHz fits, and 14 nA instead of 10 nA moved that pole by only 1.22 times, so about
+       four times the DDCC current (some 1.6 uW) would be needed for the 5 kHz that the shape
+       asks for at fast.
+     - serious
+     - The poles above f_u are written down (DDCC, Follower poles). The output pole and its
+       Miller zero take about 24 of the 30 deg lost at slow, and the n1 and n2 nodes sit near
+       27 kHz, not 9 kHz. The output stage was reshaped for noise and THD (class-AB control),
+       which lowered f_u at fast to about 1.1 kHz, and no element that tracks f_u corrects the
+       sections' Q yet, so the shape row stays pending with its records.
+     - follower of signoff/ddcc.toml at every corner; loop at every corner; power;
+       butterworth_shape at every corner
+   * - The noise levers were weighed wrongly. The output stage and CMFB reach the input through
+       R1/2, so their share falls in proportion to R1, while the pair's junction shot noise is
+       only about 27 uV of A1 and of B1, and a larger C_B gains at most 2/2.4 and loads x.
+     - serious
+     - Budgets of 0.95 uW at 0.6 V and tt and 1.8 mm2 of cmim for the IP. Every filter
+       resistor scaled by 0.45 and every integrator and trim unit by its inverse (DDCC,
+       Impedance scaling), with a noise table that gives THD, power, the follower margin at
+       slow and the cmim area of each step.
+     - noise, which prints each DDCC's share; loop and follower at slow on the same revision
+   * - The cutoff bounds and the follower line were loose. With code 10 at 149.9 Hz the trim's
+       bounds are 135.6 Hz at slow and 162.3 Hz at fast, so the filter's own error of
+       plus or minus 1.5 % against the replica allows 133.6 to 164.7 Hz there.
+     - serious
+     - The cutoff row stays out of reach in the specification's limits with one record an
+       attempt (doc/attempts). The ``ac`` bench reads each section's f0 and Q at the clamped
+       codes, which splits the filter's own error into its RC part and its Q part (Attempts on
+       missed rows, Cutoff).
+     - cutoff and butterworth_shape at slow and fast; ac at the clamped codes by hand
+   * - The start-up wording would have eased the locked row, by timing it from the preset's
+       release instead of the supply ramp, and a record long enough for a drift of 1.9 s
+       would take hours a sample.
+     - serious
+     - The figure stays timed from the ramp. A sample that has not settled by the end of its
+       12 ms record prints the record's length and the error left over its last 2 ms, which
+       fails the row. The offset did not follow the rail or the junction area in seven
+       attempts (failure note "Start-up offset under mismatch"), so the row stays pending.
+     - startup and startup_mismatch, every sample with a value
+   * - A class-AB mismatch row at slow and fast would add 64 runs and put CI near an hour,
+       and at the slow ratio of 0.57 a sample lands near 0.49 against 0.5.
+     - serious
+     - ``make classab-mismatch`` runs the eight samples at slow and fast outside CI, and its
+       results are recorded in the verification note. The class-AB control holds the
+       quiescent current nearly flat over the corners (0.77 at tt, 0.71 at slow of the former
+       nominal).
+     - the make target's record; classab at every corner
+   * - The noise lever breaks THD. With every resistor at 0.57 and every cmim at 1.75 times,
+       the noise fell to 136.2 uV but THD at fast read 16.8 % at 0.9 V, because the sinks of
+       the class-AB stage held their quiescent current at 10 Hz (class A in the band).
+     - serious
+     - Each sink is split into a part steered by a copy of the other half's PMOS current,
+       which follows the signal down to DC, and a part set by a minimum selector of both
+       halves (DDCC, Class-AB control). THD stays under 0.6 % at fast with the resistors at
+       0.45 of their former scale.
+     - thd at every corner at 0.55 V and 0.9 V, on the same revision as noise
