@@ -4,11 +4,6 @@
 * and drawn as four equal segments, so that its body capacitance is spread along it.
 * The replica does not see that capacitance, so the cutoff is centred on a loaded run.
 
-* Resistors are scaled by impedance_scale and every integrator and trim unit by its
-* inverse, so RC holds. The replica keeps the 26.2 um unit.
-.param impedance_scale=0.45
-.param integrator_side={26.2u/sqrt(impedance_scale)}
-
 * resistor of a given number of units
 .subckt rhigh_string a b vss units=1
 xs1 a s1 vss rhigh w=0.5u l={units*482.5u}
@@ -22,17 +17,17 @@ xs4 s3 b vss rhigh w=0.5u l={units*482.5u}
 * units, so the filter spans 2 to 1 over the code as the replica does. C2 is drawn smaller
 * than C1 by the load of the first DDCC's y2 input and its follower, so Q holds over the code.
 .subckt integrator_cap plus minus units=13
-xc1 plus minus cap_cmim w={integrator_side} l={integrator_side}
-xc2 plus minus cap_cmim w={integrator_side} l={integrator_side}
-xc3 plus minus cap_cmim w={integrator_side} l={integrator_side}
-xc4 plus minus cap_cmim w={integrator_side} l={integrator_side}
-xc5 plus minus cap_cmim w={integrator_side} l={integrator_side}
-xc6 plus minus cap_cmim w={integrator_side} l={integrator_side}
-xc7 plus minus cap_cmim w={integrator_side} l={integrator_side}
-xc8 plus minus cap_cmim w={integrator_side} l={integrator_side}
-xc9 plus minus cap_cmim w={integrator_side} l={integrator_side}
-xc10 plus minus cap_cmim w={integrator_side} l={integrator_side}
-xc11 plus minus cap_cmim w={integrator_side} l={integrator_side*(units-10)}
+xc1 plus minus cap_cmim w=26.2u l=26.2u
+xc2 plus minus cap_cmim w=26.2u l=26.2u
+xc3 plus minus cap_cmim w=26.2u l=26.2u
+xc4 plus minus cap_cmim w=26.2u l=26.2u
+xc5 plus minus cap_cmim w=26.2u l=26.2u
+xc6 plus minus cap_cmim w=26.2u l=26.2u
+xc7 plus minus cap_cmim w=26.2u l=26.2u
+xc8 plus minus cap_cmim w=26.2u l=26.2u
+xc9 plus minus cap_cmim w=26.2u l=26.2u
+xc10 plus minus cap_cmim w=26.2u l=26.2u
+xc11 plus minus cap_cmim w=26.2u l={26.2u*(units-10)}
 .ends
 
 * passive network of one section
@@ -52,17 +47,17 @@ xrqn cms2 outn vss rhigh_string units={rq_units/2}
 
 * first integrator, floating part and two trim banks a side
 xc1 z1p z1n integrator_cap units={c1_units}
-xb1p vdd vss z1p t0 t1 t2 t3 t4 trim_bank side={integrator_side}
-xb1p2 vdd vss z1p t0 t1 t2 t3 t4 trim_bank side={integrator_side}
-xb1n vdd vss z1n t0 t1 t2 t3 t4 trim_bank side={integrator_side}
-xb1n2 vdd vss z1n t0 t1 t2 t3 t4 trim_bank side={integrator_side}
+xb1p vdd vss z1p t0 t1 t2 t3 t4 trim_bank
+xb1p2 vdd vss z1p t0 t1 t2 t3 t4 trim_bank
+xb1n vdd vss z1n t0 t1 t2 t3 t4 trim_bank
+xb1n2 vdd vss z1n t0 t1 t2 t3 t4 trim_bank
 
 * second integrator
 xc2 outp outn integrator_cap units={c2_units}
-xb2p vdd vss outp t0 t1 t2 t3 t4 trim_bank side={integrator_side}
-xb2p2 vdd vss outp t0 t1 t2 t3 t4 trim_bank side={integrator_side}
-xb2n vdd vss outn t0 t1 t2 t3 t4 trim_bank side={integrator_side}
-xb2n2 vdd vss outn t0 t1 t2 t3 t4 trim_bank side={integrator_side}
+xb2p vdd vss outp t0 t1 t2 t3 t4 trim_bank
+xb2p2 vdd vss outp t0 t1 t2 t3 t4 trim_bank
+xb2n vdd vss outn t0 t1 t2 t3 t4 trim_bank
+xb2n2 vdd vss outn t0 t1 t2 t3 t4 trim_bank
 .ends
 
 * one section

@@ -1,7 +1,7 @@
 * taifilt DDCC
 
 * One half: MIBD input pair, cross-coupled load, gain node, class-AB x and z
-.subckt ddcc_half vdd vsrc vss vddx vcm y1 y2 fb x z rlg preset preset_n nb vbnc vbpc vbcp vcmfb gain opposite vclass weight=1
+.subckt ddcc_half vdd vsrc vss vddx vcm y1 y2 fb x z rlg preset preset_n nb vbnc vbpc vbcp vcmfb weight=1
 .param cb_side=73.5u
 .param rl_w=0.5u rld_w=0.8u
 
@@ -76,32 +76,23 @@ xm13c gain vbpc m13d vdd sg13_lv_pmos w=4u l=1u $ cascode raises the DC gain
 xm14 m14d n2 vss vss sg13_lv_nmos w=2u l=32u m=2 $ 1:2 with xm10
 xm14c gain vbnc m14d vss sg13_lv_nmos w=8u l=1u $ cascode
 
-* Miller compensation
+* Miller compensation and class-AB coupling to the sinks
 xcc gain x cap_cmim w=56u l=56u $ 4.70 pF holds 57.3 deg at slow on the extracted DDCC with the 14 nA bias; 4.06 pF gave 56.87 deg at 10 nA and 53.4 deg at 14 nA
-
-* steered part of the sinks
-* The other half's gain node moves against this one, so a copy of its PMOS current
-* steers half of this half's sink current down to DC. The common part on vclass comes
-* from the minimum selector in the ddcc cell. The z sinks share both gates with the
-* x sinks, so noise on quasi and vclass reaches z and x alike and the loop takes it
-* out of z.
-xmqc quasi opposite vdd vdd sg13_lv_pmos w=4u l=16u $ one xmp unit, from vdd so classab reads the output stage alone
-xmqd quasi quasi vss vss sg13_lv_nmos w=1.2u l=80u $ one sink unit
-xcq gain quasi cap_cmim w=26u l=26u $ 1 pF carries this half's own gain node to the control node above the diode's pole
+xcq gain quasi cap_cmim w=26u l=26u $ 1 pF drives the sinks from the gain node
+xmq quasi nb nb vss sg13_lv_nmos w=1u l=2u $ tens of Mohm at Vgs = 0, so gate leakage cannot shift the sink bias
+xmqs quasi preset nb vss sg13_lv_nmos w=0.3u l=2u $ shorts the coupling node during preset
 
 * class-AB x stage
-xmp xsp gain vddx vddx sg13_lv_pmos w=4u l=16u m=6 $ 15.1 nA at tt, set by xmsr; larger stalls the op
+xmp xsp gain vddx vddx sg13_lv_pmos w=4u l=16u m=6 $ 20.3 nA, nominal class-AB Iq is 39.2 nA a half (x and z), larger stalls the op
 xmpc x vbpc xsp vddx sg13_lv_pmos w=16u l=4u ng=2 $ long for the z copy accuracy, wide so xsp keeps 0.1 V
 xmnc x vbnc xsn vss sg13_lv_nmos w=16u l=2u $ long for the z copy accuracy, wide so xsn keeps 0.1 V
-xmn xsn vclass vss vss sg13_lv_nmos w=1.2u l=80u m=2 $ common part, set by the minimum selector
-xmns xsn quasi vss vss sg13_lv_nmos w=1.2u l=80u m=3 $ steered part of the sink
+xmn xsn quasi vss vss sg13_lv_nmos w=1.2u l=80u m=7 $ 20.3 nA, seven units hold the class-AB current at slow, flicker
 
 * z copy
 xmpz zsp gain vddx vddx sg13_lv_pmos w=4u l=16u m=6 $ copy of xmp, W/L kept for headroom at 0.55 V
 xmpzc z vbpc zsp vddx sg13_lv_pmos w=16u l=4u ng=2 $ copy of xmpc
 xmnzc z vbnc zsn vss sg13_lv_nmos w=16u l=2u $ copy of xmnc
-xmnz zsn vclass vss vss sg13_lv_nmos w=1.2u l=80u m=2 $ copy of xmn
-xmnzs zsn quasi vss vss sg13_lv_nmos w=1.2u l=80u m=3 $ copy of xmns
+xmnz zsn quasi vss vss sg13_lv_nmos w=1.2u l=80u m=7 $ copy of xmn
 
 * common-mode correction into z
 xmcp czp vbcp vdd vdd sg13_lv_pmos w=4u l=64u $ 3.5 nA fixed, 256 um2 for flicker
@@ -147,20 +138,8 @@ xmpm vcmfb cmfba vdd vdd sg13_lv_pmos w=4u l=16u $ 1:1 with xmpa
 xmnd vcmfb vcmfb vss vss sg13_lv_nmos w=1.2u l=80u $ same unit as xmcz
 
 * halves
-xhalfp vdd vsrc vss vddxp vcm y1p y2p fbp xp zp rlg preset preset_n ibias vbnc vbpc vbcp vcmfb gainp gainn vclass ddcc_half weight={weight}
-xhalfn vdd vsrc vss vddxn vcm y1n y2n fbn xn zn rlg preset preset_n ibias vbnc vbpc vbcp vcmfb gainn gainp vclass ddcc_half weight={weight}
-
-* minimum selector of the class-AB stages
-* Two xmp units in series, one on each half's gain node, carry about the harmonic mean of
-* the two halves' PMOS currents, so the smaller one of them. Against a reference this sets
-* vclass, the common gate of xmn and xmnz in both halves, and holds the smaller PMOS
-* current near its quiescent value however far the other one rises.
-xmsa smid gainp vdd vdd sg13_lv_pmos w=4u l=16u m=2
-xmsb ssense gainn smid vdd sg13_lv_pmos w=4u l=16u m=2 $ well on vdd, so the pair acts as one device
-xmsd ssense ssense vss vss sg13_lv_nmos w=1.2u l=80u m=3
-xmsm vclass ssense vss vss sg13_lv_nmos w=1.2u l=80u $ a third of the sensed current
-xmsr vclass vbcp vdd vdd sg13_lv_pmos w=0.85u l=64u $ 0.85/4 of a vbcp unit against a third of the sensed current
-xcs vclass vss cap_cmim w=60u l=60u $ 5.4 pF, integrates the selector's error
+xhalfp vdd vsrc vss vddxp vcm y1p y2p fbp xp zp rlg preset preset_n ibias vbnc vbpc vbcp vcmfb ddcc_half weight={weight}
+xhalfn vdd vsrc vss vddxn vcm y1n y2n fbn xn zn rlg preset preset_n ibias vbnc vbpc vbcp vcmfb ddcc_half weight={weight}
 
 * zero cancel
 * The z copy carries the current of every capacitance on x, and R1 floats, so the

@@ -1,23 +1,23 @@
 * Trim bank
-.subckt trim_bank vdd vss top t0 t1 t2 t3 t4 side=26.2u
+.subckt trim_bank vdd vss top t0 t1 t2 t3 t4
 
 * fixed units
-xfixed00 top vss cap_cmim w={side} l={side} ; 26.2 um square is 1.034 pF with sidewall
-xfixed01 top vss cap_cmim w={side} l={side}
-xfixed02 top vss cap_cmim w={side} l={side}
-xfixed03 top vss cap_cmim w={side} l={side}
-xfixed04 top vss cap_cmim w={side} l={side}
-xfixed05 top vss cap_cmim w={side} l={side}
-xfixed06 top vss cap_cmim w={side} l={side}
-xfixed07 top vss cap_cmim w={side} l={side}
-xfixed08 top vss cap_cmim w={side} l={side}
-xfixed09 top vss cap_cmim w={side} l={side}
-xfixed10 top vss cap_cmim w={side} l={side}
-xfixed11 top vss cap_cmim w={side} l={side}
-xfixed12 top vss cap_cmim w={side} l={side}
+xfixed00 top vss cap_cmim w=26.2u l=26.2u ; 26.2 um square is 1.034 pF with sidewall
+xfixed01 top vss cap_cmim w=26.2u l=26.2u
+xfixed02 top vss cap_cmim w=26.2u l=26.2u
+xfixed03 top vss cap_cmim w=26.2u l=26.2u
+xfixed04 top vss cap_cmim w=26.2u l=26.2u
+xfixed05 top vss cap_cmim w=26.2u l=26.2u
+xfixed06 top vss cap_cmim w=26.2u l=26.2u
+xfixed07 top vss cap_cmim w=26.2u l=26.2u
+xfixed08 top vss cap_cmim w=26.2u l=26.2u
+xfixed09 top vss cap_cmim w=26.2u l=26.2u
+xfixed10 top vss cap_cmim w=26.2u l=26.2u
+xfixed11 top vss cap_cmim w=26.2u l=26.2u
+xfixed12 top vss cap_cmim w=26.2u l=26.2u
 
 * bit 0
-xunit0_00 top bottom0 cap_cmim w={side} l={side}
+xunit0_00 top bottom0 cap_cmim w=26.2u l=26.2u
 xinvn0a gate_n0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic load only
 xinvp0a gate_n0 t0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; pmos twice as wide for a balanced edge
 xinvn0b gate0 gate_n0 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -27,8 +27,8 @@ xlift0 source0 gate0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; only holds the source
 xswitch0 bottom0 gate0 source0 vss sg13_lv_nmos w=0.3u l=0.13u ; 0.3u a unit, minimum length leaks least
 
 * bit 1
-xunit1_00 top bottom1 cap_cmim w={side} l={side}
-xunit1_01 top bottom1 cap_cmim w={side} l={side}
+xunit1_00 top bottom1 cap_cmim w=26.2u l=26.2u
+xunit1_01 top bottom1 cap_cmim w=26.2u l=26.2u
 xinvn1a gate_n1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic load only
 xinvp1a gate_n1 t1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; pmos twice as wide for a balanced edge
 xinvn1b gate1 gate_n1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -38,10 +38,10 @@ xlift1 source1 gate1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; only holds the source
 xswitch1 bottom1 gate1 source1 vss sg13_lv_nmos w=0.6u l=0.13u ; 0.3u a unit, minimum length leaks least
 
 * bit 2
-xunit2_00 top bottom2 cap_cmim w={side} l={side}
-xunit2_01 top bottom2 cap_cmim w={side} l={side}
-xunit2_02 top bottom2 cap_cmim w={side} l={side}
-xunit2_03 top bottom2 cap_cmim w={side} l={side}
+xunit2_00 top bottom2 cap_cmim w=26.2u l=26.2u
+xunit2_01 top bottom2 cap_cmim w=26.2u l=26.2u
+xunit2_02 top bottom2 cap_cmim w=26.2u l=26.2u
+xunit2_03 top bottom2 cap_cmim w=26.2u l=26.2u
 xinvn2a gate_n2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic load only
 xinvp2a gate_n2 t2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; pmos twice as wide for a balanced edge
 xinvn2b gate2 gate_n2 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -51,14 +51,14 @@ xlift2 source2 gate2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; only holds the source
 xswitch2 bottom2 gate2 source2 vss sg13_lv_nmos w=1.2u l=0.13u ; 0.3u a unit, minimum length leaks least
 
 * bit 3
-xunit3_00 top bottom3 cap_cmim w={side} l={side}
-xunit3_01 top bottom3 cap_cmim w={side} l={side}
-xunit3_02 top bottom3 cap_cmim w={side} l={side}
-xunit3_03 top bottom3 cap_cmim w={side} l={side}
-xunit3_04 top bottom3 cap_cmim w={side} l={side}
-xunit3_05 top bottom3 cap_cmim w={side} l={side}
-xunit3_06 top bottom3 cap_cmim w={side} l={side}
-xunit3_07 top bottom3 cap_cmim w={side} l={side}
+xunit3_00 top bottom3 cap_cmim w=26.2u l=26.2u
+xunit3_01 top bottom3 cap_cmim w=26.2u l=26.2u
+xunit3_02 top bottom3 cap_cmim w=26.2u l=26.2u
+xunit3_03 top bottom3 cap_cmim w=26.2u l=26.2u
+xunit3_04 top bottom3 cap_cmim w=26.2u l=26.2u
+xunit3_05 top bottom3 cap_cmim w=26.2u l=26.2u
+xunit3_06 top bottom3 cap_cmim w=26.2u l=26.2u
+xunit3_07 top bottom3 cap_cmim w=26.2u l=26.2u
 xinvn3a gate_n3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic load only
 xinvp3a gate_n3 t3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; pmos twice as wide for a balanced edge
 xinvn3b gate3 gate_n3 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -68,22 +68,22 @@ xlift3 source3 gate3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; only holds the source
 xswitch3 bottom3 gate3 source3 vss sg13_lv_nmos w=2.4u l=0.13u ; 0.3u a unit, minimum length leaks least
 
 * bit 4
-xunit4_00 top bottom4 cap_cmim w={side} l={side}
-xunit4_01 top bottom4 cap_cmim w={side} l={side}
-xunit4_02 top bottom4 cap_cmim w={side} l={side}
-xunit4_03 top bottom4 cap_cmim w={side} l={side}
-xunit4_04 top bottom4 cap_cmim w={side} l={side}
-xunit4_05 top bottom4 cap_cmim w={side} l={side}
-xunit4_06 top bottom4 cap_cmim w={side} l={side}
-xunit4_07 top bottom4 cap_cmim w={side} l={side}
-xunit4_08 top bottom4 cap_cmim w={side} l={side}
-xunit4_09 top bottom4 cap_cmim w={side} l={side}
-xunit4_10 top bottom4 cap_cmim w={side} l={side}
-xunit4_11 top bottom4 cap_cmim w={side} l={side}
-xunit4_12 top bottom4 cap_cmim w={side} l={side}
-xunit4_13 top bottom4 cap_cmim w={side} l={side}
-xunit4_14 top bottom4 cap_cmim w={side} l={side}
-xunit4_15 top bottom4 cap_cmim w={side} l={side}
+xunit4_00 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_01 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_02 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_03 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_04 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_05 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_06 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_07 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_08 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_09 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_10 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_11 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_12 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_13 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_14 top bottom4 cap_cmim w=26.2u l=26.2u
+xunit4_15 top bottom4 cap_cmim w=26.2u l=26.2u
 xinvn4a gate_n4 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ; logic load only
 xinvp4a gate_n4 t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; pmos twice as wide for a balanced edge
 xinvn4b gate4 gate_n4 vss vss sg13_lv_nmos w=0.3u l=0.13u

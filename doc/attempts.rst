@@ -337,6 +337,16 @@ Closing the row needs a follower several times faster than fc at every corner: m
 current, so that the output pole lets the Miller capacitor shrink, or a bias that rises with
 temperature. The row stays pending with the figures of attempt 7.
 
+The impedance scaling of the noise row (DDCC, Impedance scaling) came after attempt 7. Its lower
+R1 loads each follower's x node, and the class-AB control runs the output stage at 15.1 nA
+instead of 20.3 nA, so at fast the sections' Q rise to 0.666 and 1.540 at code 31 (``ac``,
+extracted) against 0.620 and 1.418 before. The shape then reads 2.22 dB at tt (code 10),
+3.11 dB at slow (code 0) and 5.63 dB at fast (code 31) in ``signoff run signoff/taifilt.toml``,
+with the stopband at 79.5, 78.5 and 93.9 dB. A larger quiescent current took back about 40 % of
+the rise in Q at the cost of noise margin (Cutoff, attempt 7) and was not kept. The row stays
+pending. Its best figures are those of attempt 7, and closing it needs the Q correction that
+tracks the followers' unity-gain frequency, which is not built.
+
 Replica tracking
 ----------------
 

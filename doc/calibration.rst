@@ -27,11 +27,7 @@ Trim bank
 ~~~~~~~~~
 
 A unit is a 26.2 um square cap_cmim, 1.034 pF in the kit model with its sidewall
-term. The filter's banks take a larger unit through the bank's ``side`` parameter
-(``integrator_side`` in the biquad netlist, 26.2 um over the square root of
-``impedance_scale``), because the filter's resistors are scaled by
-``impedance_scale`` and its capacitors by the inverse for noise. The replica keeps
-the 26.2 um unit and its own R_rep, so its RC and the filter's RC stay equal. The bottom plate of each binary group is switched to vss by an nmos of 0.3 um a
+term. The bottom plate of each binary group is switched to vss by an nmos of 0.3 um a
 unit at minimum length. In this kit the minimum-length lv nmos leaks least for its
 on-resistance, because the halo raises its threshold.
 
@@ -65,24 +61,16 @@ z node's own devices. These add about 8 units a side, so each bank has 13 fixed
 units. The replica takes the three units that the bank lost, in its own 17
 fixed units, so it stays at 31 + code.
 
-The DDCCs' capacitance on z does not scale with the filter's unit, so at an
-``impedance_scale`` of 0.45 it counts for less than half the units it did, and the
-floating capacitors make up the rest: 21 units in both first integrators
-(``section_a_c1``, ``section_b_c1``). The second integrator of a section carries
-more of that added capacitance than the first (xky and the y2 input of the first
-DDCC), so its floating capacitor is drawn smaller, 20.2 units in section A and
-20.46 in section B (``section_a_c2`` and ``section_b_c2`` in the filter netlist).
-Q then moves less over the code.
+The second integrator of a section carries more of that added capacitance than
+the first (xky and the y2 input of the first DDCC), so its floating capacitor is
+drawn smaller, 13 units in section A and 13.65 in section B (``section_a_c2`` and
+``section_b_c2`` in the filter netlist). Q then moves less over the code.
 
 ``make centre`` runs the ``ac`` bench at tt for codes 0, 10, 20 and 31 and prints
-the cutoff of each. The schematic gave 199.7, 149.9, 120.3 and 99.4 Hz, a span
-of 2.01 to 1, before the filter's impedance was scaled. With ``impedance_scale``
-at 0.45 the schematic gives 200.5, 151.2, 121.0 and 99.2 Hz, a span of 2.02 to 1,
-and the cutoff times (31 + code) varies by 1.1 % over the code (``signoff sim
-signoff/taifilt.toml ac --corner tt --schematic --at trim_code=0,10,20,31``). The
-``tracking`` bench holds it against the replica at every corner (see Results).
-Note that the ``ac`` deck's report of the bulk levels names the extracted DDCC's
-nets, so on the schematic ngspice flags that step after the response is written.
+the cutoff of each. The schematic gives 199.7, 149.9, 120.3 and 99.4 Hz, a span
+of 2.01 to 1. The cutoff times (31 + code) varies by 0.9 % over the code, and
+the ``tracking`` bench holds it against the replica at every corner (see
+Results).
 
 Threshold
 ~~~~~~~~~

@@ -33,48 +33,19 @@ input device carry the difference signal. The input devices are drawn in six
 fingers of 13.3 um, because a single sg13_lv_pmos finger wider than about 15 um
 loses current per micrometre in the kit model. The cross-coupled NMOS load
 has m = 0.5. The two load currents are mirrored onto one cascoded gain node,
-which drives the PMOS of the x stage directly. The z stage is a copy of the x
-stage on the same gate nodes.
-
-Class-AB control
-~~~~~~~~~~~~~~~~
-
-The NMOS sink of each x and z output has two parts, and both follow the
-signal down to DC. The steered part (xmns, xmnzs, three 1.2/80 um units) has
-its gate on the node quasi. There a diode unit (xmqd) carries a copy of the
-other half's PMOS current from one xmp unit (xmqc). The other half's gain node
-moves against this half's, so the steered part sinks more when this half's
-PMOS sources less. Its share is one half of the sink's signal current. The
-1 pF capacitor xcq still couples the half's own gain node to quasi above the
-diode's pole.
-
-The common part (xmn, xmnz, two units each) sits on vclass, one node for
-both halves. A minimum selector sets it. Two xmp units in series (xmsa on
-gainp above xmsb on gainn, both in the vdd well) act as one device, whose
-current is close to the harmonic mean of the two halves' PMOS currents. That
-is, close to the smaller of them. A third of that current (xmsd, xmsm) is held
-against a 0.85/64 um source on vbcp (xmsr, 0.85/4 of the 3.5 nA unit), and the
-difference charges vclass, which 5.4 pF (xcs) and the sink gates hold. So the smaller
-PMOS current stays near its quiescent value, and the sink of the other half
-rises as far as the signal needs. A sink on nb or on the steered part alone
-cannot do this. The common mode of the x currents then holds the sum of the
-two PMOS currents at twice the quiescent current, and the sink stops at
-(1 + share) times it (see the failure note "DDCC sinks steered by the other
-half alone"). Noise on quasi and vclass reaches the x and z sinks alike, so
-the follower loop takes it out of z.
-
-The quiescent current is set by the reference xmsr and the two device ratios
-of the selector. The x and z stages run at 15.1 nA each at tt (``classab``). Keep xmqc,
-the stack and the xmp units at the same 4/16 um W/L, and the diodes and sinks
-at the 1.2/80 um unit, when you resize them.
-
-The x and z stages have long cascodes (16/4 um PMOS, 16/2 um NMOS), because
-the devices below them run with only about 0.1 V across them and a short
-cascode lets the x voltage reach their drains (see the failure note "DDCC z copy through short cascodes").
+which drives
+the PMOS of the x stage directly and the NMOS sink through a 1 pF coupling
+capacitor (class-AB action above a few hundred hertz). The DC bias of the
+sink gate comes from the reference diode through an NMOS at Vgs = 0, which is
+a few tens of megohms and so cannot be shifted by gate leakage. The z stage
+is a copy of the x stage on the same gate nodes. Both stages have long
+cascodes (16/4 um PMOS, 16/2 um NMOS), because the devices below them run
+with only about 0.1 V across them and a short cascode lets the x voltage
+reach their drains (see the failure note "DDCC z copy through short cascodes").
 
 Every NMOS that mirrors the reference diode is a 1.2/80 um unit, sixteen
 times the area of the first cut at the same W/L: the input sinks (stacks of
-two, nine a side), the x and z sinks (five each), the bias mirrors and the
+two, nine a side), the x and z sinks (seven each), the bias mirrors and the
 CMFB tail. The CMFB sink and its diode are 1.2/80 um as well, and the CMFB
 source with its diode and the vbnc source are 4/64 um. The loads and NMOS
 mirrors of the input stage are 2/32 um units, and the PMOS mirrors are single
@@ -294,126 +265,6 @@ The remaining levers each cost another row:
 - Section B at R2/R1 = 1.5 took a further 6 uV off (158 uV) and takes its
   z1 swing to 1.09 times the input at f0.
 
-Impedance scaling
-~~~~~~~~~~~~~~~~~
-
-The output stage and the CMFB put their noise current into z, so in the first
-DDCC of a section it reaches the filter input through R1/2, in proportion to
-R1. Every filter resistor is therefore scaled by ``impedance_scale`` (0.45) and
-every integrator and trim unit by its inverse, so RC holds. With the centring,
-the resistors sit at 0.41 of their landed value, and each draws 2.5 times the
-signal current. The former sinks, a fixed current at 10 Hz, could not sink
-that (THD 16.8 % at fast with the resistors at 0.57). The
-class-AB control of the Design section lets the sinks follow the signal down to
-DC, and it also lowers the quiescent current from 20.3 nA to 15.1 nA an
-output.
-
-The table gives each step. Every figure is from the schematic DDCC with
-``signoff sim signoff/taifilt.toml BENCH --corner CORNER --schematic``: noise
-and the four shares at tt (``noise``), THD at fast with ``--at vdd=0.9`` and
-``--at vdd=0.55`` (``thd``), supply power at tt (``power``), and the follower
-margin and unity-gain frequency of the DDCC alone at slow (``signoff sim
-signoff/ddcc.toml follower --corner slow --schematic``). The cmim area is the
-sum of w x l x m of every cap_cmim of the IP in the netlists. A dash is a run
-that was not made. Steps 3 to 8 were not centred again. Their cutoff at code 10
-lies above 150 Hz (165.7 Hz in step 8), so step 8 reads 3.1 uV below step 9,
-which is the same circuit centred.
-
-==== ===================================== ======= ===================== =========== ======== ============== ========
-step change                                noise   A1, A2, B1, B2        THD, fast   power    margin, f_u    cmim
-                                                                         0.9/0.55 V           at slow
-==== ===================================== ======= ===================== =========== ======== ============== ========
-0    as landed, sinks on quasi, R x 1      172.5   105.8, 46.2, 114.0,   0.53/0.36 % 0.780 uW 59.6 deg,      0.868
-                                                   56.5                                       1.94 kHz
-1    sinks 4 on nb and 3 steered (share    not run                       0.50/ -     not run  not run        0.868
-     0.5) on a 2-unit diode, R x 1
-2    3 on nb and 3 steered, R x 1          175.2   107.9, 46.4, 115.6,   not run     not run  not run        0.868
-                                                   57.1
-3    step 2, R x 0.5, C x 2                145.7   86.8, 42.1, 98.5,     3.67/ -     not run  not run        1.400
-                                                   46.0
-4    2 on nb and 5 steered (share 0.83)    not run                       0.53/ -     not run  not run        1.400
-     on 1 diode unit, R x 0.5
-5    1 on nb and 5 steered, R x 0.5        145.4   86.5, 42.0, 98.4,     0.54/0.42 % not run  not run        1.400
-                                                   45.9
-6    step 5, R x 0.4, C x 2.5              141.4   83.7, 41.4, 96.0,     0.94/ -     not run  not run        1.667
-                                                   44.3
-7    minimum selector on 2 units, 3        141.5   83.9, 41.4, 96.0,     0.56/ -     not run  69.4 deg,      1.681
-     steered, xmsr 1.2 um (20 nA), R x 0.4         44.2                                       1.94 kHz
-8    xmsr 0.85 um (15 nA), R x 0.4         139.2   82.1, 41.2, 94.5,     not run     not run  66.9 deg,      1.681
-                                                   43.5                                       1.84 kHz
-9    step 8 centred, R x 0.4               142.3   81.7, 42.1, 97.0,     0.60/0.44 % 0.765 uW not run        1.717
-                                                   47.9
-10   final: R x 0.45, centred              143.3   82.5, 42.3, 97.4,     0.59/0.42 % 0.765 uW 66.8 deg,      1.565
-                                                   48.2                                       1.85 kHz
-==== ===================================== ======= ===================== =========== ======== ============== ========
-
-Noise is in uVrms from 1 Hz to 150 Hz at the filter input and the cmim area in
-mm2. R x k gives the filter's resistors against the landed circuit and C x 1/k
-its integrator and trim units. The resistors of steps 9 and 10 sit another
-0.9024 lower, with the floating capacitors raised, from the centring. The
-class-AB ratio of the ``classab`` bench read 1.36 in step 1 at tt, 1.03 (tt)
-and 1.00 (slow, stage 2) in step 3, 1.88, 1.76 and 2.16 at tt, slow and fast
-in step 4 (over the row's bound of 2), 1.00, 0.92 and 1.25 in step 5, 1.04,
-0.98 and 1.02 in step 7 (stage 1), and 0.77, 0.71 and 0.73 to 0.78 in steps 8
-and 10 (stages 1 to 4). Step 9 found no operating point at slow and 0.9 V (see
-the failure note "Filter operating point at slow and 0.9 V with lower
-resistors"), which step 10 does (THD 0.016 %).
-
-The parts of each share before and after, from the device totals of
-``noise_summary.txt`` (tt, schematic). The rest of the input stage is the
-loads, mirrors, input sinks and bulk resistors.
-
-====== ======== ========== ====== ======== ============= =======
-share  state    output     CMFB   pair     rest of the   share
-                stage                      input stage
-====== ======== ========== ====== ======== ============= =======
-A1     before   68.6       16.3   57.8     53.4          105.8
-A1     after    23.9       6.6    57.8     53.4          82.5
-A2     before   16.1       4.3    32.1     28.8          46.2
-A2     after    5.6        1.7    31.2     28.0          42.3
-B1     before   60.9       15.0   70.1     64.2          114.0
-B1     after    21.9       6.2    69.8     64.0          97.4
-B2     before   30.1       8.1    35.0     31.3          56.5
-B2     after    11.0       3.4    34.9     31.2          48.2
-====== ======== ========== ====== ======== ============= =======
-
-The five largest device contributors of A1 and B1, each device with both
-halves, in uV:
-
-====== ================================== ==================================
-share  before                             after
-====== ================================== ==================================
-A1     z PMOS xmpz 42.6, x PMOS xmp 42.6, pair xm3 29.3, xm1 29.3, xm4 28.5,
-       pair xm3 29.3, xm1 29.3, xm4 28.5  xm2 28.5, PMOS mirror xm13 19.0
-B1     z PMOS xmpz 37.5, x PMOS xmp 37.5, pair xm3 35.3, xm1 35.3, xm4 34.6,
-       pair xm3 35.4, xm1 35.4, xm4 34.7  xm2 34.5, PMOS mirror xm13 23.1
-====== ================================== ==================================
-
-The 140 uV line is not met. The input stages alone (pair and rest, with the
-resistors) give 138.6 uV at tt, which leaves about 20 uV rss for the output
-stages and CMFBs against 36 uV now. By proportion that would take the
-resistors to about 0.22 of their landed scale and some 2.6 mm2 of cmim, so the
-input stage is the lever now. A larger C_B lowers the pair and the rest
-together. Hand runs of the final noise deck with C_B alone enlarged (the
-cancel and the centring left as they are) read:
-
-====================== ======= ===================== ============== ========
-C_B                    noise   A1, A2, B1, B2        margin, f_u    cmim
-                                                     at slow
-====================== ======= ===================== ============== ========
-8 pF (73.5 um), final  143.3   82.5, 42.3, 97.4,     66.8 deg,      1.565
-                               48.2                  1.85 kHz
-12 pF (90 um)          132.9   74.5, 40.5, 90.1,     62.8 deg,      1.651
-                               47.5                  1.95 kHz
-16 pF (103.9 um)       129.3   71.0, 39.9, 87.5,     not run        1.738
-                               48.0
-====================== ======= ===================== ============== ========
-
-The margin is a hand run of the follower bench's slow deck with the same
-change. C_B of 12 pF is larger than the kit's largest MIM, so it would be drawn
-as two capacitors, and the cancel has to grow with the fb capacitor's share of
-C_x. Neither change is in the circuit.
-
 Zero cancel
 ~~~~~~~~~~~
 
@@ -508,16 +359,8 @@ NMOS mirrors xm12, xm14    2 x 2/32 um        5.25 nA, 8/1 um cascodes
 PMOS mirrors xm11, xm13    8/16 um            5.25 nA, 4/1 um cascodes
 Miller capacitor xcc       56 x 56 um         4.70 pF, follower margin
 coupling capacitor xcq     26 x 26 um         1 pF
-x and z PMOS               6 x 4/16 um        15.1 nA each at tt, flicker
-x and z sinks, common      2 x 1.2/80 um      on vclass, minimum selector
-x and z sinks, steered     3 x 1.2/80 um      on quasi, share 0.5
-copy of other half xmqc    4/16 um            one xmp unit, from vdd
-steered diode xmqd         1.2/80 um          one sink unit
-selector stack xmsa, xmsb  2 x 4/16 um each   gainp above gainn, vdd well
-selector diode xmsd        3 x 1.2/80 um      a third to xmsm
-selector mirror xmsm       1.2/80 um          against xmsr
-selector reference xmsr    0.85/64 um         0.74 nA from vbcp, sets Iq
-selector capacitor xcs     60 x 60 um         5.4 pF on vclass
+x and z PMOS               6 x 4/16 um        20.3 nA each at tt, flicker
+x and z NMOS sinks         7 x 1.2/80 um      20.3 nA each at tt, flicker
 x and z cascodes           16/4 um, 16/2 um   copy accuracy, 0.1 V below
 CMFB pair                  8/16 um            3.5 nA each, offset under 1 mV
 CMFB source xmcp, xmbpd    4/64 um            3.5 nA, flicker
@@ -536,15 +379,13 @@ cancel capacitor xkc       cancel C_B units   into z
 y2 capacitor xky           cancel_y C_B units into y2
 ========================== ================== ===============================
 
-The ``classab`` bench holds the class-AB current of one half, drawn from vddxp
-with x at vcm and no load current, against 39.2 nA (``iq_nominal``), the
-current of the previous revision at the 14 nA bias. This revision runs at
-30.2 nA a half (x stage and z copy, 15.1 nA each), which reads 0.77 at tt,
-0.71 at slow and 0.73 to 0.77 at fast over stages 1 to 4 (``signoff sim
-signoff/taifilt.toml classab --samples 0 --schematic``). The lower current
-lowers the output stage's noise. The copy xmqc and the selector draw their
-current from vdd, outside that figure. The ratio was 0.97, 0.57 and 1.23 with
-the former sinks on the extracted DDCC.
+The nominal class-AB quiescent current of one half, drawn from vddxp at tt
+with x at vcm and no load current, is 39.2 nA at the 14 nA bias (x stage and z
+copy, about 20 nA each); it was 28 nA at 10 nA. The specification's class-AB row
+is held against this value (``iq_nominal`` of the ``classab`` bench), and the
+seven sink units put the stage at 0.97 of it at tt, 0.57 at slow and 1.23 at fast
+(``signoff run signoff/taifilt.toml``, extracted). At the 10 nA bias slow read 0.64, so
+the margin to the 0.5 bound is smaller at 14 nA.
 
 The ``ddcc_dc`` block deck at tt with 14 nA (schematic, no wire loads) gives a supply
 current of 275.9 nA without ibias, 124.5 nA of it from vsrc, a class-AB current of
@@ -564,46 +405,6 @@ R1 body instead (21 Mohm).
 
 Results
 -------
-
-The class-AB control with the filter's resistors scaled by 0.45 gives the
-following figures on the schematic DDCC (``signoff sim signoff/taifilt.toml
-BENCH --corner CORNER --schematic``, the follower row from ``signoff sim
-signoff/ddcc.toml follower --schematic``). The drawn DDCC does not have this
-output stage yet. The cutoff bench ran at tt alone (``--samples 0``), and the
-power-up and rail benches were not run on this revision.
-
-================================== ============ ============ ============ =========== ===========
-figure                             tt           slow         fast         bench       limit
-================================== ============ ============ ============ =========== ===========
-filter noise, 1 Hz to 150 Hz       143.3 uV                               noise       150 uV
-IP power                           0.765 uW                               power       1.0 uW
-THD at 0.55 V / 0.9 V              0.039/0.012% 0.042/0.016% 0.42/0.59 %  thd         1 %
-follower phase margin, stages 1-4  70.9 deg     71.7 deg     74.7 deg     loop        55 deg
-follower unity gain, stages 1-4    1.27 to      1.32 to      0.73 to      loop
-                                   1.73 kHz     1.69 kHz     1.12 kHz
-CMFB phase margin, stages 1-4      86.2 deg     86.4 deg     86.1 deg     loop        55 deg
-DDCC follower margin, alone        66.6 deg     66.8 deg     79.4 deg     follower    55 deg
-DDCC follower unity gain           1.87 kHz     1.85 kHz     1.15 kHz     follower
-class-AB Iq over nominal, 1-4      0.77         0.71         0.73 to 0.78 classab     0.5 to 2
-same, 8 mismatch samples, stage 1  0.72 to 0.83                           classab     0.5 to 2
-replica tracking, codes 1 to 16    -0.22 to                               tracking    1.5 %
-                                   0.12 %
-residual zeros A1, A2 (kHz)        -160, -569                             zero
-residual zeros B1, B2 (kHz)        127, -217                              zero
-start-up settling                  4.57 ms      3.16 ms      8.23 ms      startup     10 ms
-cutoff after calibration, code 10  152.0 Hz                               cutoff      141-159 Hz
-same at 0.45 V                     154.5 Hz                               cutoff      141-159 Hz
-Butterworth shape                  2.23 dB                                cutoff      1 dB
-stopband at 10 fc                  79.6 dB                                cutoff      70 dB
-================================== ============ ============ ============ =========== ===========
-
-The ``loop`` bench drives the
-feedback inputs differentially, so it does not see the common mode of the
-followers, which the steered sinks and the selector now also close. A hand run
-of the bench's stage 1 deck at code 0 with both feedback inputs driven in
-phase reads 61.5 deg at 1.86 kHz at tt and 62.9 deg at 1.70 kHz at slow.
-
-The figures below are from the revision before, on the schematic.
 
 The filter figures come from ``signoff sim signoff/taifilt.toml BENCH
 --corner CORNER`` on the schematic with estimated wire loads, the block
@@ -738,30 +539,22 @@ into ``doc/plots/ddcc_layout.png``.
 .. image:: plots/ddcc_layout.png
 
 The two halves mirror about the vertical axis, with half p on the left. The
-bias, the bulk resistor gate driver, the preset inverter, the CMFB amplifier and
-the minimum selector of the class-AB stages are shared and sit below the halves,
-centred on the axis. The selector's diode and mirror (xmsd, xmsm) have a row of
-their own, its reference source xmsr sits in the vdd well beside the vbcp diode
-and the vbnc source, and its PMOS pair (xmsa on the half p side, xmsb on the half n side)
-fills a second vdd row above it. The selector capacitor xcs stands to the right
-of the shared rows. From the bottom up,
-each half holds four rows of x and z sinks (the vclass units xmn and xmnz, the
-steered units xmns and xmnzs, the quasi diode xmqd and the CMFB sink), twelve
-rows of input sinks, two
+bias, the bulk resistor gate driver, the preset inverter and the CMFB amplifier
+are shared and sit below the halves, centred on the axis. From the bottom up,
+each half holds five rows of x and z sinks, twelve rows of input sinks, two
 reset rows (the z reset resistors, switches and bulk preset switches, and the
-PMOS reset switch in a well of its own on z), the cascodes, the PMOS mirrors,
-the class-AB source xmqc next to the axis and the cancel current source in the
-vdd well, the x and z PMOS in the well of its
+PMOS reset switch in a well of its own on z), the cascodes, the PMOS mirrors
+and cancel current source in the vdd well, the x and z PMOS in the well of its
 own vddx pin, two load rows, the well of bulk A, the well of bulk B, the cancel
 row and three capacitor rows. The wells of bulk A and bulk B each hold the
 twelve input fingers driven from that bulk and the four R_L devices whose source
 and body are that bulk. The cancel row holds the thick-oxide switch xkb, the
 diode xkd in a well on the cancel gate and the follower xkf in a well on its
-source. The cell is 697.4 um by 825.1 um (0.575 mm2), most of it in the
+source. The cell is 685.4 um by 808.0 um (0.554 mm2), most of it in the
 1.2/80 um NMOS units and the capacitors.
 
 Every device finger and every m copy is placed as a unit of its own, and
-Magic extracts each as a device, so the extracted DDCC holds 318 MOS devices. The
+Magic extracts each as a device, so the extracted DDCC holds 317 MOS devices. The
 input fingers of a well alternate in pairs (m1 m4 m4 m1 m1 m4 m4 m1 m1 m4 m4
 m1 in well A, the same with m3 and m2 in well B), so each device of a well has
 its centroid at the middle of the row, and the rows of the two wells line up
@@ -785,13 +578,8 @@ else an empty track. Nets that leave a row run on Metal3 lanes in a spine next
 to the axis, in the order of ``HALF_LANES``, where supplies and bias lines
 separate the high-impedance nets. The cancel group of each half takes the
 other half's x (``xo`` in the script) through a Metal2 bridge under the
-halves. Each class-AB source takes the other half's gain node (``opposite``)
-on a Metal4 crossing at the height of its own gate track, gainp one track above
-it and gainn one track below, so both crossings are 46.8 um long and an empty
-track lies between them. The gain lanes run down to the selector's gate track
-in the shared block, and the lane list holds an empty lane (a dot) on the far
-side of ``opposite`` and of ``vclass``. The capacitor rows use Metal4 tracks and
-Metal5 stubs in the same way. Every port is labelled on Metal3 in the top cell.
+halves. The capacitor rows use Metal4 tracks and Metal5 stubs in the same way.
+Every port is labelled on Metal3 in the top cell.
 
 To change the circuit, you edit the script in these places:
 
@@ -801,19 +589,15 @@ change                           where
 size of a device                 its row in ``HALF`` or ``SHARED`` (unit width,
                                  length, number of units)
 size or unit count of the x and  ``OUTPUT_PMOS``, ``OUTPUT_PMOS_CASCODE``,
-z stage or its class-AB control  ``OUTPUT_NMOS_CASCODE``, ``OUTPUT_NMOS``,
-                                 ``OUTPUT_NMOS_STEERED``, ``QUASI_SOURCE``,
-                                 ``QUASI_DIODE`` and ``COUPLING_CAP`` at the
-                                 top, from which the output rows are built
-size or unit count of the        ``SELECTOR_PMOS``, ``SELECTOR_DIODE``,
-minimum selector                 ``SELECTOR_MIRROR``, ``SELECTOR_REFERENCE``
-                                 and ``SELECTOR_CAP`` at the top
+z stage or its coupling          ``OUTPUT_NMOS_CASCODE``, ``OUTPUT_NMOS``,
+                                 ``QUASI_BIAS``, ``QUASI_SHORT`` and
+                                 ``COUPLING_CAP`` at the top, from which the
+                                 output rows are built
 more or fewer units              the tokens of ``HALF_ROWS`` or ``SHARED_ROWS``
 a new group of devices           its entries in ``HALF``, a new row or new
                                  tokens, and a lane for each net that leaves
                                  its row
-a capacitor                      ``HALF_CAPS`` and ``HALF_CAP_ROWS``, or
-                                 ``SHARED_CAPS`` and ``SHARED_CAP_ROWS``
+a capacitor                      ``HALF_CAPS`` and ``HALF_CAP_ROWS``
 ================================ =============================================
 
 The script stops when a row places more or fewer units than the table gives,
@@ -882,31 +666,6 @@ it follows the gate area of the 2/32 um loads and of the x and z PMOS (see the
 failure note "DDCC follower margin lost to wiring"). The attempts are recorded in
 the attempts document, section DDCC follower margin.
 
-With the class-AB control of the current schematic drawn (the class-AB source and
-diode of each half, the split x and z sinks and the minimum selector), the same run
-gives these figures. The margin is the lower one of codes 0 and 31, the unity-gain
-frequency is at code 0, and the schematic rows come from ``signoff sim
-signoff/ddcc.toml follower --corner CORNER --schematic``.
-
-====================================== ========== ========== ========== ========
-figure                                 tt         slow       fast       limit
-====================================== ========== ========== ========== ========
-DRC errors, kit deck                   0                                0
-LVS                                    match
-N+ beyond tie reach (rule script)      0                                0
-wide-metal spaces (rule script)        0                                0
-planted fault (packed capacitors)      caught
-extracted wiring capacitance           11812 fF
-follower phase margin                  64.59 deg  64.77 deg  78.53 deg  55 deg
-follower unity-gain frequency          1.81 kHz   1.79 kHz   1.10 kHz
-follower phase margin, schematic       66.59 deg  66.80 deg  79.43 deg  55 deg
-follower unity-gain frequency, sch.    1.88 kHz   1.85 kHz   1.15 kHz
-====================================== ========== ========== ========== ========
-
-The cell is 697.4 x 825.1 um (0.575 mm2). The unity-gain frequency at fast was
-1.47 kHz on the drawing before. The schematic alone now reads 1.15 kHz there, so
-the fall comes from the circuit and not from the drawing.
-
 Fewer drawn devices
 ~~~~~~~~~~~~~~~~~~~
 
@@ -916,8 +675,8 @@ of 13.3 um instead of eight of 10 um, and the PMOS mirrors xm11 and xm13 as one
 8/16 um device each instead of two 4/16 um units, both at the same W/L and area.
 The 1.2/80 um units, the 2/32 um loads and mirrors and the cancel source stay
 as they are (see the failure note "DDCC mirror units merged into wider
-devices"), and so do the x and z stage and its class-AB control, whose sizes the
-script takes from named values at its top.
+devices"), and so do the x and z stage and its coupling, whose sizes the script
+now takes from named values at its top.
 
 Each figure below comes from one run on the extracted DDCC before and one after
 the change. The DDCC rows come from ``signoff run signoff/ddcc.toml``, the
@@ -1021,15 +780,9 @@ Open items
 
 These targets are still missed:
 
-- The filter noise is 143.3 uV at tt on the schematic DDCC with the
-  resistors scaled by 0.45 (175.1 uV on the extracted DDCC before), which meets
-  the specification's 150 uV but not the 140 uV line. The input stages alone
-  give 138.6 uV (Noise, Impedance scaling). The drawn DDCC does not have the
-  new class-AB control yet, so the extracted figures are still to come.
-- The lower class-AB current lowers the follower's unity-gain frequency at
-  fast to 1.15 kHz in the DDCC's own bench (schematic). The shape reads
-  2.23 dB at tt on the schematic (``cutoff``), and was not run at slow and
-  fast on this revision.
+- The filter noise is 175.1 uV at tt on the extracted DDCC against 150 uV.
+  The noise table above gives the parts and the floor that neither current
+  nor device area within 0.8 uW and about 0.8 mm2 removes.
 - The follower's unity-gain frequency is 1.6 kHz to 1.9 kHz at tt and 1.1 kHz
   to 1.4 kHz at fast in the filter (``loop``), against 10 kHz in the plan. The
   DDCC bias is a fixed 14 nA, so gm falls with temperature, and the shape

@@ -659,6 +659,16 @@ swept solution at each input level to the bench's own analyses as node sets, for
 command bench, and that was not built. The case stays listed under
 ``crossing_ss_high_supply``.
 
+The revision with the class-AB control and the filter's resistors at 0.45 of their former scale
+(DDCC, Impedance scaling) reaches both operating points from a dead circuit, through dynamic
+gmin stepping. ``signoff sim signoff/taifilt.toml ac --corner slow --at vdd=0.9`` (crossing 1,
+code 10, extracted DDCC) gives a DC gain of -0.70 dB, Q of 0.503 and 1.183 and fc 95.1 Hz. A
+copy of that deck with the resistor, capacitor and bipolar ``.lib`` lines set to ``bcs``
+(crossing 3), run with ngspice in its own folder, gives -0.69 dB, Q of 0.589 and 1.389 and fc
+221.0 Hz. The shape at code 10 reads 5.98 dB and 0.54 dB, with 74.9 dB and 81.5 dB at 10 fc
+(``measure::butterworth_deviation`` and ``measure::stopband_db`` on each ``response.dat``). The
+case is closed on this revision, and ``crossing_ss_high_supply`` has left the pending list.
+
 Wherever transistors are ff at 70 C, or the RC is small so that fc at code 10 is high, both
 sections' Q rise, by up to 40 % and 29 % at crossing 2 (57 % and 51 % with the 10 nA bias).
 The follower's unity-gain frequency of 1.1 kHz to 1.9 kHz is too close to the sections' f0, and
@@ -696,8 +706,64 @@ Class-AB current under mismatch at slow and fast
 The specification's class-AB mismatch rows run at tt in CI. ``make classab-mismatch`` runs the
 same bench with eight mismatch samples at slow and at fast, at every stage, on the extracted
 DDCC (``signoff sim signoff/taifilt.toml classab --corner slow,fast --samples 8 -j 2``, 72 runs,
-42 minutes on two cores). Its last run, on this revision, gave the current over its 39.2 nA
-nominal:
+42 minutes on two cores). It prints the current over the bench's 39.2 nA nominal, the design
+value of the revision with the quasi-floating sinks, which the bench keeps, so that the ratio's
+lower bound stays where it was.
+
+On the revision with the class-AB control and the filter's resistors at 0.45 of their former
+scale (DDCC, Class-AB control and Impedance scaling) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, stage
+     - No mismatch, positive and negative half
+     - 8 samples, positive half
+     - 8 samples, negative half
+   * - slow, 1
+     - 0.711, 0.711
+     - 0.673 to 0.789
+     - 0.671 to 0.796
+   * - slow, 2
+     - 0.710, 0.711
+     - 0.599 to 0.860
+     - 0.612 to 0.885
+   * - slow, 3
+     - 0.711, 0.711
+     - 0.694 to 0.771
+     - 0.689 to 0.774
+   * - slow, 4
+     - 0.711, 0.711
+     - 0.636 to 0.784
+     - 0.680 to 0.807
+   * - fast, 1
+     - 0.755, 0.755
+     - 0.719 to 0.823
+     - 0.716 to 0.828
+   * - fast, 2
+     - 0.740, 0.769
+     - 0.449 to 1.635
+     - 0.459 to 1.681
+   * - fast, 3
+     - 0.755, 0.755
+     - 0.732 to 0.806
+     - 0.727 to 0.808
+   * - fast, 4
+     - 0.744, 0.765
+     - 0.547 to 1.037
+     - 0.603 to 1.001
+
+Every run found its operating point by Newton, and every slow run now lies at 0.599 or more.
+Three values at fast miss the specification's 0.5 to 2, all in stage 2: the positive half of
+sample 5 (0.449) and sample 8 (0.497) and the negative half of sample 7 (0.459). In those
+samples the two halves move apart (0.449 against 1.681 in sample 5), which points to a DC
+current carried through the stage's resistor under mismatch rather than a lower quiescent
+current, since an offset across resistors at 0.41 of their former value draws 2.4 times the
+current. That reading comes from these figures alone, and the stage's nodes were not probed.
+The case is listed under ``classab_mismatch_fast``.
+
+The run before, on the revision with the quasi-floating sinks and the filter's resistors at
+their former scale, gave:
 
 .. list-table::
    :header-rows: 1

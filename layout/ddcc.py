@@ -2,25 +2,16 @@
 
 import pya
 
-# Output stage of a half: unit width and length in um and number of units. The rows
-# below are built from these, so a resize of the x and z stage, its class-AB control
-# or the minimum selector is an edit here.
+# Output stage of a half: unit width and length in um and number of units. The
+# rows below are built from these, so a resize of the x and z stage is an edit here.
 OUTPUT_PMOS = (4, 16, 6)  # xmp, xmpz
 OUTPUT_PMOS_CASCODE = (8, 4, 2)  # xmpc, xmpzc
 OUTPUT_NMOS_CASCODE = (16, 2, 1)  # xmnc, xmnzc
-OUTPUT_NMOS = (1.2, 80, 2)  # xmn, xmnz
-OUTPUT_NMOS_STEERED = (1.2, 80, 3)  # xmns, xmnzs
-QUASI_SOURCE = (4, 16, 1)  # xmqc
-QUASI_DIODE = (1.2, 80, 1)  # xmqd
+OUTPUT_NMOS = (1.2, 80, 7)  # xmn, xmnz
+QUASI_BIAS = (1, 2, 1)  # xmq
+QUASI_SHORT = (0.3, 2, 1)  # xmqs
 COUPLING_CAP = (26, 26)  # xcq
 OUTPUT_SINKS_PER_ROW = 3
-
-# Minimum selector, shared by the halves
-SELECTOR_PMOS = (4, 16, 2)  # xmsa, xmsb
-SELECTOR_DIODE = (1.2, 80, 3)  # xmsd
-SELECTOR_MIRROR = (1.2, 80, 1)  # xmsm
-SELECTOR_REFERENCE = (0.85, 64, 1)  # xmsr
-SELECTOR_CAP = (60, 60)  # xcs
 
 # Input pair fingers, 80 um in six, which keeps a finger under the 15 um above which
 # the kit model loses current a micrometre
@@ -80,21 +71,19 @@ HALF = {
     "m13": ("pmos", 8, 16, 1, "m13d mirror vdd"),
     "m13c": ("pmos", 4, 1, 1, "gain vbpc m13d"),
 
-    # class-AB control, from the other half's gain node
-    "mqc": ("pmos",) + QUASI_SOURCE + ("quasi opposite vdd",),
-    "mqd": ("nmos",) + QUASI_DIODE + ("quasi quasi vss",),
+    # class-AB coupling
+    "mq": ("nmos",) + QUASI_BIAS + ("quasi nb nb",),
+    "mqs": ("nmos",) + QUASI_SHORT + ("quasi preset nb",),
 
     # x stage and its z copy
     "mp": ("pmos",) + OUTPUT_PMOS + ("xsp gain vddx",),
     "mpc": ("pmos",) + OUTPUT_PMOS_CASCODE + ("x vbpc xsp",),
     "mnc": ("nmos",) + OUTPUT_NMOS_CASCODE + ("x vbnc xsn",),
-    "mn": ("nmos",) + OUTPUT_NMOS + ("xsn vclass vss",),
-    "mns": ("nmos",) + OUTPUT_NMOS_STEERED + ("xsn quasi vss",),
+    "mn": ("nmos",) + OUTPUT_NMOS + ("xsn quasi vss",),
     "mpz": ("pmos",) + OUTPUT_PMOS + ("zsp gain vddx",),
     "mpzc": ("pmos",) + OUTPUT_PMOS_CASCODE + ("z vbpc zsp",),
     "mnzc": ("nmos",) + OUTPUT_NMOS_CASCODE + ("z vbnc zsn",),
-    "mnz": ("nmos",) + OUTPUT_NMOS + ("zsn vclass vss",),
-    "mnzs": ("nmos",) + OUTPUT_NMOS_STEERED + ("zsn quasi vss",),
+    "mnz": ("nmos",) + OUTPUT_NMOS + ("zsn quasi vss",),
 
     # common-mode correction into z
     "mcp": ("pmos", 4, 64, 1, "czp vbcp vdd"),
@@ -143,25 +132,12 @@ SHARED = {
     "mpb": ("pmos", 4, 16, 1, "cmfbb cmfbb vdd"),
     "mpm": ("pmos", 4, 16, 1, "vcmfb cmfba vdd"),
     "mnd": ("nmos", 1.2, 80, 1, "vcmfb vcmfb vss"),
-
-    # minimum selector of the class-AB stages
-    "msa": ("pmos",) + SELECTOR_PMOS + ("smid gainp vdd",),
-    "msb": ("pmos",) + SELECTOR_PMOS + ("ssense gainn smid",),
-    "msd": ("nmos",) + SELECTOR_DIODE + ("ssense ssense vss",),
-    "msm": ("nmos",) + SELECTOR_MIRROR + ("vclass ssense vss",),
-    "msr": ("pmos",) + SELECTOR_REFERENCE + ("vclass vbcp vdd",),
-}
-
-# Capacitors of the shared block
-SHARED_CAPS = {
-    "cs": SELECTOR_CAP + ("vclass", "vss"),
 }
 
 
 def output_sink_rows():
-    """Rows of x and z sinks, alternating, with the quasi diode and the CMFB sink last."""
-    units = ["mn", "mnz"] * OUTPUT_NMOS[2] + ["mns", "mnzs"] * OUTPUT_NMOS_STEERED[2]
-    units += ["mqd"] * QUASI_DIODE[2] + ["mcz"]
+    """Rows of x and z sinks, alternating, with the CMFB sink last."""
+    units = ["mn", "mnz"] * OUTPUT_NMOS[2] + ["mcz"]
     rows = []
     for start in range(0, len(units), OUTPUT_SINKS_PER_ROW):
         items = units[start:start + OUTPUT_SINKS_PER_ROW]
@@ -184,32 +160,12 @@ def output_pmos_band():
 
 
 def cascode_row():
-    """NMOS cascodes of the mirrors, the x and z stage and the CMFB sink."""
+    """NMOS cascodes and the class-AB coupling devices."""
     cascodes = []
     for index in range(OUTPUT_NMOS_CASCODE[2]):
         cascodes += ["mnc", "mnzc"] if index % 2 == 0 else ["mnzc", "mnc"]
-    items = ["m12c", "m14c"] + cascodes + ["mczc"]
+    items = ["m12c", "m14c"] + cascodes + ["mczc"] + ["mq"] * QUASI_BIAS[2] + ["mqs"] * QUASI_SHORT[2]
     return [("cascodes", [(None, "T " + " T ".join(items) + " T")])]
-
-
-def mirror_row():
-    """PMOS mirrors, the class-AB source nearest the axis and the cancel current source."""
-    sources = " ".join(["mqc"] * QUASI_SOURCE[2])
-    return [("mirrors", [("vdd", "T " + sources + " T m11 T m13 T m11c m13c T mcpc mcp T ks ks T ks T")])]
-
-
-def selector_row():
-    """The selector's NMOS, the mirror amid the diode units."""
-    units = ["msd"] * SELECTOR_DIODE[2]
-    middle = (len(units) + 1) // 2
-    units = units[:middle] + ["msm"] * SELECTOR_MIRROR[2] + units[middle:]
-    return [("selector", [(None, "T " + " T ".join(units) + " T")])]
-
-
-def selector_pmos_row():
-    """The selector's PMOS pair, the gainp side towards half p."""
-    units = ["msa"] * SELECTOR_PMOS[2] + ["msb"] * SELECTOR_PMOS[2]
-    return [("selector_pmos", [("vdd", "T " + " T ".join(units) + " T")])]
 
 
 # Rows of a half from the bottom up, items from the axis outwards. A row holds
@@ -239,7 +195,7 @@ HALF_ROWS = [
 
     # cascodes, mirrors and the output PMOS
     cascode_row(),
-    mirror_row(),
+    [("mirrors", [("vdd", "T m11 T m13 T m11c m13c T mcpc mcp T ks ks T ks T")])],
     output_pmos_band(),
 
     # Loads, under the input wells. They stay 2/32 um units, because wider units sit
@@ -264,33 +220,25 @@ SHARED_ROWS = [
     [("bias1", [(None, "T mb T mb T mbp T mbc T")])],
     [("bias2", [(None, "T mb T mb T mct T mct T mnd T")])],
     [("cmfb", [(None, "T min T min2 T mca T mcb T mbnd T presetn T")])],
-    selector_row(),
-
-    # vdd well rows, kept adjacent because a well is drawn over all its rows
-    [("references", [("vdd", "T mbpd T mbn T " + " T ".join(["msr"] * SELECTOR_REFERENCE[2])
-                      + " T mbcd T mip T mpa T mpm T mpb T presetp T")])],
-    selector_pmos_row(),
+    [("references", [("vdd", "T mbpd T mbn T mbcd T mip T mpa T mpm T mpb T presetp T")])],
 ]
-SHARED_CAP_ROWS = ["cs"]
 
 # Vertical wires of a half on Metal3, from the axis outwards. A net that reaches
 # more than one channel needs a lane here, and quiet nets separate the high-impedance ones.
-# A dot leaves a lane empty.
 HALF_LANES = """vss n1 vdd n2 vsrc gatea vcm gateb ibias sinka vbnc sinkb vbpc mirror
-    vbcp gain vddx opposite . quasi rlg x preset z vcmfb vclass . m12d m14d m11d m13d xsp zsp xsn czp czn
+    vbcp gain vddx quasi rlg x preset z vcmfb m12d m14d m11d m13d xsp zsp xsn czp czn
     y1 bulka zsn y2 bulkb fb preset_n kfollow xo kgate"""
-SHARED_LANES = "ssense cmfba cmfbb tail stack cms"
+SHARED_LANES = "cmfba cmfbb tail stack cms"
 
 # Supplies and bias lines, which separate the high-impedance tracks of a channel
 QUIET_NETS = {"vss", "vdd", "vddx", "vsrc", "vcm", "nb", "ibias", "vbnc", "vbpc", "vbcp", "rlg", "preset",
               "preset_n", "vcmfb"}
 
-# Nets that the halves share; every other net of a half takes its suffix, and xo and
-# opposite the other half's
+# Nets that the halves share; every other net of a half takes its suffix, and xo the other half's
 SHARED_NETS = {"vss", "vdd", "vsrc", "vcm", "ibias", "rlg", "preset", "preset_n", "vbnc", "vbpc", "vbcp",
-               "vcmfb", "cms", "vclass"}
+               "vcmfb", "cms"}
 HALF_NET_NAMES = {"nb": "ibias"}
-OTHER_HALF_NETS = {"xo": "x", "opposite": "gain"}
+OTHER_HALF_NETS = {"xo": "x"}
 OTHER_SUFFIX = {"p": "n", "n": "p"}
 PORTS = "vdd vsrc vss ibias vcm cms preset y1p y1n y2p y2n fbp fbn xp xn zp zn vddxp vddxn".split()
 
@@ -311,7 +259,7 @@ LANE_PITCH = 1.2
 ITEM_GAP = 0.45
 WELL_GAP = 5.0
 WELL_MARGIN = 1.0
-SPINE_START = 4.2
+SPINE_START = 3.0
 CLEARANCE = 1.0
 ROW_GAP = 2.0
 CAP_GAP = 2.0
@@ -661,19 +609,20 @@ def draw_wells():
         rect("NWell", bound.left, bound.bottom, bound.right, bound.top)
 
 
-def draw_caps(side, caps, row, y, x):
-    """Place a capacitor row from x outwards with its channel of Metal4 tracks below it,
+def draw_caps(side, row, y):
+    """Place a capacitor row of a half with its channel of Metal4 tracks below it,
     and return the top."""
     groups = [group.split() for group in row.split("|")]
     nets = []
     for name in row.replace("|", " ").split():
-        nets += [net for net in caps[name][3:1:-1] if net not in nets]
+        nets += [net for net in HALF_CAPS[name][3:1:-1] if net not in nets]
     base = snap(y + track_order(nets)[-1][1] + WIRE / 2 + 2.6)
+    x = device_start
     pins, height = [], 0.0
     for group in groups:
         first = x
         for name in group:
-            w, l, top_net, bottom_net = caps[name]
+            w, l, top_net, bottom_net = HALF_CAPS[name]
             cell = pcell("cmim", w="%gu" % w, l="%gu" % l)
             dx = x - cell.dbbox().left
             side.place(cell, dx, base)
@@ -712,7 +661,7 @@ def draw_lanes():
 # lanes: half lanes from the axis out, shared-only lanes about the axis
 half_lanes = HALF_LANES.split()
 shared_lanes = SHARED_LANES.split()
-lane_x = {net: SPINE_START + index * LANE_PITCH for index, net in enumerate(half_lanes) if net != "."}
+lane_x = {net: SPINE_START + index * LANE_PITCH for index, net in enumerate(half_lanes)}
 device_start = SPINE_START + len(half_lanes) * LANE_PITCH + 2.0
 shared_x = {net: (index - (len(shared_lanes) - 1) / 2) * LANE_PITCH for index, net in enumerate(shared_lanes)}
 
@@ -727,35 +676,24 @@ def half_lanes_of(sign, suffix):
 
 
 def shared_lanes_of(net):
-    """Lanes of a shared net, or the own lane of a half's net such as gainp."""
     if net in shared_x:
         return [shared_x[net]]
-    if net in lane_x:
-        return [sign * lane_x[net] for sign in (-1, 1)]
-    for sign, suffix in ((-1, "p"), (1, "n")):
-        local = net[:-1]
-        if net.endswith(suffix) and local in lane_x and local not in OTHER_HALF_NETS:
-            return [sign * lane_x[local]]
-    return []
+    return [sign * lane_x[net] for sign in (-1, 1) if net in lane_x]
 
 
 shared = Side(1, None, shared_lanes_of)
 left = Side(-1, "p", half_lanes_of(-1, "p"))
 right = Side(1, "n", half_lanes_of(1, "n"))
 
-# shared block at the bottom, centred on the axis, with the selector capacitor beside it
+# shared block at the bottom, centred on the axis
 print("ddcc: placing the shared block")
-shared_width = max(band_starts(SHARED, band)[1] for band in SHARED_ROWS)
-cap_top = 0.0
-for row in SHARED_CAP_ROWS:
-    cap_top = draw_caps(shared, SHARED_CAPS, row, cap_top, shared_width / 2 + WELL_GAP)
-y = max(cap_top, draw_rows(shared, SHARED, SHARED_ROWS, lambda width: -width / 2, 0.0))
+y = draw_rows(shared, SHARED, SHARED_ROWS, lambda width: -width / 2, 0.0)
 
 # Bridge the two lanes of a shared net that no shared row reaches, and the
 # lanes of each x that the other half's zero cancel takes
 bridges = [(net, shared_lanes_of(net)) for net in sorted(SHARED_NETS) if net in lane_x and net not in track_points]
-for suffix in "pn":
-    bridges.append(("x" + suffix, left.lanes("x" + suffix) + right.lanes("x" + suffix)))
+for net in sorted(set(OTHER_HALF_NETS.values())):
+    bridges += [(net + suffix, left.lanes(net + suffix) + right.lanes(net + suffix)) for suffix in "pn"]
 for index, (net, lanes) in enumerate(bridges):
     bridge = y + CLEARANCE + index * TRACK_PITCH
     for lane in lanes:
@@ -769,20 +707,7 @@ for side in (left, right):
     print("ddcc: placing half " + side.suffix)
     top_y = draw_rows(side, HALF, HALF_ROWS, lambda width: device_start, y)
     for row in HALF_CAP_ROWS:
-        top_y = draw_caps(side, HALF_CAPS, row, top_y + ROW_GAP, device_start)
-
-# Cross each gain node to the other half's class-AB source on Metal4, one track above
-# and one below that source's gate track, so that both crossings have the same length
-# and keep an empty track between them.
-for sign, suffix in ((-1, "p"), (1, "n")):
-    net = "gain" + OTHER_SUFFIX[suffix]
-    near = sign * lane_x["opposite"]
-    far = -sign * lane_x["gain"]
-    crossing = min(lane_points[(net, near)]) + sign * TRACK_PITCH
-    for lane in (near, far):
-        via("Metal3", "Via3", "Metal4", lane, crossing)
-        lane_points[(net, lane)].append(crossing)
-    hwire("Metal4", crossing, near, far)
+        top_y = draw_caps(side, row, top_y + ROW_GAP)
 
 # Every net that runs in more than one channel must reach a lane
 for net, tracks in sorted(track_points.items()):

@@ -1,0 +1,33 @@
+Cutoff, attempt 7
+=================
+
+What was changed
+----------------
+
+The revision with the class-AB control and every filter resistor at 0.45 of its former scale
+(DDCC, Impedance scaling) loads each follower's x node with a lower R1, and its quiescent current
+is 15.1 nA an output instead of 20.3 nA, so the followers are slower at fast and the sections'
+Q rise there. This attempt put the selector's reference device xmsr at 1.2/64 um instead of
+0.85/64 um, which sets the quiescent current back near 20 nA an output, in the schematic and the
+drawn cell alike, to lower the Q part of the filter's error at code 31.
+
+Result
+------
+
+The ``ac`` bench at fast and code 31 (``signoff sim signoff/taifilt.toml ac --corner fast --at
+trim_code=31``, extracted DDCC) read:
+
+============================= ========= ========= ========= =========
+revision                      f0, A     Q, A      f0, B     Q, B
+============================= ========= ========= ========= =========
+14 nA bias, resistors x 1     152.2 Hz  0.620     159.9 Hz  1.418
+impedance scaled, 15.1 nA     143.2 Hz  0.666     156.6 Hz  1.540
+impedance scaled, xmsr 1.2 um 148.6 Hz  0.641     159.4 Hz  1.473
+============================= ========= ========= ========= =========
+
+The ideal Q are 0.541 and 1.307. The larger quiescent current takes back about 40 % of the rise
+in Q that the impedance scaling brought, and adds about 2.3 uV of noise by the noise table's
+step 7 (DDCC, Impedance scaling), which leaves the noise row some 2 uV under its limit. It was
+not kept, because the noise row has priority. The impedance-scaled revision reads 152.0 Hz at
+tt (code 10), 127.9 Hz at slow (code 0) and 184.6 Hz at fast (code 31) in ``signoff run
+signoff/taifilt.toml``.
