@@ -140,10 +140,132 @@ DDCC's own input does not fall with current at C_B = 8 pF, B1 sees it through 1/
 output stage adds its thermal noise at the quiescent current that the follower's output pole
 needs.
 
-The next three attempts come from the noise table of the DDCC design note (DDCC, Impedance
-scaling), where every step is given with its shares, THD, power, follower margin and cmim area.
-Their figures are from the schematic DDCC with ``signoff sim signoff/taifilt.toml noise --corner
-tt --schematic`` and ``thd --corner fast --schematic``.
+Attempts 4 to 6 are one trial revision, which met the row on the extracted DDCC and was then
+taken back, because it moved the replica tracking at fast out of its limit. It joined two
+changes.
+
+Every filter resistor was scaled by ``impedance_scale`` and every integrator and trim unit by
+its inverse, so RC held. The output stage and the CMFB put their noise current into z, so in
+the first DDCC of a section it reaches the filter input through R1/2, in proportion to R1.
+Each resistor then draws 1/``impedance_scale`` times the signal current, which the former sinks,
+a fixed current at 10 Hz, cannot sink (THD 16.8 % at fast with the resistors at 0.57).
+
+The NMOS sink of each x and z output was split into two parts that both follow the signal down
+to DC. The steered part (three 1.2/80 um units) had its gate on a diode that carries a copy of
+the other half's PMOS current, so it sinks more when this half's PMOS sources less. The common
+part (two units each) sat on one node for both halves, set by a minimum selector: two PMOS
+units in series on the two gain nodes, whose current is close to the smaller of the two halves'
+PMOS currents, held against a 0.85/64 um reference on vbcp with 5.4 pF on the node. The
+smaller PMOS current then stays near its quiescent value, and the other half's sink rises as
+far as the signal needs. The trial's circuit and drawing (DRC 0, LVS match, follower margin
+64.6, 64.8 and 82.4 deg at tt, slow and fast, ``signoff run signoff/ddcc.toml``) are not in the
+design.
+
+The table gives each step. Every figure is from the schematic DDCC with
+``signoff sim signoff/taifilt.toml BENCH --corner CORNER --schematic``: noise
+and the four shares at tt (``noise``), THD at fast with ``--at vdd=0.9`` and
+``--at vdd=0.55`` (``thd``), supply power at tt (``power``), and the follower
+margin and unity-gain frequency of the DDCC alone at slow (``signoff sim
+signoff/ddcc.toml follower --corner slow --schematic``). The cmim area is the
+sum of w x l x m of every cap_cmim of the IP in the netlists. A dash is a run
+that was not made. Steps 3 to 8 were not centred again. Their cutoff at code 10
+lies above 150 Hz (165.7 Hz in step 8), so step 8 reads 3.1 uV below step 9,
+which is the same circuit centred.
+
+==== ===================================== ======= ===================== =========== ======== ============== ========
+step change                                noise   A1, A2, B1, B2        THD, fast   power    margin, f_u    cmim
+                                                                         0.9/0.55 V           at slow
+==== ===================================== ======= ===================== =========== ======== ============== ========
+0    as landed, sinks on quasi, R x 1      172.5   105.8, 46.2, 114.0,   0.53/0.36 % 0.780 uW 59.6 deg,      0.868
+                                                   56.5                                       1.94 kHz
+1    sinks 4 on nb and 3 steered (share    not run                       0.50/ -     not run  not run        0.868
+     0.5) on a 2-unit diode, R x 1
+2    3 on nb and 3 steered, R x 1          175.2   107.9, 46.4, 115.6,   not run     not run  not run        0.868
+                                                   57.1
+3    step 2, R x 0.5, C x 2                145.7   86.8, 42.1, 98.5,     3.67/ -     not run  not run        1.400
+                                                   46.0
+4    2 on nb and 5 steered (share 0.83)    not run                       0.53/ -     not run  not run        1.400
+     on 1 diode unit, R x 0.5
+5    1 on nb and 5 steered, R x 0.5        145.4   86.5, 42.0, 98.4,     0.54/0.42 % not run  not run        1.400
+                                                   45.9
+6    step 5, R x 0.4, C x 2.5              141.4   83.7, 41.4, 96.0,     0.94/ -     not run  not run        1.667
+                                                   44.3
+7    minimum selector on 2 units, 3        141.5   83.9, 41.4, 96.0,     0.56/ -     not run  69.4 deg,      1.681
+     steered, xmsr 1.2 um (20 nA), R x 0.4         44.2                                       1.94 kHz
+8    xmsr 0.85 um (15 nA), R x 0.4         139.2   82.1, 41.2, 94.5,     not run     not run  66.9 deg,      1.681
+                                                   43.5                                       1.84 kHz
+9    step 8 centred, R x 0.4               142.3   81.7, 42.1, 97.0,     0.60/0.44 % 0.765 uW not run        1.717
+                                                   47.9
+10   final: R x 0.45, centred              143.3   82.5, 42.3, 97.4,     0.59/0.42 % 0.765 uW 66.8 deg,      1.565
+                                                   48.2                                       1.85 kHz
+==== ===================================== ======= ===================== =========== ======== ============== ========
+
+Noise is in uVrms from 1 Hz to 150 Hz at the filter input and the cmim area in
+mm2. R x k gives the filter's resistors against the landed circuit and C x 1/k
+its integrator and trim units. The resistors of steps 9 and 10 sit another
+0.9024 lower, with the floating capacitors raised, from the centring. The
+class-AB ratio of the ``classab`` bench read 1.36 in step 1 at tt, 1.03 (tt)
+and 1.00 (slow, stage 2) in step 3, 1.88, 1.76 and 2.16 at tt, slow and fast
+in step 4 (over the row's bound of 2), 1.00, 0.92 and 1.25 in step 5, 1.04,
+0.98 and 1.02 in step 7 (stage 1), and 0.77, 0.71 and 0.73 to 0.78 in steps 8
+and 10 (stages 1 to 4). Step 9 found no operating point at slow and 0.9 V (see
+the failure note "Filter operating point at slow and 0.9 V with lower
+resistors"), which step 10 does (THD 0.016 %).
+
+The parts of each share before and after, from the device totals of
+``noise_summary.txt`` (tt, schematic). The rest of the input stage is the
+loads, mirrors, input sinks and bulk resistors.
+
+====== ======== ========== ====== ======== ============= =======
+share  state    output     CMFB   pair     rest of the   share
+                stage                      input stage
+====== ======== ========== ====== ======== ============= =======
+A1     before   68.6       16.3   57.8     53.4          105.8
+A1     after    23.9       6.6    57.8     53.4          82.5
+A2     before   16.1       4.3    32.1     28.8          46.2
+A2     after    5.6        1.7    31.2     28.0          42.3
+B1     before   60.9       15.0   70.1     64.2          114.0
+B1     after    21.9       6.2    69.8     64.0          97.4
+B2     before   30.1       8.1    35.0     31.3          56.5
+B2     after    11.0       3.4    34.9     31.2          48.2
+====== ======== ========== ====== ======== ============= =======
+
+The five largest device contributors of A1 and B1, each device with both
+halves, in uV:
+
+====== ================================== ==================================
+share  before                             after
+====== ================================== ==================================
+A1     z PMOS xmpz 42.6, x PMOS xmp 42.6, pair xm3 29.3, xm1 29.3, xm4 28.5,
+       pair xm3 29.3, xm1 29.3, xm4 28.5  xm2 28.5, PMOS mirror xm13 19.0
+B1     z PMOS xmpz 37.5, x PMOS xmp 37.5, pair xm3 35.3, xm1 35.3, xm4 34.6,
+       pair xm3 35.4, xm1 35.4, xm4 34.7  xm2 34.5, PMOS mirror xm13 23.1
+====== ================================== ==================================
+
+The 140 uV line is not met. The input stages alone (pair and rest, with the
+resistors) give 138.6 uV at tt, which leaves about 20 uV rss for the output
+stages and CMFBs against 36 uV now. By proportion that would take the
+resistors to about 0.22 of their landed scale and some 2.6 mm2 of cmim, so the
+input stage is the lever now. A larger C_B lowers the pair and the rest
+together. Hand runs of the final noise deck with C_B alone enlarged (the
+cancel and the centring left as they are) read:
+
+====================== ======= ===================== ============== ========
+C_B                    noise   A1, A2, B1, B2        margin, f_u    cmim
+                                                     at slow
+====================== ======= ===================== ============== ========
+8 pF (73.5 um), final  143.3   82.5, 42.3, 97.4,     66.8 deg,      1.565
+                               48.2                  1.85 kHz
+12 pF (90 um)          132.9   74.5, 40.5, 90.1,     62.8 deg,      1.651
+                               47.5                  1.95 kHz
+16 pF (103.9 um)       129.3   71.0, 39.9, 87.5,     not run        1.738
+                               48.0
+====================== ======= ===================== ============== ========
+
+The margin is a hand run of the follower bench's slow deck with the same
+change. C_B of 12 pF is larger than the kit's largest MIM, so it would be drawn
+as two capacitors, and the cancel has to grow with the fb capacitor's share of
+C_x. Neither change is in the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -152,26 +274,36 @@ tt --schematic`` and ``thd --corner fast --schematic``.
      - What was changed
      - Result
    * - 4
-     - Every filter resistor at 0.5 of its scale and every integrator and trim unit at twice
-       its area, with the x and z sinks split into a fixed part and a part steered by the other
-       half's PMOS current (steps 3 and 5 of the table).
+     - Resistors at 0.5 of their scale and units at twice their area, with the sinks split into
+       a fixed part and a part steered by the other half's PMOS current (steps 3 and 5).
      - 145.7 uV with three steered units, but THD 3.67 % at fast and 0.9 V, because the steered
        sink is bounded (failure note "DDCC sinks steered by the other half alone"). With five
        steered units on one fixed unit, 145.4 uV and THD 0.54 % and 0.42 %.
    * - 5
-     - Resistors at 0.4 and units at 2.5 times, with a minimum selector of both halves setting
-       the fixed part of the sinks at 15 nA an output (steps 8 and 9).
+     - Resistors at 0.4 and units at 2.5 times, with the minimum selector setting the fixed part
+       at 15 nA an output (steps 8 and 9).
      - 142.3 uV centred, THD 0.60 % and 0.44 %, but no operating point at ss, 0 C and 0.9 V
        (failure note "Filter operating point at slow and 0.9 V with lower resistors").
    * - 6
-     - Resistors at 0.45 and units at 1/0.45 times, centred again (step 10), then drawn.
-     - 143.3 uV on the schematic (A1 82.5, A2 42.3, B1 97.4, B2 48.2, resistors 10.6 uV).
-       NOISE_EXTRACTED
+     - Resistors at 0.45 and units at 1/0.45 times, centred again (step 10), then drawn, and
+       ``signoff run signoff/taifilt.toml`` on the extracted DDCC (stopped after the power-up
+       bench, when the tracking row had failed).
+     - 145.45 uV (A1 83.5, A2 43.2, B1 98.9, B2 49.2, resistors 10.6 uV, met). THD at most
+       0.55 %, power 0.764 uW, follower margin in the filter 69.0 deg or more, class-AB 0.63 to
+       1.00 (every corner, and tt under mismatch), cutoff 152.0 Hz at tt and 149.8 to 156.8 Hz under mismatch
+       (all met). But replica_tracking read -3.43, -2.84 and -1.88 % at codes 1, 2 and 4 at
+       fast against 1.5 %, because the lower R1 and the 15.1 nA output stage bring the
+       followers' unity-gain frequency in the filter down to 0.70 to 1.07 kHz at fast
+       (``loop``). The shape read 2.22, 3.11 and 5.63 dB and the cutoff 127.9 Hz at slow and
+       184.6 Hz at fast. A reference of 1.2/64 um (about 20 nA an output) gave -2.64 % (Cutoff,
+       attempt 7). The trial was taken back.
 
-The row is met on the extracted DDCC. The 140 uV line of the plan is not, because the input
-stages and resistors alone give 138.6 uV. A C_B of 12 pF read 132.9 uV in a hand run of the
-noise deck (DDCC, Impedance scaling), which would need C_B drawn as two capacitors and the
-cancel retuned, and is not in the circuit.
+The noise row stays missed at 175.0 uV with the design as it is (``signoff sim
+signoff/taifilt.toml noise --corner tt``, extracted DDCC with the merged units). Meeting it with
+the impedance scaling needs followers that stay fast at 70 C under the lower R1, the same
+condition that closes the shape row. The 140 uV line of the plan lies under the trial's input
+stages and resistors alone (138.6 uV). A C_B of 12 pF read 132.9 uV in a hand run of the
+trial's noise deck, which would need C_B drawn as two capacitors and the cancel retuned.
 
 Trim span
 ---------
@@ -337,15 +469,15 @@ Closing the row needs a follower several times faster than fc at every corner: m
 current, so that the output pole lets the Miller capacitor shrink, or a bias that rises with
 temperature. The row stays pending with the figures of attempt 7.
 
-The impedance scaling of the noise row (DDCC, Impedance scaling) came after attempt 7. Its lower
-R1 loads each follower's x node, and the class-AB control runs the output stage at 15.1 nA
-instead of 20.3 nA, so at fast the sections' Q rise to 0.666 and 1.540 at code 31 (``ac``,
-extracted) against 0.620 and 1.418 before. The shape then reads 2.22 dB at tt (code 10),
+The trial of the noise row's attempts 4 to 6 (DC gain, THD and noise) came after attempt 7. Its
+lower R1 loads each follower's x node, and its class-AB control ran the output stage at 15.1 nA
+instead of 20.3 nA, so at fast the sections' Q rose to 0.666 and 1.540 at code 31 (``ac``,
+extracted) against 0.620 and 1.418 without it. The shape then read 2.22 dB at tt (code 10),
 3.11 dB at slow (code 0) and 5.63 dB at fast (code 31) in ``signoff run signoff/taifilt.toml``,
 with the stopband at 79.5, 78.5 and 93.9 dB. A larger quiescent current took back about 40 % of
-the rise in Q at the cost of noise margin (Cutoff, attempt 7) and was not kept. The row stays
-pending. Its best figures are those of attempt 7, and closing it needs the Q correction that
-tracks the followers' unity-gain frequency, which is not built.
+the rise in Q (Cutoff, attempt 7). The trial was taken back, and the row stays pending at the
+figures of attempt 7. Closing it needs a Q correction that tracks the followers' unity-gain
+frequency, which is not built.
 
 Replica tracking
 ----------------

@@ -234,19 +234,21 @@ cases. Figures below are from the extracted DDCC unless a row says otherwise.
      - serious
      - The poles above f_u are written down (DDCC, Follower poles). The output pole and its
        Miller zero take about 24 of the 30 deg lost at slow, and the n1 and n2 nodes sit near
-       27 kHz, not 9 kHz. The output stage was reshaped for noise and THD (class-AB control),
-       which lowered f_u at fast to about 1.1 kHz, and no element that tracks f_u corrects the
-       sections' Q yet, so the shape row stays pending with its records.
+       27 kHz, not 9 kHz. A trial output stage for noise and THD lowered f_u at fast to about
+       1.1 kHz and was taken back. No element that tracks f_u corrects the sections' Q yet,
+       so the shape row stays pending with its records.
      - follower of signoff/ddcc.toml at every corner; loop at every corner; power;
        butterworth_shape at every corner
    * - The noise levers were weighed wrongly. The output stage and CMFB reach the input through
        R1/2, so their share falls in proportion to R1, while the pair's junction shot noise is
        only about 27 uV of A1 and of B1, and a larger C_B gains at most 2/2.4 and loads x.
      - serious
-     - Budgets of 0.95 uW at 0.6 V and tt and 1.8 mm2 of cmim for the IP. Every filter
-       resistor scaled by 0.45 and every integrator and trim unit by its inverse (DDCC,
-       Impedance scaling), with a noise table that gives THD, power, the follower margin at
-       slow and the cmim area of each step.
+     - Budgets of 0.95 uW at 0.6 V and tt and 1.8 mm2 of cmim for the IP. A trial with every
+       filter resistor at 0.45 and every integrator and trim unit at its inverse met the row
+       at 145.5 uV, with a noise table that gives THD, power, the follower margin at slow and
+       the cmim area of each step (Attempts on missed rows, noise attempts 4 to 6). It moved
+       the replica tracking at fast to -3.43 % and was taken back, so the row stays pending
+       at 175.0 uV.
      - noise, which prints each DDCC's share; loop and follower at slow on the same revision
    * - The cutoff bounds and the follower line were loose. With code 10 at 149.9 Hz the trim's
        bounds are 135.6 Hz at slow and 162.3 Hz at fast, so the filter's own error of
@@ -270,16 +272,17 @@ cases. Figures below are from the extracted DDCC unless a row says otherwise.
        and at the slow ratio of 0.57 a sample lands near 0.49 against 0.5.
      - serious
      - ``make classab-mismatch`` runs the eight samples at slow and fast outside CI, and its
-       results are recorded in the verification note. The class-AB control holds the
-       quiescent current nearly flat over the corners (0.77 at tt, 0.71 at slow of the former
-       nominal).
+       results are recorded in the verification note, where one value at slow reads 0.492
+       and stays listed. The trial class-AB control held every slow value at 0.599 or more,
+       but was taken back with the trial.
      - the make target's record; classab at every corner
    * - The noise lever breaks THD. With every resistor at 0.57 and every cmim at 1.75 times,
        the noise fell to 136.2 uV but THD at fast read 16.8 % at 0.9 V, because the sinks of
        the class-AB stage held their quiescent current at 10 Hz (class A in the band).
      - serious
-     - Each sink is split into a part steered by a copy of the other half's PMOS current,
-       which follows the signal down to DC, and a part set by a minimum selector of both
-       halves (DDCC, Class-AB control). THD stays under 0.6 % at fast with the resistors at
-       0.45 of their former scale.
+     - A trial split each sink into a part steered by a copy of the other half's PMOS
+       current, which follows the signal down to DC, and a part set by a minimum selector of
+       both halves. THD stayed under 0.6 % at fast with the resistors at 0.45 of their former
+       scale. The trial was taken back for the replica tracking at fast, and the design keeps
+       its resistors and sinks.
      - thd at every corner at 0.55 V and 0.9 V, on the same revision as noise

@@ -659,15 +659,16 @@ swept solution at each input level to the bench's own analyses as node sets, for
 command bench, and that was not built. The case stays listed under
 ``crossing_ss_high_supply``.
 
-The revision with the class-AB control and the filter's resistors at 0.45 of their former scale
-(DDCC, Impedance scaling) reaches both operating points from a dead circuit, through dynamic
-gmin stepping. ``signoff sim signoff/taifilt.toml ac --corner slow --at vdd=0.9`` (crossing 1,
+The trial revision with the class-AB control and the filter's resistors at 0.45 of their former
+scale (Attempts on missed rows, noise attempts 4 to 6) reached both operating points from a dead
+circuit, through dynamic gmin stepping. ``signoff sim signoff/taifilt.toml ac --corner slow --at vdd=0.9`` (crossing 1,
 code 10, extracted DDCC) gives a DC gain of -0.70 dB, Q of 0.503 and 1.183 and fc 95.1 Hz. A
 copy of that deck with the resistor, capacitor and bipolar ``.lib`` lines set to ``bcs``
 (crossing 3), run with ngspice in its own folder, gives -0.69 dB, Q of 0.589 and 1.389 and fc
 221.0 Hz. The shape at code 10 reads 5.98 dB and 0.54 dB, with 74.9 dB and 81.5 dB at 10 fc
 (``measure::butterworth_deviation`` and ``measure::stopband_db`` on each ``response.dat``). The
-case is closed on this revision, and ``crossing_ss_high_supply`` has left the pending list.
+trial was taken back for the replica tracking at fast, so the case stays listed under
+``crossing_ss_high_supply`` for the design as it is.
 
 Wherever transistors are ff at 70 C, or the RC is small so that fc at code 10 is high, both
 sections' Q rise, by up to 40 % and 29 % at crossing 2 (57 % and 51 % with the 10 nA bias).
@@ -710,8 +711,8 @@ DDCC (``signoff sim signoff/taifilt.toml classab --corner slow,fast --samples 8 
 value of the revision with the quasi-floating sinks, which the bench keeps, so that the ratio's
 lower bound stays where it was.
 
-On the revision with the class-AB control and the filter's resistors at 0.45 of their former
-scale (DDCC, Class-AB control and Impedance scaling) it gave:
+On the trial revision with the class-AB control and the filter's resistors at 0.45 of their
+former scale (Attempts on missed rows, noise attempts 4 to 6), which was taken back, it gave:
 
 .. list-table::
    :header-rows: 1
@@ -760,10 +761,11 @@ samples the two halves move apart (0.449 against 1.681 in sample 5), which point
 current carried through the stage's resistor under mismatch rather than a lower quiescent
 current, since an offset across resistors at 0.41 of their former value draws 2.4 times the
 current. That reading comes from these figures alone, and the stage's nodes were not probed.
-The case is listed under ``classab_mismatch_fast``.
+Every slow value of the trial lay at 0.599 or more, against 0.492 in the design as it is.
 
-The run before, on the revision with the quasi-floating sinks and the filter's resistors at
-their former scale, gave:
+On the design as it is, with the quasi-floating sinks and the filter's resistors at their
+former scale, but drawn before the pair's fingers and the PMOS mirrors were merged (DDCC, Fewer
+drawn devices), the target gave:
 
 .. list-table::
    :header-rows: 1

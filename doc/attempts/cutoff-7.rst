@@ -4,12 +4,13 @@ Cutoff, attempt 7
 What was changed
 ----------------
 
-The revision with the class-AB control and every filter resistor at 0.45 of its former scale
-(DDCC, Impedance scaling) loads each follower's x node with a lower R1, and its quiescent current
-is 15.1 nA an output instead of 20.3 nA, so the followers are slower at fast and the sections'
-Q rise there. This attempt put the selector's reference device xmsr at 1.2/64 um instead of
-0.85/64 um, which sets the quiescent current back near 20 nA an output, in the schematic and the
-drawn cell alike, to lower the Q part of the filter's error at code 31.
+A trial revision with a class-AB control and every filter resistor at 0.45 of its former scale
+(Attempts on missed rows, noise attempts 4 to 6) loads each follower's x node with a lower R1,
+and its quiescent current is 15.1 nA an output instead of 20.3 nA, so the followers are slower
+at fast and the sections' Q rise there. This attempt put the selector's reference device xmsr of
+that trial at 1.2/64 um instead of 0.85/64 um, in the schematic and the drawn cell alike, which
+sets the quiescent current back near 20 nA an output, to lower the Q part of the filter's error
+at code 31.
 
 Result
 ------
@@ -26,8 +27,9 @@ impedance scaled, xmsr 1.2 um 148.6 Hz  0.641     159.4 Hz  1.473
 ============================= ========= ========= ========= =========
 
 The ideal Q are 0.541 and 1.307. The larger quiescent current takes back about 40 % of the rise
-in Q that the impedance scaling brought, and adds about 2.3 uV of noise by the noise table's
-step 7 (DDCC, Impedance scaling), which leaves the noise row some 2 uV under its limit. It was
-not kept, because the noise row has priority. The impedance-scaled revision reads 152.0 Hz at
-tt (code 10), 127.9 Hz at slow (code 0) and 184.6 Hz at fast (code 31) in ``signoff run
-signoff/taifilt.toml``.
+in Q that the impedance scaling brought, and adds about 2.3 uV of noise by step 7 of the trial's
+noise table, which would leave the noise row some 2 uV under its limit. With it the replica
+tracking at fast still read -2.64 % at code 1 (``tracking``, extracted), against -3.43 % without
+it and 1.5 % allowed. It was not kept, and the trial itself was taken back. The trial read
+152.0 Hz at tt (code 10), 127.9 Hz at slow (code 0) and 184.6 Hz at fast (code 31) in ``signoff
+run signoff/taifilt.toml``. The design keeps the figures of attempt 6.
