@@ -45,22 +45,16 @@ xzdp zdn preset_n z z sg13_lv_pmos w=80u l=0.5u ng=8 $ 0.3 Mohm at ss, well on z
 xzrd zdn vss vss rhigh w=0.5u l=150u b=9 $ matches the upper resistor
 
 * non-tailed bulk-driven pair, wells on the bulk nodes
-xm1 n1 gatea vsrc bulka sg13_lv_pmos w=80u l=10u ng=6 $ 800 um2 for flicker, 13.3 um fingers, under the 15 um where the model loses current, 15.75 nA
-xm2 gatea gatea vsrc bulkb sg13_lv_pmos w=80u l=10u ng=6 $ replica of xm1 on the other bulk
-xm3 n2 gateb vsrc bulkb sg13_lv_pmos w=80u l=10u ng=6 $ 800 um2 for flicker, 15.75 nA
-xm4 gateb gateb vsrc bulka sg13_lv_pmos w=80u l=10u ng=6 $ replica of xm3 on the other bulk
-
-* input sinks
-* Keep every NMOS on nb at the 1.2/80 um unit. A wider unit carries about 1.5 times the
-* current a micrometre in the kit model, so merged units would no longer mirror xmb.
+xm1 n1 gatea vsrc bulka sg13_lv_pmos w=80u l=10u ng=8 $ 800 um2 for flicker, 10 um fingers, 15.75 nA
+xm2 gatea gatea vsrc bulkb sg13_lv_pmos w=80u l=10u ng=8 $ replica of xm1 on the other bulk
+xm3 n2 gateb vsrc bulkb sg13_lv_pmos w=80u l=10u ng=8 $ 800 um2 for flicker, 15.75 nA
+xm4 gateb gateb vsrc bulka sg13_lv_pmos w=80u l=10u ng=8 $ replica of xm3 on the other bulk
 xm5 gatea nb sinka vss sg13_lv_nmos w=1.2u l=80u m=9 $ stack of two, 15.75 nA; at slow and 0.55 V the vsrc rail sits 79.6 mV above vcm with it
 xm5s sinka nb vss vss sg13_lv_nmos w=1.2u l=80u m=9 $ lower half of the stack
 xm6 gateb nb sinkb vss sg13_lv_nmos w=1.2u l=80u m=9 $ 15.75 nA, same stack
 xm6s sinkb nb vss vss sg13_lv_nmos w=1.2u l=80u m=9 $ lower half
 
 * cross-coupled load, m = 0.5
-* Keep the 2/32 um units. At fast the diodes sit at only 50 mV, below saturation, and
-* wider units of the same W/L sit 5 mV lower and cost 5 % of the follower's bandwidth.
 xm9 n1 n1 vss vss sg13_lv_nmos w=2u l=32u m=4 $ 10.5 nA diode, 256 um2 for flicker
 xm10 n2 n2 vss vss sg13_lv_nmos w=2u l=32u m=4 $ 10.5 nA diode
 xm7 n1 n2 vss vss sg13_lv_nmos w=2u l=32u m=2 $ half of xm9 sets m = 0.5
@@ -69,9 +63,9 @@ xm8 n2 n1 vss vss sg13_lv_nmos w=2u l=32u m=2 $ half of xm10
 * mirrors onto the gain node
 xm12 m12d n1 vss vss sg13_lv_nmos w=2u l=32u m=2 $ 1:2 with xm9, larger loads this stage move the second pole
 xm12c mirror vbnc m12d vss sg13_lv_nmos w=8u l=1u $ matches the drain of xm14
-xm11 m11d mirror vdd vdd sg13_lv_pmos w=8u l=16u $ 5.25 nA, 128 um2 for flicker
+xm11 m11d mirror vdd vdd sg13_lv_pmos w=4u l=16u m=2 $ 5.25 nA, 128 um2 for flicker
 xm11c mirror vbpc m11d vdd sg13_lv_pmos w=4u l=1u $ matches the drain of xm13
-xm13 m13d mirror vdd vdd sg13_lv_pmos w=8u l=16u $ 1:1 with xm11
+xm13 m13d mirror vdd vdd sg13_lv_pmos w=4u l=16u m=2 $ 1:1 with xm11
 xm13c gain vbpc m13d vdd sg13_lv_pmos w=4u l=1u $ cascode raises the DC gain
 xm14 m14d n2 vss vss sg13_lv_nmos w=2u l=32u m=2 $ 1:2 with xm10
 xm14c gain vbnc m14d vss sg13_lv_nmos w=8u l=1u $ cascode

@@ -298,8 +298,8 @@ C_x. Neither change is in the circuit.
        184.6 Hz at fast. A reference of 1.2/64 um (about 20 nA an output) gave -2.64 % (Cutoff,
        attempt 7). The trial was taken back.
 
-The noise row stays missed at 175.0 uV with the design as it is (``signoff sim
-signoff/taifilt.toml noise --corner tt``, extracted DDCC with the merged units). Meeting it with
+The noise row stays missed at 175.1 uV with the design as it is (``signoff run
+signoff/taifilt.toml``, extracted DDCC). Meeting it with
 the impedance scaling needs followers that stay fast at 70 C under the lower R1, the same
 condition that closes the shape row. The 140 uV line of the plan lies under the trial's input
 stages and resistors alone (138.6 uV). A C_B of 12 pF read 132.9 uV in a hand run of the

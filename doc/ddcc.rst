@@ -29,8 +29,8 @@ and at signal frequencies.
 The input stage runs from vsrc. It is the non-tailed pair of the paper: xm1
 and xm3 are driven at bulks A and B, and their gates come from the diode
 replicas xm2 (bulk B) and xm4 (bulk A), so both the bulk and the gate of each
-input device carry the difference signal. The input devices are drawn in six
-fingers of 13.3 um, because a single sg13_lv_pmos finger wider than about 15 um
+input device carry the difference signal. The input devices are drawn with
+10 um fingers, because a single sg13_lv_pmos finger wider than about 15 um
 loses current per micrometre in the kit model. The cross-coupled NMOS load
 has m = 0.5. The two load currents are mirrored onto one cascoded gain node,
 which drives
@@ -47,18 +47,12 @@ Every NMOS that mirrors the reference diode is a 1.2/80 um unit, sixteen
 times the area of the first cut at the same W/L: the input sinks (stacks of
 two, nine a side), the x and z sinks (seven each), the bias mirrors and the
 CMFB tail. The CMFB sink and its diode are 1.2/80 um as well, and the CMFB
-source with its diode and the vbnc source are 4/64 um. The loads and NMOS
-mirrors of the input stage are 2/32 um units, and the PMOS mirrors are single
-8/16 um devices. These sizes are set by flicker noise, because in the filter the output and CMFB
-noise current reaches the integrator directly and is referred to the input
-through R1. Keep the W/L and the reference unit of these devices when you
-resize them (see the failure note "DDCC output devices enlarged for flicker
-noise"). Never merge the 1.2/80 um units into wider devices, because in the kit
-model a wider NMOS carries more current a micrometre, and the mirror ratios
-hold only between units of one width. Keep the 2/32 um load units as well,
-because at fast the load diodes sit at only 50 mV, below saturation, and wider
-units sit lower still (see the failure note "DDCC mirror units merged into wider
-devices"). The
+source with its diode and the vbnc source are 4/64 um. The loads and mirrors
+of the input stage are 2/32 um (NMOS) and 4/16 um (PMOS). These sizes are set
+by flicker noise, because in the filter the output and CMFB noise current
+reaches the integrator directly and is referred to the input through R1.
+Keep the W/L and the reference unit of these devices when you resize them
+(see the failure note "DDCC output devices enlarged for flicker noise"). The
 x and z PMOS stay at six 4/16 um devices, because a larger gate on the gain
 node stalls the operating point (see the failure note "DDCC x and z PMOS at
 four times the area").
@@ -348,7 +342,7 @@ Sizes
 ========================== ================== ===============================
 device                     size               current, reason
 ========================== ================== ===============================
-input pair xm1 to xm4      80/10 um, 6 fgr    15.75 nA each, 800 um2 for flicker
+input pair xm1 to xm4      80/10 um, 8 fgr    15.75 nA each, 800 um2 for flicker
 C_B (four a half)          73.5 x 73.5 um     8 pF, bulk resistor and junction noise
 R_L, gate at vcm (four)    0.5/30 um          THD at fast
 R_L, diode (four)          0.8/30 um          weights at unequal levels
@@ -356,7 +350,7 @@ input sinks xm5, xm6       2 x 9 x 1.2/80 um  15.75 nA, stack of two
 loads xm9, xm10            4 x 2/32 um        10.5 nA diodes, flicker
 cross-coupled xm7, xm8     2 x 2/32 um        m = 0.5
 NMOS mirrors xm12, xm14    2 x 2/32 um        5.25 nA, 8/1 um cascodes
-PMOS mirrors xm11, xm13    8/16 um            5.25 nA, 4/1 um cascodes
+PMOS mirrors xm11, xm13    2 x 4/16 um        5.25 nA, 4/1 um cascodes
 Miller capacitor xcc       56 x 56 um         4.70 pF, follower margin
 coupling capacitor xcq     26 x 26 um         1 pF
 x and z PMOS               6 x 4/16 um        20.3 nA each at tt, flicker
@@ -463,9 +457,7 @@ of the table below, at the slow corner (ss, 0.55 V, 0 C, cap wcs, so xcc is
 5.17 pF), where the margin is lowest. The loop figures come from ``signoff sim
 signoff/ddcc.toml follower --corner slow`` on the extracted DDCC and with
 ``--schematic``. At code 0 these give 57.46 deg at 1.872 kHz (extracted) and
-59.60 deg at 1.938 kHz (schematic). They come from the drawing before the pair
-and the PMOS mirrors were merged (see Fewer drawn devices), which moved the
-extracted margin at slow by 0.04 deg.
+59.60 deg at 1.938 kHz (schematic).
 
 The node figures come from hand-edited copies of the two decks that ``signoff
 sim`` wrote, each run with ``ngspice -b run.sp`` in a copy of its run folder.
@@ -529,6 +521,55 @@ gm of the output stage, so the stage's current and its gate capacitance on the
 gain and quasi nodes are the lever. The n1 and n2 nodes come next (4 to 5 deg),
 where the wiring adds 24 % to the device capacitance.
 
+Fewer drawn devices
+-------------------
+
+Every filter bench evaluates the extracted DDCCs at each Newton iteration, one
+device a drawn finger or unit. A drawing with fewer devices was tried and taken
+back. It drew the input pair in six fingers of 13.3 um instead of eight of
+10 um, and the PMOS mirrors xm11 and xm13 as one 8/16 um device each instead of
+two 4/16 um units, both at the same W/L and area. The 1.2/80 um units, the
+2/32 um loads and mirrors and the cancel source were not merged (see the
+failure note "DDCC mirror units merged into wider devices"). In the CI run of
+``make test`` on that drawing, the ``rail`` bench at slow with 0.9 V
+(``rail_phase_margin_supply``) found no operating point, which it finds on the
+drawing as it is, while every other filter figure moved by less than 0.1 %.
+The gain in run time did not justify it.
+
+Each figure below comes from one run on the extracted DDCC before (the drawing
+as it is) and one after the change (the trial). The DDCC rows come from ``signoff run signoff/ddcc.toml``, the
+filter rows from ``signoff sim signoff/taifilt.toml BENCH --corner tt``.
+
+==================================== ===================== =====================
+figure                               before                after
+==================================== ===================== =====================
+MOS devices in the extracted DDCC    337                   317
+follower margin, tt / slow / fast    61.63 / 57.44 / 73.97 61.65 / 57.48 / 73.99
+                                     deg                   deg
+follower f_u, tt / slow / fast       2.070 / 1.872 / 1.473 2.073 / 1.873 / 1.474
+                                     kHz                   kHz
+wiring capacitance                   11779 fF              11635 fF
+cell                                 685.4 x 797.3 um      685.4 x 808.0 um
+filter noise (``noise``)             175.13 uV             174.98 uV
+noise shares A1 / A2                 106.73 / 47.30 uV     106.66 / 47.24 uV
+noise shares B1 / B2                 115.80 / 57.94 uV     115.69 / 57.89 uV
+DC gain (``ac``)                     -0.546 dB             -0.546 dB
+Q and f0 of section A (``ac``)       0.5491, 148.62 Hz     0.5489, 148.65 Hz
+Q and f0 of section B (``ac``)       1.2802, 149.49 Hz     1.2798, 149.50 Hz
+bulk of A1 above vcm (``ac``)        14.03 mV              14.02 mV
+IP power (``power``)                 0.7783 uW             0.7782 uW
+==================================== ===================== =====================
+
+The filter's ``power`` bench at tt (``signoff sim signoff/taifilt.toml power
+--corner tt``, run alone) took 141.3 s, 130.0 s and 126.8 s of wall time before
+and 129.0 s, 129.8 s and 142.0 s after, so the change is within the spread that
+the shared machine gives. Hand runs of the two generated decks side by side,
+with ngspice's ``rusage``, took 148.3 s of analysis before and 136.3 s after,
+of which the transient took 14.9 s and 15.5 s. The rest is the operating point
+(both gmin steppings fail and source stepping succeeds), which took 5247 and
+5644 iterations at about 25 ms and 21 ms each. For this bench the operating point, which Newton does not reach directly,
+is the larger lever, and the device count only shortens each iteration.
+
 Layout
 ------
 
@@ -547,18 +588,17 @@ PMOS reset switch in a well of its own on z), the cascodes, the PMOS mirrors
 and cancel current source in the vdd well, the x and z PMOS in the well of its
 own vddx pin, two load rows, the well of bulk A, the well of bulk B, the cancel
 row and three capacitor rows. The wells of bulk A and bulk B each hold the
-twelve input fingers driven from that bulk and the four R_L devices whose source
+eight input fingers driven from that bulk and the four R_L devices whose source
 and body are that bulk. The cancel row holds the thick-oxide switch xkb, the
 diode xkd in a well on the cancel gate and the follower xkf in a well on its
-source. The cell is 685.4 um by 808.0 um (0.554 mm2), most of it in the
-1.2/80 um NMOS units and the capacitors.
+source. The cell is 667 um by 819 um (0.546 mm2), most of it in the 1.2/80 um
+NMOS units and the capacitors.
 
-Every device finger and every m copy is placed as a unit of its own, and
-Magic extracts each as a device, so the extracted DDCC holds 317 MOS devices. The
+Every device finger and every m copy is placed as a unit of its own. The
 input fingers of a well alternate in pairs (m1 m4 m4 m1 m1 m4 m4 m1 m1 m4 m4
-m1 in well A, the same with m3 and m2 in well B), so each device of a well has
-its centroid at the middle of the row, and the rows of the two wells line up
-finger by finger. Each row ends in a dummy gate: the poly of a
+m1 m1 m4 m4 m1 in well A, the same with m3 and m2 in well B), so each device
+of a well has its centroid at the middle of the row, and the rows of the two
+wells line up finger by finger. Each row ends in a dummy gate: the poly of a
 finger over field oxide, tied to its well, because a dummy transistor stops
 the operating point of the extracted netlist (see the failure note "DDCC dummy
 transistors on the bulk nodes"). The load, mirror and sink rows are placed in
@@ -581,18 +621,13 @@ other half's x (``xo`` in the script) through a Metal2 bridge under the
 halves. The capacitor rows use Metal4 tracks and Metal5 stubs in the same way.
 Every port is labelled on Metal3 in the top cell.
 
-To change the circuit, you edit the script in these places:
+To change the circuit, you edit the script in three places:
 
 ================================ =============================================
 change                           where
 ================================ =============================================
 size of a device                 its row in ``HALF`` or ``SHARED`` (unit width,
                                  length, number of units)
-size or unit count of the x and  ``OUTPUT_PMOS``, ``OUTPUT_PMOS_CASCODE``,
-z stage or its coupling          ``OUTPUT_NMOS_CASCODE``, ``OUTPUT_NMOS``,
-                                 ``QUASI_BIAS``, ``QUASI_SHORT`` and
-                                 ``COUPLING_CAP`` at the top, from which the
-                                 output rows are built
 more or fewer units              the tokens of ``HALF_ROWS`` or ``SHARED_ROWS``
 a new group of devices           its entries in ``HALF``, a new row or new
                                  tokens, and a lane for each net that leaves
@@ -665,52 +700,6 @@ wiring adds about 240 fF to n1, 220 fF to n2 and 215 fF to the gain node. Part o
 it follows the gate area of the 2/32 um loads and of the x and z PMOS (see the
 failure note "DDCC follower margin lost to wiring"). The attempts are recorded in
 the attempts document, section DDCC follower margin.
-
-Fewer drawn devices
-~~~~~~~~~~~~~~~~~~~
-
-Every filter bench evaluates the extracted DDCCs at each Newton iteration, one
-device a drawn finger or unit. To lower their number, the input pair is drawn in six fingers
-of 13.3 um instead of eight of 10 um, and the PMOS mirrors xm11 and xm13 as one
-8/16 um device each instead of two 4/16 um units, both at the same W/L and area.
-The 1.2/80 um units, the 2/32 um loads and mirrors and the cancel source stay
-as they are (see the failure note "DDCC mirror units merged into wider
-devices"), and so do the x and z stage and its coupling, whose sizes the script
-now takes from named values at its top.
-
-Each figure below comes from one run on the extracted DDCC before and one after
-the change. The DDCC rows come from ``signoff run signoff/ddcc.toml``, the
-filter rows from ``signoff sim signoff/taifilt.toml BENCH --corner tt``.
-
-==================================== ===================== =====================
-figure                               before                after
-==================================== ===================== =====================
-MOS devices in the extracted DDCC    337                   317
-follower margin, tt / slow / fast    61.63 / 57.44 / 73.97 61.65 / 57.48 / 73.99
-                                     deg                   deg
-follower f_u, tt / slow / fast       2.070 / 1.872 / 1.473 2.073 / 1.873 / 1.474
-                                     kHz                   kHz
-wiring capacitance                   11779 fF              11635 fF
-cell                                 685.4 x 797.3 um      685.4 x 808.0 um
-filter noise (``noise``)             175.13 uV             174.98 uV
-noise shares A1 / A2                 106.73 / 47.30 uV     106.66 / 47.24 uV
-noise shares B1 / B2                 115.80 / 57.94 uV     115.69 / 57.89 uV
-DC gain (``ac``)                     -0.546 dB             -0.546 dB
-Q and f0 of section A (``ac``)       0.5491, 148.62 Hz     0.5489, 148.65 Hz
-Q and f0 of section B (``ac``)       1.2802, 149.49 Hz     1.2798, 149.50 Hz
-bulk of A1 above vcm (``ac``)        14.03 mV              14.02 mV
-IP power (``power``)                 0.7783 uW             0.7782 uW
-==================================== ===================== =====================
-
-The filter's ``power`` bench at tt (``signoff sim signoff/taifilt.toml power
---corner tt``, run alone) took 141.3 s, 130.0 s and 126.8 s of wall time before
-and 129.0 s, 129.8 s and 142.0 s after, so the change is within the spread that
-the shared machine gives. Hand runs of the two generated decks side by side,
-with ngspice's ``rusage``, took 148.3 s of analysis before and 136.3 s after,
-of which the transient took 14.9 s and 15.5 s. The rest is the operating point
-(both gmin steppings fail and source stepping succeeds), which took 5247 and
-5644 iterations at about 25 ms and 21 ms each. For this bench the operating point, which Newton does not reach directly,
-is the larger lever, and the device count only shortens each iteration.
 
 From the schematic to the extracted DDCC
 ----------------------------------------

@@ -248,7 +248,7 @@ cases. Figures below are from the extracted DDCC unless a row says otherwise.
        at 145.5 uV, with a noise table that gives THD, power, the follower margin at slow and
        the cmim area of each step (Attempts on missed rows, noise attempts 4 to 6). It moved
        the replica tracking at fast to -3.43 % and was taken back, so the row stays pending
-       at 175.0 uV.
+       at 175.1 uV.
      - noise, which prints each DDCC's share; loop and follower at slow on the same revision
    * - The cutoff bounds and the follower line were loose. With code 10 at 149.9 Hz the trim's
        bounds are 135.6 Hz at slow and 162.3 Hz at fast, so the filter's own error of

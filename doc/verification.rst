@@ -764,8 +764,7 @@ current. That reading comes from these figures alone, and the stage's nodes were
 Every slow value of the trial lay at 0.599 or more, against 0.492 in the design as it is.
 
 On the design as it is, with the quasi-floating sinks and the filter's resistors at their
-former scale, but drawn before the pair's fingers and the PMOS mirrors were merged (DDCC, Fewer
-drawn devices), the target gave:
+former scale, the target gave:
 
 .. list-table::
    :header-rows: 1

@@ -2,32 +2,16 @@
 
 import pya
 
-# Output stage of a half: unit width and length in um and number of units. The
-# rows below are built from these, so a resize of the x and z stage is an edit here.
-OUTPUT_PMOS = (4, 16, 6)  # xmp, xmpz
-OUTPUT_PMOS_CASCODE = (8, 4, 2)  # xmpc, xmpzc
-OUTPUT_NMOS_CASCODE = (16, 2, 1)  # xmnc, xmnzc
-OUTPUT_NMOS = (1.2, 80, 7)  # xmn, xmnz
-QUASI_BIAS = (1, 2, 1)  # xmq
-QUASI_SHORT = (0.3, 2, 1)  # xmqs
-COUPLING_CAP = (26, 26)  # xcq
-OUTPUT_SINKS_PER_ROW = 3
-
-# Input pair fingers, 80 um in six, which keeps a finger under the 15 um above which
-# the kit model loses current a micrometre
-PAIR_FINGER = 13.335
-PAIR_FINGERS = 6
-
 # Device units from circuits/ddcc.sp: kind, width and length of one unit in um,
 # number of units, then drain, gate and source. Every finger or m copy is one
 # unit, so a resize is a change of this table and of the rows that hold it. A
 # resistor lies on its side and takes its two ends in place of drain and gate.
 HALF = {
-    # input pair
-    "m1": ("pmos", PAIR_FINGER, 10, PAIR_FINGERS, "n1 gatea vsrc"),
-    "m2": ("pmos", PAIR_FINGER, 10, PAIR_FINGERS, "gatea gatea vsrc"),
-    "m3": ("pmos", PAIR_FINGER, 10, PAIR_FINGERS, "n2 gateb vsrc"),
-    "m4": ("pmos", PAIR_FINGER, 10, PAIR_FINGERS, "gateb gateb vsrc"),
+    # input pair, 10 um fingers
+    "m1": ("pmos", 10, 10, 8, "n1 gatea vsrc"),
+    "m2": ("pmos", 10, 10, 8, "gatea gatea vsrc"),
+    "m3": ("pmos", 10, 10, 8, "n2 gateb vsrc"),
+    "m4": ("pmos", 10, 10, 8, "gateb gateb vsrc"),
 
     # bulk resistors, y1 and vcm scaled by the weight 0.97
     "rl1": ("pmos", 0.485, 30, 1, "y1 rlg bulka"),
@@ -66,24 +50,24 @@ HALF = {
     "m14": ("nmos", 2, 32, 2, "m14d n2 vss"),
     "m12c": ("nmos", 8, 1, 1, "mirror vbnc m12d"),
     "m14c": ("nmos", 8, 1, 1, "gain vbnc m14d"),
-    "m11": ("pmos", 8, 16, 1, "m11d mirror vdd"),
+    "m11": ("pmos", 4, 16, 2, "m11d mirror vdd"),
     "m11c": ("pmos", 4, 1, 1, "mirror vbpc m11d"),
-    "m13": ("pmos", 8, 16, 1, "m13d mirror vdd"),
+    "m13": ("pmos", 4, 16, 2, "m13d mirror vdd"),
     "m13c": ("pmos", 4, 1, 1, "gain vbpc m13d"),
 
     # class-AB coupling
-    "mq": ("nmos",) + QUASI_BIAS + ("quasi nb nb",),
-    "mqs": ("nmos",) + QUASI_SHORT + ("quasi preset nb",),
+    "mq": ("nmos", 1, 2, 1, "quasi nb nb"),
+    "mqs": ("nmos", 0.3, 2, 1, "quasi preset nb"),
 
     # x stage and its z copy
-    "mp": ("pmos",) + OUTPUT_PMOS + ("xsp gain vddx",),
-    "mpc": ("pmos",) + OUTPUT_PMOS_CASCODE + ("x vbpc xsp",),
-    "mnc": ("nmos",) + OUTPUT_NMOS_CASCODE + ("x vbnc xsn",),
-    "mn": ("nmos",) + OUTPUT_NMOS + ("xsn quasi vss",),
-    "mpz": ("pmos",) + OUTPUT_PMOS + ("zsp gain vddx",),
-    "mpzc": ("pmos",) + OUTPUT_PMOS_CASCODE + ("z vbpc zsp",),
-    "mnzc": ("nmos",) + OUTPUT_NMOS_CASCODE + ("z vbnc zsn",),
-    "mnz": ("nmos",) + OUTPUT_NMOS + ("zsn quasi vss",),
+    "mp": ("pmos", 4, 16, 6, "xsp gain vddx"),
+    "mpc": ("pmos", 8, 4, 2, "x vbpc xsp"),
+    "mnc": ("nmos", 16, 2, 1, "x vbnc xsn"),
+    "mn": ("nmos", 1.2, 80, 7, "xsn quasi vss"),
+    "mpz": ("pmos", 4, 16, 6, "zsp gain vddx"),
+    "mpzc": ("pmos", 8, 4, 2, "z vbpc zsp"),
+    "mnzc": ("nmos", 16, 2, 1, "z vbnc zsn"),
+    "mnz": ("nmos", 1.2, 80, 7, "zsn quasi vss"),
 
     # common-mode correction into z
     "mcp": ("pmos", 4, 64, 1, "czp vbcp vdd"),
@@ -105,7 +89,7 @@ HALF_CAPS = {
     "cb2": (73.5, 73.5, "y2", "bulkb"),
     "cbf": (73.5, 73.5, "fb", "bulkb"),
     "cc": (56, 56, "gain", "x"),
-    "cq": COUPLING_CAP + ("gain", "quasi"),
+    "cq": (26, 26, "gain", "quasi"),
     "kc": (73.5, 53.655, "z", "kfollow"),
     "ky": (73.5, 32.71, "kfollow", "y2"),
     "kg": (52, 26, "xo", "kgate"),
@@ -134,46 +118,16 @@ SHARED = {
     "mnd": ("nmos", 1.2, 80, 1, "vcmfb vcmfb vss"),
 }
 
-
-def output_sink_rows():
-    """Rows of x and z sinks, alternating, with the CMFB sink last."""
-    units = ["mn", "mnz"] * OUTPUT_NMOS[2] + ["mcz"]
-    rows = []
-    for start in range(0, len(units), OUTPUT_SINKS_PER_ROW):
-        items = units[start:start + OUTPUT_SINKS_PER_ROW]
-        rows.append([("outputs%d" % (len(rows) + 1), [(None, "T " + " T ".join(items) + " T")])])
-    return rows
-
-
-def output_pmos_band():
-    """Two rows of x and z PMOS in pairs, the second the mirror image of the first, each
-    row ending in cascodes."""
-    cascode = {"mp": "mpc", "mpz": "mpzc"}
-    band = []
-    for first, second in (("mp", "mpz"), ("mpz", "mp")):
-        units = [(first, second)[(index + 1) // 2 % 2] for index in range(OUTPUT_PMOS[2])]
-        pairs = [" ".join(units[index:index + 2]) for index in range(0, len(units), 2)]
-        cascodes = [cascode[(first, second)[index % 2]] for index in range(OUTPUT_PMOS_CASCODE[2])]
-        items = "T " + " T ".join(pairs) + " T " + " ".join(cascodes) + " T"
-        band.append(("outputs_pmos_" + first, [("vddx", items)]))
-    return band
-
-
-def cascode_row():
-    """NMOS cascodes and the class-AB coupling devices."""
-    cascodes = []
-    for index in range(OUTPUT_NMOS_CASCODE[2]):
-        cascodes += ["mnc", "mnzc"] if index % 2 == 0 else ["mnzc", "mnc"]
-    items = ["m12c", "m14c"] + cascodes + ["mczc"] + ["mq"] * QUASI_BIAS[2] + ["mqs"] * QUASI_SHORT[2]
-    return [("cascodes", [(None, "T " + " T ".join(items) + " T")])]
-
-
 # Rows of a half from the bottom up, items from the axis outwards. A row holds
 # segments of one well net each (None for the substrate), and rows in one band
 # start their segments at the same x. T is a tap, d.NAME a dummy gate shaped like NAME's.
 HALF_ROWS = [
     # x and z sinks
-    *output_sink_rows(),
+    [("outputs1", [(None, "T mn T mnz T mn T")])],
+    [("outputs2", [(None, "T mnz T mn T mnz T")])],
+    [("outputs3", [(None, "T mn T mnz T mn T")])],
+    [("outputs4", [(None, "T mnz T mn T mnz T")])],
+    [("outputs5", [(None, "T mn T mnz T mcz T")])],
 
     # input sinks
     [("sinks1", [(None, "T m5 T m6 T m5 T")])],
@@ -194,20 +148,20 @@ HALF_ROWS = [
     [("reset_down", [(None, "T zrd T"), ("z", "T zdp zdp T zdp zdp T zdp zdp T zdp zdp T")])],
 
     # cascodes, mirrors and the output PMOS
-    cascode_row(),
-    [("mirrors", [("vdd", "T m11 T m13 T m11c m13c T mcpc mcp T ks ks T ks T")])],
-    output_pmos_band(),
+    [("cascodes", [(None, "T m12c T m14c T mnc T mnzc T mczc T mq T mqs T")])],
+    [("mirrors", [("vdd", "T m11 m13 T m13 m11 T m11c m13c T mcpc mcp T ks ks T ks T")])],
+    [("outputs6", [("vddx", "T mp mpz T mpz mp T mp mpz T mpc mpzc T")]),
+     ("outputs7", [("vddx", "T mpz mp T mp mpz T mpz mp T mpzc mpc T")])],
 
-    # Loads, under the input wells. They stay 2/32 um units, because wider units sit
-    # lower and run further below saturation at fast, which costs the follower bandwidth.
+    # loads, under the input wells
     [("loads1", [(None, "T m12 T m9 T m10 T m7 T m8 T m10 T m9 T m14 T")])],
     [("loads2", [(None, "T m14 T m9 T m10 T m8 T m7 T m10 T m9 T m12 T")])],
 
     # input wells
     [("resistors_a", [("bulka", "T rl1 T rd1 T rd3 T rl3 T")]),
-     ("inputs_a", [("bulka", "T d.m1 m1 T m4 m4 T m1 m1 T m4 m4 T m1 m1 T m4 m4 T m1 d.m1 T")])],
+     ("inputs_a", [("bulka", "T d.m1 m1 T m4 m4 T m1 m1 T m4 m4 T m1 m1 T m4 m4 T m1 m1 T m4 m4 T m1 d.m1 T")])],
     [("resistors_b", [("bulkb", "T rl2 T rd2 T rdf T rlf T")]),
-     ("inputs_b", [("bulkb", "T d.m3 m3 T m2 m2 T m3 m3 T m2 m2 T m3 m3 T m2 m2 T m3 d.m3 T")])],
+     ("inputs_b", [("bulkb", "T d.m3 m3 T m2 m2 T m3 m3 T m2 m2 T m3 m3 T m2 m2 T m3 m3 T m2 m2 T m3 d.m3 T")])],
 
     # zero cancel follower
     [("cancel", [(None, "T kb T"), ("kgate", "T kd T"), ("kfollow", "T kf T")])],

@@ -30,12 +30,12 @@ with the reason.
 | row | limit | figure | where | source | state |
 |---|---|---|---|---|---|
 | cutoff_typical | 141 to 159 Hz | 149.9 Hz, code 10 | tt | extracted | met |
-| cutoff | 141 to 159 Hz | 149.9 (tt, code 10), 130.1 (slow, code 0), 177.6 Hz (fast, code 31) | all | extracted | pending |
+| cutoff | 141 to 159 Hz | 149.9 (tt, code 10), 130.1 (slow, code 0), 177.6 Hz (fast, code 31) | all | extracted | pending, out of reach (seven records in doc/attempts) |
 | cutoff_mismatch | 141 to 159 Hz | 148.4 to 153.3 Hz, 8 samples | tt | extracted | met |
 | cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 152.0 (tt), 63.7 (slow), 191.0 Hz (fast) | all | extracted | printed |
 | dc_gain | -3 to 0 dB | -0.55 (tt), -0.57 (slow), -0.73 dB (fast) | all | extracted | met |
 | thd | 1 % | 0.052 and 0.022 % (tt), 0.035 and 0.010 % (slow), 0.36 and 0.51 % (fast) | all, 0.55 and 0.9 V | extracted | met |
-| noise | 150 uV | 175.1 uV (A1 107, A2 47, B1 116, B2 58) | tt | extracted (.noise estimate) | pending |
+| noise | 150 uV | 175.1 uV (A1 107, A2 47, B1 116, B2 58); a trial that was taken back for the replica tracking read 145.5 uV | tt | extracted (.noise estimate) | pending |
 | phase_margin | 55 deg | 65.7 (slow) to 82.6 deg (fast) | all, stages 1 to 4, codes 0 and 31 | extracted | met |
 | cmfb_phase_margin | 55 deg | 81.9 to 90.1 deg | same | extracted | met |
 | rail_phase_margin | 55 deg | 67.9 (tt), 74.3 (slow), 61.9 deg (fast) | all | extracted load | met |
