@@ -532,8 +532,9 @@ two 4/16 um units, both at the same W/L and area. The 1.2/80 um units, the
 2/32 um loads and mirrors and the cancel source were not merged (see the
 failure note "DDCC mirror units merged into wider devices"). In the CI run of
 ``make test`` on that drawing, the ``rail`` bench at slow with 0.9 V
-(``rail_phase_margin_supply``) found no operating point, which it finds on the
-drawing as it is, while every other filter figure moved by less than 0.1 %.
+(``rail_phase_margin_supply``) found no operating point, while the drawing as it
+is gives 70.73 deg there (``signoff sim signoff/taifilt.toml rail --corner slow --at
+vdd=0.9``), and every other filter figure moved by less than 0.1 %.
 The gain in run time did not justify it.
 
 Each figure below comes from one run on the extracted DDCC before (the drawing
