@@ -18,8 +18,10 @@ and all four integrators share.
 
 ## Results
 
-The figures below come from `signoff run signoff/taifilt.toml` and `signoff run signoff/ddcc.toml`
-on this revision, the same runs that CI makes on a clean clone (`make test`). The DDCC is drawn,
+The figures below come from `signoff run signoff/taifilt.toml` and `signoff run signoff/ddcc.toml`,
+the same runs that CI makes on a clean clone (`make test`), on the revision whose circuits,
+drawing and decks this one keeps. Since then only the start-up post has changed, so that every
+start-up sample prints a figure (its row gives the run of that post). The DDCC is drawn,
 and every filter bench runs on its extracted netlist (source "extracted"). The bias block, trim
 banks, replica, threshold divider and comparator are simulated from their schematics with
 estimated wire loads. The Verilog-A model is not built, so no figure comes from the model.
