@@ -51,33 +51,41 @@ foreach code 0 31
   alterparam trim_code = $code
   reset
 
-  * voltage probe, then current probe, each driven differentially
-  alter @vinjectp[acmag] = 1
-  alter @vinjectn[acmag] = 1
-  alter @vinjectn[acphase] = 180
-  ac dec 40 1 10meg
-  set voltage_run = $curplot
-  let v_first = v(fbp)
-  let i_first = -vinjectp#branch
-  alter @vinjectp[acmag] = 0
-  alter @vinjectn[acmag] = 0
-  alter @iinjectp[acmag] = 1
-  alter @iinjectn[acmag] = 1
-  alter @iinjectn[acphase] = 180
-  ac dec 40 1 10meg
-  alter @iinjectp[acmag] = 0
-  alter @iinjectn[acmag] = 0
+  * halves in antiphase, then in phase
+  foreach phase 180 0
+    set mode = common
+    if $phase = 180
+      set mode = differential
+    end
 
-  * loop gain by Tian's method from the p side
-  let v_second = v(fbp)
-  let i_second = -vinjectp#branch
-  let v_first = {$voltage_run}.v_first
-  let i_first = {$voltage_run}.i_first
-  let product = v_first * i_second - v_second * i_first
-  let loop_gain = product / (v_first * product - v_second * i_first) - 1
-  let mag_db = db(loop_gain)
-  let phase_deg = 180 / pi * cph(loop_gain)
-  wrdata follower_$code mag_db phase_deg
+    * voltage probe, then current probe
+    alter @vinjectp[acmag] = 1
+    alter @vinjectn[acmag] = 1
+    alter @vinjectn[acphase] = $phase
+    ac dec 40 1 10meg
+    set voltage_run = $curplot
+    let v_first = v(fbp)
+    let i_first = -vinjectp#branch
+    alter @vinjectp[acmag] = 0
+    alter @vinjectn[acmag] = 0
+    alter @iinjectp[acmag] = 1
+    alter @iinjectn[acmag] = 1
+    alter @iinjectn[acphase] = $phase
+    ac dec 40 1 10meg
+    alter @iinjectp[acmag] = 0
+    alter @iinjectn[acmag] = 0
+
+    * loop gain by Tian's method from the p side
+    let v_second = v(fbp)
+    let i_second = -vinjectp#branch
+    let v_first = {$voltage_run}.v_first
+    let i_first = {$voltage_run}.i_first
+    let product = v_first * i_second - v_second * i_first
+    let loop_gain = product / (v_first * product - v_second * i_first) - 1
+    let mag_db = db(loop_gain)
+    let phase_deg = 180 / pi * cph(loop_gain)
+    wrdata follower_{$mode}_$code mag_db phase_deg
+  end
 end
 .endc
 .end

@@ -28,20 +28,26 @@ switch -- [lindex $argv 0] {
         puts "thd_pct = [format %.4f $value]"
     }
     loop {
-        foreach code {0 31} {
+        foreach code {0 10 31} {
             lassign [margin_of loop_differential_$code] margin crossing
             puts "pm_deg = [format %.2f $margin]"
             puts "follower_unity_hz_code$code = [format %.4g $crossing]"
             lassign [margin_of loop_common_$code] margin crossing
+            puts "pm_common_deg = [format %.2f $margin]"
+            puts "common_unity_hz_code$code = [format %.4g $crossing]"
+            lassign [margin_of loop_cmfb_$code] margin crossing
             puts "cmfb_pm_deg = [format %.2f $margin]"
             puts "cmfb_unity_hz_code$code = [format %.4g $crossing]"
         }
     }
     follower {
         foreach code {0 31} {
-            lassign [margin_of follower_$code] margin crossing
+            lassign [margin_of follower_differential_$code] margin crossing
             puts "pm_deg = [format %.2f $margin]"
             puts "unity_hz_code$code = [format %.4g $crossing]"
+            lassign [margin_of follower_common_$code] margin crossing
+            puts "pm_common_deg = [format %.2f $margin]"
+            puts "common_unity_hz_code$code = [format %.4g $crossing]"
         }
     }
     rail {

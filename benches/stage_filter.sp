@@ -1,13 +1,16 @@
 * filter with one DDCC opened for probing
 
 * The DDCC chosen by the parameter stage (1 to 4) gets its feedback inputs lfp, lfn through
-* sources from its own x nodes lxp, lxn, its common-mode sense lcs through a source from the
-* resistor midpoint lcm, and its class-AB supply pins lqp, lqn through sources from vdd.
-* Every source is 0 V at DC, so the filter is the same as the one in filter.sp.
+* voltage sources from its own x nodes lxp, lxn, with a current source into each feedback
+* input, its common-mode sense lcs through a source from the resistor midpoint lcm, and its
+* class-AB supply pins lqp, lqn through sources from vdd. Every source is zero at DC, so the
+* filter is the same as the one in filter.sp.
 .param stage=1
 
 vinjectp lfp lxp dc 0 ac 0
 vinjectn lfn lxn dc 0 ac 0
+iinjectp 0 lfp dc 0 ac 0
+iinjectn 0 lfn dc 0 ac 0
 vinjectc lcs lcm dc 0 ac 0
 vsupplyp vdd lqp 0
 vsupplyn vdd lqn 0

@@ -428,9 +428,9 @@ file delete [file join $folder tracking_8]
 lassign [run_post $folder] status lines
 check "missing table fails" [expr {$status != 0}] "status $status"
 
-# Follower margins at both ends of the trim
+# Follower margins in both modes at both ends of the trim
 puts "follower"
-proc write_loop {folder code crossing} {
+proc write_loop {path crossing} {
     # 60 dB, a pole at 1 Hz and a second one at the given frequency
     set rows {}
     foreach f [log_sweep 1 1e6 40] {
@@ -438,32 +438,71 @@ proc write_loop {folder code crossing} {
         set phase [expr {-(atan($f / 1.0) + atan($f / $crossing)) * 180.0 / acos(-1.0)}]
         lappend rows [list $f [expr {20.0 * log10($magnitude)}] $phase]
     }
-    write_table [file join $folder follower_$code] {frequency mag_db phase_deg} $rows
+    write_table $path {frequency mag_db phase_deg} $rows
 }
-proc run_follower {folder} {
+proc run_loop_post {folder set names} {
     global env
     set env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join [file dirname [info script]] .. benches post.tcl] follower 2>@1} output]
-    return [list $status [regexp -all -inline -line {^pm_deg = \S+$} $output] $output]
+    set status [catch {exec tclsh [file join [file dirname [info script]] .. benches post.tcl] $set 2>@1} output]
+    set figures {}
+    foreach name $names {
+        dict set figures $name [lmap line [regexp -all -inline -line "^$name = \\S+\$" $output] {lindex $line 2}]
+    }
+    return [list $status $figures $output]
 }
 proc expected_margin {pole} {
     set unity [expr {sqrt($pole * $pole / 2.0 * (sqrt(1.0 + 4e6 / ($pole * $pole)) - 1.0))}]
     return [expr {180.0 - (atan($unity) + atan($unity / $pole)) * 180.0 / acos(-1.0)}]
 }
+proc margins_near {margins poles} {
+    if {[llength $margins] != [llength $poles]} {
+        return 0
+    }
+    foreach margin $margins pole $poles {
+        if {![near $margin [expected_margin $pole] 0.5]} {
+            return 0
+        }
+    }
+    return 1
+}
 foreach {name first second} {low_first 1e3 3e4 low_second 3e4 1e3} {
     set folder [file join $scratch follower_$name]
     file mkdir $folder
-    write_loop $folder 0 $first
-    write_loop $folder 31 $second
-    lassign [run_follower $folder] status lines
-    set margins [lmap line $lines {lindex $line 2}]
-    check "follower margins, $name" [expr {$status == 0 && [llength $margins] == 2
-        && [near [lindex $margins 0] [expected_margin $first] 0.5]
-        && [near [lindex $margins 1] [expected_margin $second] 0.5]}] "status $status, $margins"
+    write_loop [file join $folder follower_differential_0] $first
+    write_loop [file join $folder follower_common_0] $second
+    write_loop [file join $folder follower_differential_31] $second
+    write_loop [file join $folder follower_common_31] $first
+    lassign [run_loop_post $folder follower {pm_deg pm_common_deg}] status figures
+    check "follower margins, $name" [expr {$status == 0
+        && [margins_near [dict get $figures pm_deg] [list $first $second]]
+        && [margins_near [dict get $figures pm_common_deg] [list $second $first]]}] "status $status, $figures"
 }
-file delete [file join $folder follower_31]
-lassign [run_follower $folder] status lines
+file delete [file join $folder follower_common_31]
+lassign [run_loop_post $folder follower {pm_deg}] status
 check "missing follower table fails" [expr {$status != 0}] "status $status"
+
+# Follower and CMFB margins of the loop bench, each mode and code its own pole
+puts "loop post"
+foreach {name poles} {rising {1e3 2e3 3e3 4e3 5e3 6e3 7e3 8e3 9e3} falling {9e3 8e3 7e3 6e3 5e3 4e3 3e3 2e3 1e3}} {
+    set folder [file join $scratch loop_$name]
+    file mkdir $folder
+    set index 0
+    foreach code {0 10 31} {
+        foreach mode {differential common cmfb} {
+            write_loop [file join $folder loop_${mode}_$code] [lindex $poles $index]
+            incr index
+        }
+    }
+    lassign [run_loop_post $folder loop {pm_deg pm_common_deg cmfb_pm_deg}] status figures
+    check "loop margins, $name" [expr {$status == 0
+        && [margins_near [dict get $figures pm_deg] [lmap index {0 3 6} {lindex $poles $index}]]
+        && [margins_near [dict get $figures pm_common_deg] [lmap index {1 4 7} {lindex $poles $index}]]
+        && [margins_near [dict get $figures cmfb_pm_deg] [lmap index {2 5 8} {lindex $poles $index}]]}] "status $status, $figures"
+}
+file delete [file join $folder loop_common_10]
+lassign [run_loop_post $folder loop {pm_deg}] status
+check "missing loop table fails" [expr {$status != 0}] "status $status"
+
 # Zero figures of the post script from admittance tables
 puts "zero post"
 proc run_zero_post {folder} {
