@@ -71,7 +71,11 @@ xm14 m14d n2 vss vss sg13_lv_nmos w=2u l=32u m=2 $ 1:2 with xm10
 xm14c gain vbnc m14d vss sg13_lv_nmos w=8u l=1u $ cascode
 
 * Miller compensation and class-AB coupling to the sinks
-xcc gain x cap_cmim w=56u l=56u $ 4.70 pF holds 57.3 deg at slow on the extracted DDCC with the 14 nA bias; 4.06 pF gave 56.87 deg at 10 nA and 53.4 deg at 14 nA
+* The nulling resistor moves the Miller zero into the left half plane. Without it the
+* follower kept its margin only under the resistive load that R1 and R2 give x in
+* differential mode, and in common mode x carries none.
+xrz gain miller vss rhigh w=0.5u l=150u b=9 $ 4.45 Mohm; 5.9 Mohm at slow, 2.8 times 1/gm of the x stage
+xcc miller x cap_cmim w=56u l=56u $ 4.70 pF sets the follower's unity gain near 2 kHz
 xcq gain quasi cap_cmim w=26u l=26u $ 1 pF drives the sinks from the gain node
 xmq quasi nb nb vss sg13_lv_nmos w=1u l=2u $ tens of Mohm at Vgs = 0, so gate leakage cannot shift the sink bias
 xmqs quasi preset nb vss sg13_lv_nmos w=0.3u l=2u $ shorts the coupling node during preset

@@ -724,6 +724,13 @@ on the revision of the attempt. Codes 0 and 31 agree to 0.01 deg in every run.
        with it (Integrator zero, attempt 5).
      - 57.30 deg at slow and 73.85 deg at the best corner, DRC 0, LVS match (``signoff
        run signoff/ddcc.toml``, 14 nA, 4.70 pF, cancel 1.46).
+   * - 6
+     - The follower bench drives its probes in phase as well (failure note "DDCC follower
+       margin with the halves in phase"), and a 4.45 Mohm rhigh nulling resistor is drawn
+       in series with each Miller capacitor, in a row of its own.
+     - Before the resistor, 49.9 deg in phase at slow. With it, 77.03, 77.48 and 80.70 deg
+       in antiphase and 66.35, 67.05 and 66.37 deg in phase at tt, slow and fast, DRC 0,
+       LVS match (``signoff run signoff/ddcc.toml``).
 
 The row is met at every corner since attempt 4. Attempt 5 keeps it met with 40 % more current
 in every DDCC, which raises the follower's unity-gain frequency at slow from 1.57 kHz to about

@@ -35,7 +35,14 @@ loses current per micrometre in the kit model. The cross-coupled NMOS load
 has m = 0.5. The two load currents are mirrored onto one cascoded gain node,
 which drives
 the PMOS of the x stage directly and the NMOS sink through a 1 pF coupling
-capacitor (class-AB action above a few hundred hertz). The DC bias of the
+capacitor (class-AB action above a few hundred hertz). The Miller capacitor
+(4.70 pF) joins x to the gain node through a 4.45 Mohm rhigh nulling
+resistor, which is larger than 1/gm of the x stage at every corner and so
+turns the capacitor's zero into a phase lead. Without it the follower held its
+margin only under the resistive load that R1 and R2 give x in antiphase, and
+with both halves in phase, where x drives capacitance alone, the margin fell
+to 38.6 deg at slow (see the failure note "DDCC follower margin with the
+halves in phase"). The DC bias of the
 sink gate comes from the reference diode through an NMOS at Vgs = 0, which is
 a few tens of megohms and so cannot be shifted by gate leakage. The z stage
 is a copy of the x stage on the same gate nodes. Both stages have long
@@ -351,7 +358,8 @@ loads xm9, xm10            4 x 2/32 um        10.5 nA diodes, flicker
 cross-coupled xm7, xm8     2 x 2/32 um        m = 0.5
 NMOS mirrors xm12, xm14    2 x 2/32 um        5.25 nA, 8/1 um cascodes
 PMOS mirrors xm11, xm13    2 x 4/16 um        5.25 nA, 4/1 um cascodes
-Miller capacitor xcc       56 x 56 um         4.70 pF, follower margin
+Miller capacitor xcc       56 x 56 um         4.70 pF, follower unity gain
+nulling resistor xrz       0.5/150 um, 9 bends 4.45 Mohm rhigh, follower margin
 coupling capacitor xcq     26 x 26 um         1 pF
 x and z PMOS               6 x 4/16 um        20.3 nA each at tt, flicker
 x and z NMOS sinks         7 x 1.2/80 um      20.3 nA each at tt, flicker
@@ -456,8 +464,15 @@ The phase lost above the unity-gain frequency f_u comes from the poles and zeros
 of the table below, at the slow corner (ss, 0.55 V, 0 C, cap wcs, so xcc is
 5.17 pF), where the margin is lowest. The loop figures come from ``signoff sim
 signoff/ddcc.toml follower --corner slow`` on the extracted DDCC and with
-``--schematic``. At code 0 these give 57.46 deg at 1.872 kHz (extracted) and
-59.60 deg at 1.938 kHz (schematic).
+``--schematic``. At code 0 these gave 57.46 deg at 1.872 kHz (extracted) and
+59.60 deg at 1.938 kHz (schematic) before the nulling resistor xrz, and the
+table and its analysis below describe that revision.
+
+With xrz the Miller zero lies at 1/(2 pi C_c (R_z - 1/gm)) in the left half
+plane, about 8 kHz at slow (R_z 5.9 Mohm, 1/gm 2.1 Mohm, C_c 5.17 pF), so the
+row that lagged by 7.7 deg now leads. The extracted follower bench at slow then
+gives 77.49 deg at 1.961 kHz in antiphase. The other rows were not measured
+again.
 
 The node figures come from hand-edited copies of the two decks that ``signoff
 sim`` wrote, each run with ``ngspice -b run.sp`` in a copy of its run folder.
@@ -585,15 +600,16 @@ bias, the bulk resistor gate driver, the preset inverter and the CMFB amplifier
 are shared and sit below the halves, centred on the axis. From the bottom up,
 each half holds five rows of x and z sinks, twelve rows of input sinks, two
 reset rows (the z reset resistors, switches and bulk preset switches, and the
-PMOS reset switch in a well of its own on z), the cascodes, the PMOS mirrors
+PMOS reset switch in a well of its own on z), the nulling resistor, the
+cascodes, the PMOS mirrors
 and cancel current source in the vdd well, the x and z PMOS in the well of its
 own vddx pin, two load rows, the well of bulk A, the well of bulk B, the cancel
 row and three capacitor rows. The wells of bulk A and bulk B each hold the
 eight input fingers driven from that bulk and the four R_L devices whose source
 and body are that bulk. The cancel row holds the thick-oxide switch xkb, the
 diode xkd in a well on the cancel gate and the follower xkf in a well on its
-source. The cell is 667 um by 819 um (0.546 mm2), most of it in the 1.2/80 um
-NMOS units and the capacitors.
+source. The cell is 687.8 um by 812.5 um (0.559 mm2), most of it in the
+1.2/80 um NMOS units and the capacitors.
 
 Every device finger and every m copy is placed as a unit of its own. The
 input fingers of a well alternate in pairs (m1 m4 m4 m1 m1 m4 m4 m1 m1 m4 m4
@@ -608,8 +624,9 @@ and the units of each pair inside a half alternate about the middle of its
 row (m5 m6 m5, then m6 m5 m6, and so on). The two C_B of a bulk node sit side
 by side and share one bottom plate. Substrate and well taps stand between the
 units. A unit of 40 um or longer also gets a tap strip along its whole length
-below it, so every diffusion is within 20 um of a tap. The two 5 Mohm rhigh
-resistors lie on their side with both ends towards the axis.
+below it, so every diffusion is within 20 um of a tap. The three rhigh
+resistors of a half (the two z reset resistors and the nulling resistor) lie
+on their side with both ends towards the axis.
 
 The wiring is drawn by a few helpers. Every row has a channel of Metal2 tracks
 below it for sources and drains and one above it for gates, with one track a
@@ -649,7 +666,10 @@ heaviest load of the four positions: R1 of section A across x, the integrating
 capacitor, two trim banks a side at codes 0 and 31 and the y1 inputs of the
 next DDCC on z. Its y2 inputs come from a source at vcm, so the section's own
 loop does not hold x at low frequency. The loop is broken at fbp and fbn by
-voltage and current probes (Tian's method). The configuration deselects
+voltage and current probes (Tian's method), driven in antiphase for
+``pm_deg`` and in phase for ``pm_common_deg``. The configuration holds the
+first to the specification's DDCC row and the second to a row of its own,
+also at least 55 deg. The configuration deselects
 ngspice's transient operating point, so that a run whose operating point does
 not converge stops with an error, and sets ``itl1=1000`` so that the extracted
 netlist converges at every corner.
@@ -696,7 +716,11 @@ the best corner, DRC 0 and LVS match (``signoff run signoff/ddcc.toml``). With
 the 14 nA bias, the Miller capacitor at 56 x 56 um (4.70 pF) and the cancel at
 1.46 units, the same run gives 61.51, 57.30 and 73.84 deg at tt, slow and fast
 (unity gain at 2.08, 1.88 and 1.48 kHz), DRC 0, LVS match, both rule counts 0,
-the planted fault caught and a cell of 685.4 x 797.3 um. The
+the planted fault caught and a cell of 685.4 x 797.3 um. With the nulling
+resistor the same run gives 77.03, 77.48 and 80.70 deg in antiphase (unity gain
+at 2.13, 1.96 and 1.47 kHz) and 66.35, 67.05 and 66.37 deg in phase at tt, slow
+and fast, the lower of codes 0 and 31, with DRC 0, LVS match, both rule counts
+0, the planted fault caught and a cell of 687.8 x 812.5 um. The
 wiring adds about 240 fF to n1, 220 fF to n2 and 215 fF to the gain node. Part of
 it follows the gate area of the 2/32 um loads and of the x and z PMOS (see the
 failure note "DDCC follower margin lost to wiring"). The attempts are recorded in

@@ -286,3 +286,8 @@ cases. Figures below are from the extracted DDCC unless a row says otherwise.
        scale. The trial was taken back for the replica tracking at fast, and the design keeps
        its resistors and sinks.
      - thd at every corner at 0.55 V and 0.9 V, on the same revision as noise
+   * - With both halves driven in phase, each follower kept only 38.6 deg at slow, because x
+       then carries no load from R1 or R2.
+     - serious
+     - A 4.45 Mohm rhigh nulling resistor before each Miller capacitor.
+     - loop and follower (pm_common_deg) at every corner

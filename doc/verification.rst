@@ -48,8 +48,15 @@ Benches
      - Input-referred noise from 1 Hz to 150 Hz, estimated from .noise, with each DDCC's share.
    * - loop
      - deck and post
-     - Follower and common-mode loop margins of DDCC 1 to 4 in the loaded filter, at codes 0
-       and 31, opened through the fbp, fbn and cms ports only.
+     - Follower and CMFB loop margins of DDCC 1 to 4 in the loaded filter, at codes 0, 10 and
+       31, opened through the fbp, fbn and cms ports only. The follower is read by Tian's
+       method from a voltage and a current probe at fbp. Because the halves mirror each
+       other, the n side's response to a probe at fbp is the p side's response to the same
+       probe at fbn, so the difference and the sum of the two sides give the antiphase drive
+       (``pm_deg``) and the in-phase drive (``pm_common_deg``) from two AC runs. A run with
+       both probes driven in each mode gave the same margins to 0.01 deg (stage 1, slow,
+       code 0, before and after the nulling resistor). The CMFB loop (``cmfb_pm_deg``) is
+       opened at the sense input cms.
    * - rail
      - deck and post
      - Loop margin of the vsrc regulator with the filter as its load.
@@ -144,7 +151,8 @@ simulates the extracted netlist in two benches:
    * - follower
      - deck and post
      - Follower loop margin of one DDCC under the first integrator load of section A, at codes
-       0 and 31, by Tian's method at fbp and fbn.
+       0 and 31, by Tian's method at fbp and fbn, with both probes driven in antiphase
+       (``pm_deg``) and in phase (``pm_common_deg``).
    * - rules
      - KLayout command, no corners
      - ``layout/rules.py``: pieces of N+ active beyond 20 um of every substrate tie (LU.b),
@@ -762,6 +770,58 @@ tt and slow and -2.24 % at fast (code 1), so the miss at fast came with the bcs 
 fc at code 1 is highest against the follower's bandwidth. On this revision, with the 14 nA bias,
 the row is met with each corner's own passives (-0.84 % to +0.22 %, ``signoff run
 signoff/taifilt.toml``); the typical-passive runs were not repeated on it.
+
+Follower margins at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the nulling resistor in the DDCC, the loop bench and the follower bench of the drawn DDCC
+were run once by hand at the two crossings where the follower had the least margin before it:
+ss transistors with wcs passives at 0 C and 0.9 V (``signoff sim signoff/taifilt.toml loop
+--corner slow --at vdd=0.9``), and tt at 0 C and 0.55 V (``--corner tt --at vdd=0.55 --at
+temp=0``), each at stages 1 to 4 and codes 0, 10 and 31, with the follower bench
+(``signoff sim signoff/ddcc.toml follower``) at the same settings. The search ends at code 0 at
+the first crossing and at code 8 at the second, so code 8 was added at the second with
+hand-edited copies of the four loop decks, both probes driven in each mode. Figures are the
+lowest of the codes, on the extracted DDCC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Antiphase (deg)
+     - In phase (deg)
+   * - loop, ss, wcs, 0 C, 0.9 V, stages 1, 2, 4
+     - 75.12, 80.77, 78.17
+     - 71.44, 69.70, 68.01
+   * - same, stage 3
+     - no operating point at codes 0 and 31; 76.60 at code 10
+     - 71.57 at code 10
+   * - same, stage 3, codes 0 and 31 with node sets
+     - 76.24, 77.03
+     - 71.03, 71.70
+   * - loop, tt, 0 C, 0.55 V, stages 1 to 4
+     - 72.98, 78.85, 74.17, 76.06
+     - 68.42, 66.99, 67.92, 65.37
+   * - same, code 8
+     - 73.22, 78.92, 74.49, 76.10
+     - 68.66, 68.92, 68.68, 67.99
+   * - follower, ss, wcs, 0 C, 0.9 V
+     - no operating point
+     -
+   * - same, with node sets
+     - 76.67, 80.90 (codes 0, 31)
+     - 66.52, 77.43
+   * - follower, tt, 0 C, 0.55 V
+     - 74.54
+     - 63.57
+
+At ss, 0 C and 0.9 V the loop deck of stage 3 and the follower deck stop where ngspice finds
+no operating point from a dead circuit, the failure listed under ``crossing_ss_high_supply``,
+and the sign-off voids both runs. The node sets came from a converged solution of the same
+circuit (stage 3 at code 10, and the follower deck at 27 C), written with ``wrnodev`` and
+turned into ``.nodeset`` lines, in hand-edited copies of the decks. With them every follower
+holds at least 63.6 deg in both modes at both crossings. The CMFB margin of stage 3 at codes 0
+and 31 of the first crossing was not measured.
 
 Class-AB current under mismatch at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -35,6 +35,9 @@ HALF = {
     "zdp": ("pmos", 10, 0.5, 8, "zdn preset_n z"),
     "zrd": ("rhigh", 0.5, 150, 1, "zdn vss"),
 
+    # Miller nulling resistor
+    "rz": ("rhigh", 0.5, 150, 1, "gain miller"),
+
     # input sinks, stacks of two
     "m5": ("nmos", 1.2, 80, 9, "gatea nb sinka"),
     "m5s": ("nmos", 1.2, 80, 9, "sinka nb vss"),
@@ -88,7 +91,7 @@ HALF_CAPS = {
     "cb3": (73.5, 75.705, "vcm", "bulka"),
     "cb2": (73.5, 73.5, "y2", "bulkb"),
     "cbf": (73.5, 73.5, "fb", "bulkb"),
-    "cc": (56, 56, "gain", "x"),
+    "cc": (56, 56, "miller", "x"),
     "cq": (26, 26, "gain", "quasi"),
     "kc": (73.5, 53.655, "z", "kfollow"),
     "ky": (73.5, 32.71, "kfollow", "y2"),
@@ -147,6 +150,9 @@ HALF_ROWS = [
     [("reset_up", [(None, "T zru T zun T sw1 T sw3 T sw2 T swf T")])],
     [("reset_down", [(None, "T zrd T"), ("z", "T zdp zdp T zdp zdp T zdp zdp T zdp zdp T")])],
 
+    # Miller nulling resistor
+    [("miller", [(None, "T rz T")])],
+
     # cascodes, mirrors and the output PMOS
     [("cascodes", [(None, "T m12c T m14c T mnc T mnzc T mczc T mq T mqs T")])],
     [("mirrors", [("vdd", "T m11 m13 T m13 m11 T m11c m13c T mcpc mcp T ks ks T ks T")])],
@@ -180,7 +186,7 @@ SHARED_ROWS = [
 # Vertical wires of a half on Metal3, from the axis outwards. A net that reaches
 # more than one channel needs a lane here, and quiet nets separate the high-impedance ones.
 HALF_LANES = """vss n1 vdd n2 vsrc gatea vcm gateb ibias sinka vbnc sinkb vbpc mirror
-    vbcp gain vddx quasi rlg x preset z vcmfb m12d m14d m11d m13d xsp zsp xsn czp czn
+    vbcp gain vddx miller quasi rlg x preset z vcmfb m12d m14d m11d m13d xsp zsp xsn czp czn
     y1 bulka zsn y2 bulkb fb preset_n kfollow xo kgate"""
 SHARED_LANES = "cmfba cmfbb tail stack cms"
 
