@@ -55,31 +55,31 @@ the differential one.
 ============ ================================ =========== =========== ===========
 parameter    read from                        tt          slow        fast
 ============ ================================ =========== =========== ===========
-a1           x over y1, load taken off        0.97197     0.97107     0.97095
-a2           x over y2, sign reversed         1.0034      1.0023      1.0039
-f_p          phase of x over y1 and over y2,  2482 Hz     2281 Hz     1888 Hz
+a1           x over y1, load taken off        0.97068     0.97020     0.96761
+a2           x over y2, sign reversed         1.0021      1.0014      1.0005
+f_p          phase of x over y1 and over y2,  2484 Hz     2282 Hz     1894 Hz
              mean of the two
-R_x, L_x     x over the injected current,     27.8 kohm,  13.9 kohm,  115.9 kohm,
-             load taken off                   165 H       238 H       228 H
-k_z          real part of z over x current,   0.99441     0.99671     0.98468
+R_x, L_x     x over the injected current,     30.3 kohm,  16.1 kohm,  122.3 kohm,
+             load taken off                   167 H       242 H       232 H
+k_z          real part of z over x current,   0.99601     0.99784     0.98768
              y1 held
-C_zx         imaginary part of the same       2.365 pF    2.913 pF    2.264 pF
-C_zy1        z with y1 driven, less the part  -3.049 pF   -3.457 pF   -2.612 pF
+C_zx         imaginary part of the same       2.373 pF    2.921 pF    2.280 pF
+C_zy1        z with y1 driven, less the part  -3.048 pF   -3.456 pF   -2.612 pF
              that x explains
-R_z, C_z     z admittance, y held             1.63 Gohm,  3.00 Gohm,  0.68 Gohm,
-                                              12.23 pF    13.41 pF    11.04 pF
+R_z, C_z     z admittance, y held             1.63 Gohm,  3.00 Gohm,  0.69 Gohm,
+                                              12.23 pF    13.41 pF    11.05 pF
 g_cm         z current over cms at 1 Hz       52.4 nS     48.1 nS     52.1 nS
-C_y1, C_y2   each input's own current         5.020 pF,   5.402 pF,   4.646 pF,
-                                              8.450 pF    9.303 pF    7.687 pF
-C_y2y1       y2 current with y1 driven        0.271 pF    0.160 pF    0.299 pF
-C_y1y2       y1 current with y2 driven        0.000 pF    0.000 pF    0.000 pF
+C_y1, C_y2   each input's own current         5.021 pF,   5.403 pF,   4.648 pF,
+                                              8.452 pF    9.305 pF    7.690 pF
+C_y2y1       y2 current with y1 driven        0.271 pF    0.160 pF    0.298 pF
+C_y1y2       y1 current with y2 driven        0.000 pF    0.000 pF    0.001 pF
 V_low,       z voltage where its current      0.093 V,    0.074 V,    0.139 V,
-V_high       leaves its line by 1 nA          0.519 V     0.487 V     0.787 V
-fit          frequency of the last fit        151.34 Hz   99.04 Hz    272.69 Hz
+V_high       leaves its line by 1 nA          0.519 V     0.487 V     0.782 V
+fit          frequency of the last fit        151.40 Hz   99.10 Hz    271.91 Hz
 ============ ================================ =========== =========== ===========
 
-The figures are from ``signoff sim signoff/taifilt.toml model --corner CORNER -j 2
---out build/sim-model-CORNER`` on the extracted DDCC, with the filter at code 10.
+The figures are from the runs of ``make model-records`` (below) on the extracted DDCC with
+the nulling resistor, with the filter at code 10. The fit is the same as in a sign-off run.
 
 The follower is not a single pole. Its fitted pole falls from 2.5 kHz at 150 Hz to
 lower values above, so the bench fits three times: at 150 Hz, then at the model's
@@ -194,7 +194,7 @@ THD and noise
 
 ``make model-records`` runs ``MODEL_RECORDS="thd noise" signoff sim
 signoff/taifilt.toml model --corner tt,slow,fast -j 2 --out build/model-records``
-(695 s on two cores). The THD is read as in the thd bench, at 10 Hz over the last
+(407 s on two cores beside another make target). The THD is read as in the thd bench, at 10 Hz over the last
 two of three periods, at code 10 and the corner's own supply. The noise is
 referred to the input from ``v(outp,outn)``, and its total is taken from 1 Hz to
 150 Hz as in the noise bench.
@@ -204,15 +204,15 @@ figure                tt         slow       fast
 ===================== ========== ========== ==========
 THD, 50 mVpp          0.0001 %   0.0000 %   0.0010 %
 THD, 100 mVpp         0.0006 %   0.0001 %   0.0040 %
-THD, 200 mVpp         0.0030 %   0.0004 %   0.0159 %
-THD, 300 mVpp         0.0091 %   0.0014 %   0.0344 %
-THD, 400 mVpp         0.0224 %   0.0046 %   0.0541 %
-noise, 1 to 150 Hz    178.5 uV   227.7 uV   310.9 uV
-same, extracted       175.1 uV   227.6 uV   359.2 uV
-density at 1 Hz       67.1 uV    40.7 uV    176.0 uV
-density at 10 Hz      17.2 uV    14.9 uV    40.3 uV
-density at 150 Hz     18.4 uV    31.3 uV    15.6 uV
-density at 500 Hz     174 uV     459 uV     69.7 uV
+THD, 200 mVpp         0.0030 %   0.0004 %   0.0160 %
+THD, 300 mVpp         0.0091 %   0.0014 %   0.0346 %
+THD, 400 mVpp         0.0224 %   0.0046 %   0.0544 %
+noise, 1 to 150 Hz    178.2 uV   226.2 uV   311.8 uV
+same, extracted       175.2 uV   227.6 uV   359.2 uV
+density at 1 Hz       67.2 uV    40.8 uV    176.6 uV
+density at 10 Hz      17.3 uV    15.0 uV    40.5 uV
+density at 150 Hz     18.3 uV    30.9 uV    15.6 uV
+density at 500 Hz     173 uV     452 uV     69.7 uV
 ===================== ========== ========== ==========
 
 Densities are per square root of a hertz. The full spectra from 0.5 Hz to 1 kHz
@@ -226,8 +226,8 @@ from the bulk-driven pair and the class-A output stage. Use the transistor
 filter for THD.
 
 The extracted figures are from ``signoff sim signoff/taifilt.toml noise --corner
-tt,slow,fast -j 2 --out build/sim-noise`` (106 s), the noise bench at code 10 on the
-extracted DDCC. The model is 1.9 % high at tt and 0.03 % high at slow, and 13 % low
+tt,slow,fast -j 2 --out build/sim-noise`` (90 s, beside a CI run), the noise bench at code 10 on the
+extracted DDCC. The model is 1.7 % high at tt and 0.6 % low at slow, and 13 % low
 at fast, where the follower's noise is not a power law (see Parameters). At slow
 and fast the filter at code 10 has its cutoff at 99 Hz and 274 Hz, so the band from
 1 Hz to 150 Hz is not the calibrated one there.
@@ -237,8 +237,8 @@ Cutoff over temperature and supply
 
 ``make model-temperature`` runs ``MODEL_CODE=expected signoff sim
 signoff/taifilt.toml model --corner tt --at temp=0,35,70 --at vdd=0.55,0.6,0.9 -j 2
---out build/model-temperature`` (542 s on two cores). Each run fits the model at its
-own temperature and supply, and sets the code that the replica's R_rep and unit
+--out build/model-temperature`` (355 s on two cores beside another make target). Each
+run fits the model at its own temperature and supply, and sets the code that the replica's R_rep and unit
 capacitor ask for at that temperature (the expected code of the cutoff bench, which
 the search must find within one code). It is not yet the code of a search on the
 model, because the calibration bench on the model is not built. The transistor
@@ -247,18 +247,18 @@ filter runs at the same code beside it.
 ====== ====== ===== ============== ============== ===========
 temp   vdd    code  model          extracted      difference
 ====== ====== ===== ============== ============== ===========
-0 C    0.55 V 8     147.29 Hz      145.77 Hz      +1.05 %
-0 C    0.6 V  8     147.10 Hz      145.56 Hz      +1.06 %
-0 C    0.9 V  8     146.04 Hz      144.61 Hz      +0.99 %
-35 C   0.55 V 11    151.96 Hz      150.49 Hz      +0.98 %
-35 C   0.6 V  11    151.71 Hz      150.24 Hz      +0.98 %
-35 C   0.9 V  11    150.61 Hz      149.10 Hz      +1.01 %
-70 C   0.55 V 14    159.28 Hz      159.69 Hz      -0.26 %
-70 C   0.6 V  14    158.72 Hz      158.82 Hz      -0.07 %
-70 C   0.9 V  14    156.75 Hz      155.30 Hz      +0.93 %
+0 C    0.55 V 8     147.42 Hz      145.75 Hz      +1.14 %
+0 C    0.6 V  8     147.22 Hz      145.55 Hz      +1.15 %
+0 C    0.9 V  8     146.19 Hz      144.62 Hz      +1.08 %
+35 C   0.55 V 11    151.99 Hz      150.38 Hz      +1.07 %
+35 C   0.6 V  11    151.75 Hz      150.13 Hz      +1.08 %
+35 C   0.9 V  11    150.67 Hz      149.00 Hz      +1.12 %
+70 C   0.55 V 14    159.15 Hz      159.38 Hz      -0.15 %
+70 C   0.6 V  14    158.59 Hz      158.52 Hz      +0.04 %
+70 C   0.9 V  14    156.64 Hz      154.99 Hz      +1.06 %
 ====== ====== ===== ============== ============== ===========
 
 The ideal codes are 7.60, 10.82 and 14.36 at 0 C, 35 C and 70 C, and rounding to
 a whole code moves the cutoff by up to 1 %. The model follows the extracted filter
-within 1.1 % at every point. Both read 3.5 % to 6.5 % above 150 Hz at 70 C, where
+within 1.2 % at every point. Both read 3.3 % to 6.3 % above 150 Hz at 70 C, where
 the followers are slowest and their excess phase raises the sections' Q.
