@@ -15,6 +15,12 @@ vd sp sn dc 0 sin(0 0.1 10)
 xinput 0 sp sn inp inn input_network
 xload 0 outp outn output_load
 
+* Start Newton near mid-supply. With ss transistors at 0 C and 0.9 V the search from a dead
+* circuit found no operating point for the transient, and an op alone stopped at vcm 0.29 V
+* with both outputs near vss.
+.nodeset v(vcm)={vdd/2} v(vsrc)={vdd/2+0.08} v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xfilter.midp)={vdd/2} v(xfilter.midn)={vdd/2}
+
 .control
 set num_threads=1
 set wr_singlescale
