@@ -27,3 +27,8 @@ node sets reached vcm 0.4500 V and outputs at 0.4534 V through dynamic gmin step
 of the revision before the resistor. ``signoff sim signoff/taifilt.toml thd --corner
 tt,slow,fast`` then gives 0.0101 % at slow and 0.9 V, and at the other five points the
 figures of the CI run within 0.0005 %.
+
+The state that the ``op`` found is not where the circuit powers up. The powerup bench at the
+same crossing (``signoff sim signoff/taifilt.toml powerup --corner slow --at vdd=0.9``), a
+ramp from 0 V with no operating point, settles with a DC gain of -0.60, -0.77 and -0.55 dB
+at codes 0, 16 and 31 and the output common mode 4 to 20 mV from vcm.
