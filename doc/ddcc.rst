@@ -757,26 +757,36 @@ the follower (1.6 kHz at tt, 1.0 kHz at fast in the ``loop`` bench) raises both 
 the damping came down by 10 %.
 
 Rows of the last schematic runs against the extracted DDCC, first with the 3.75 pF Miller
-capacitor at reltol 1e-4, then with 4.06 pF at reltol 1e-3, and last with the 14 nA bias, the
-4.70 pF Miller capacitor and the cancel at 1.46 (``signoff run signoff/taifilt.toml`` on the
-revision of the README's Results):
+capacitor at reltol 1e-4, then with 4.06 pF at reltol 1e-3, then with the 14 nA bias, the
+4.70 pF Miller capacitor and the cancel at 1.46 (``signoff run signoff/taifilt.toml`` of
+revision ec95d7c), and last with the nulling resistor (the same run of revision e053784):
 
-========================= =================== =================== =================== ===================
-row                       schematic           extracted, 3.75 pF  extracted, 4.06 pF  extracted, 14 nA
-========================= =================== =================== =================== ===================
-cutoff, tt / fast         150.9 / 173.1 Hz    150.6 / 178.5 Hz    151.3 / 179.3 Hz    149.9 / 177.6 Hz
-cutoff, slow              132.6 Hz (code 0)   no operating point  130.7 Hz (code 0)   130.1 Hz (code 0)
-butterworth_shape, tt     0.56 dB             0.72 dB             1.13 dB             1.86 dB
-butterworth_shape, slow   0.76 dB             no operating point  1.03 dB             2.05 dB
-butterworth_shape, fast   3.09 dB             6.03 dB             6.87 dB             2.67 dB
-stopband, tt / fast       71.7 / 78.9 dB      72.4 / 84.3 dB      73.2 / 85.5 dB      74.7 / 83.0 dB
-stopband, slow            68.9 dB             no operating point  69.2 dB             72.2 dB
-noise, tt                 177.0 uV            184.3 uV            184.1 uV            175.1 uV
-THD, fast 0.55 / 0.9 V    0.55 / 0.69 %       0.52 / 0.63 %       0.52 / 0.63 %       0.36 / 0.51 %
-follower margin, lowest   62.9 deg (tt)       67.1 deg (tt)       65.6 deg (slow)     65.7 deg (slow)
-DC gain, tt               -0.58 dB            -0.54 dB            -0.54 dB            -0.55 dB
-power, tt                 0.544 uW            no operating point  0.600 uW            0.778 uW
-========================= =================== =================== =================== ===================
+========================= ================ ================ ================ ================ ================
+row                       schematic        extracted,       extracted,       extracted,       extracted,
+                                           3.75 pF          4.06 pF          14 nA            nulling R
+========================= ================ ================ ================ ================ ================
+cutoff, tt / fast         150.9 / 173.1 Hz 150.6 / 178.5 Hz 151.3 / 179.3 Hz 149.9 / 177.6 Hz 149.8 / 177.1 Hz
+cutoff, slow              132.6 Hz         no operating     130.7 Hz         130.1 Hz         130.1 Hz
+                          (code 0)         point            (code 0)         (code 0)         (code 0)
+butterworth_shape, tt     0.56 dB          0.72 dB          1.13 dB          1.86 dB          1.81 dB
+butterworth_shape, slow   0.76 dB          no operating     1.03 dB          2.05 dB          2.05 dB
+                                           point
+butterworth_shape, fast   3.09 dB          6.03 dB          6.87 dB          2.67 dB          3.08 dB
+stopband, tt / fast       71.7 / 78.9 dB   72.4 / 84.3 dB   73.2 / 85.5 dB   74.7 / 83.0 dB   76.0 / 84.2 dB
+stopband, slow            68.9 dB          no operating     69.2 dB          72.2 dB          74.0 dB
+                                           point
+noise, tt                 177.0 uV         184.3 uV         184.1 uV         175.1 uV         175.2 uV
+THD, fast 0.55 / 0.9 V    0.55 / 0.69 %    0.52 / 0.63 %    0.52 / 0.63 %    0.36 / 0.51 %    0.36 / 0.52 %
+follower margin, lowest   62.9 deg (tt)    67.1 deg (tt)    65.6 deg (slow)  65.7 deg (slow)  75.5 deg (tt)
+follower margin in phase  not measured     not measured     not measured     not measured     70.8 deg (tt)
+DC gain, tt               -0.58 dB         -0.54 dB         -0.54 dB         -0.55 dB         -0.55 dB
+power, tt                 0.544 uW         no operating     0.600 uW         0.778 uW         0.778 uW
+                                           point
+========================= ================ ================ ================ ================ ================
+
+The follower margins up to the 14 nA column were read from a voltage probe alone with the
+halves in antiphase, and the last column by Tian's method in both modes (failure note "DDCC
+follower margin with the halves in phase").
 
 The schematic cutoff and shape figures come from ``signoff sim signoff/taifilt.toml cutoff
 --samples 0`` at each corner with the schematic filter of attempt 4 in Attempts on missed
@@ -794,15 +804,16 @@ Open items
 
 These targets are still missed:
 
-- The filter noise is 175.1 uV at tt on the extracted DDCC against 150 uV.
+- The filter noise is 175.2 uV at tt on the extracted DDCC against 150 uV.
   The noise table above gives the parts and the floor that neither current
   nor device area within 0.8 uW and about 0.8 mm2 removes.
-- The follower's unity-gain frequency is 1.6 kHz to 1.9 kHz at tt and 1.1 kHz
-  to 1.4 kHz at fast in the filter (``loop``), against 10 kHz in the plan. The
-  DDCC bias is a fixed 14 nA, so gm falls with temperature, and the shape
-  misses by 0.9 dB to 1.7 dB over the corners. More current in the output
-  stage, so that the Miller capacitor can shrink, or a bias that rises with
-  temperature, is the next step.
+- The follower's unity-gain frequency is 1.8 kHz to 2.2 kHz at tt and 1.1 kHz
+  to 1.5 kHz at fast in the filter (``loop``, halves in antiphase), against
+  10 kHz in the plan. The DDCC bias is a fixed 14 nA, so gm falls with
+  temperature, and the shape misses by 0.8 dB to 2.1 dB over the corners. More
+  current in the output stage, or a bias that rises with temperature, is the
+  next step. The nulling resistor leaves 70.8 deg or more in both modes, room
+  for a smaller Miller capacitor that has not been tried.
 - With reltol 1e-4 ngspice found no DC operating point of the DDCC with ss
   transistors; with reltol 1e-3 every sign-off run converges, but the ``ac`` deck
   of the filter at ss, 0 C and 0.9 V still does not (see the failure note "DDCC

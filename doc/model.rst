@@ -165,15 +165,15 @@ fc_error_pct within -3 % to +3 %.
 ======= ============ ================= ============== ==========
 corner  model        extracted DDCC    fc_error_pct   wall time
 ======= ============ ================= ============== ==========
-tt      151.34 Hz    149.92 Hz         +0.946 %       98 s
-slow    99.01 Hz     98.39 Hz          +0.625 %       97 s
-fast    273.69 Hz    273.61 Hz         +0.028 %       106 s
+tt      151.40 Hz    149.84 Hz         +1.040 %       70 s
+slow    99.07 Hz     98.43 Hz          +0.648 %       62 s
+fast    273.03 Hz    272.22 Hz         +0.298 %       61 s
 ======= ============ ================= ============== ==========
 
-The wall times are for ``signoff sim`` with two runs side by side on a shared
-machine (tt and slow together, then fast beside a record run). At tt the block deck
-took 31 s (six operating points), the three passes of the model's filter 8 s and the
-transistor filter 48 s, and the rest went to the extraction of the DDCC.
+The figures and wall times are from the model bench of the clean-clone CI run of revision
+e053784, with all 8 cores busy. An earlier run by hand at tt, two runs side by side, spent
+31 s of its 98 s in the block deck (six operating points), 8 s in the three passes of the
+model's filter and 48 s in the transistor filter.
 
 The planted fault ``model_no_y_capacitance`` (``tests/cases``) takes the y input
 capacitance out of the model, and the model_agreement row catches it: at tt the
@@ -220,7 +220,7 @@ are in ``noise_density.dat`` of each run folder.
 
 The THD record fails as a record of the filter. The model's only nonlinearity is
 its output clamp, so its THD grows only as the z nodes approach the clamp. At
-200 mVpp and tt it reads 0.003 %, against 0.022 % and 0.052 % for the extracted
+200 mVpp and tt it reads 0.003 %, against 0.022 % and 0.051 % for the extracted
 filter at 0.9 V and 0.55 V (thd rows of the sign-off run), whose distortion comes
 from the bulk-driven pair and the class-A output stage. Use the transistor
 filter for THD.

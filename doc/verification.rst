@@ -168,41 +168,46 @@ described in DDCC, Layout.
 Time budget
 -----------
 
-The table gives each bench's runs in the clean-clone CI run of revision ec95d7c on 8 cores
-(``.ci/run``, 4880 s in all), from the times of the files in each run folder. Every run shares
+The table gives each bench's runs in the clean-clone CI run of revision e053784 on 8 cores
+(``.ci/run``, 3744 s in all), from the times of the files in each run folder. Every run shares
 the machine with seven others, so the times are under full load.
 
 ============ ====== ======================== ==============
 bench        runs   seconds a run            seconds in all
 ============ ====== ======================== ==============
-cutoff       14     711 to 1331              14140
-classab      44     65 to 101                3646
-loop         12     229 to 300               3103
-powerup      9      218 to 290               2364
-startup      7      228 to 324               1981
-thd          6      206 to 428               1569
-tracking     3      347 to 400               1101
-gates        3      261 to 301, stops early  840
-calibration  3      210 to 265               735
-rail         9      39 to 104                576
-ac           3      164 to 197               533
-model        3      109 to 147               367
-power        1      184                      184
-flow         1      191                      191
-noise        1      57                       57
+cutoff       14     450 to 722               8771
+loop         12     308 to 425               4280
+classab      44     44 to 67                 2476
+powerup      9      160 to 208               1703
+startup      7      151 to 243               1390
+thd          6      141 to 168               929
+tracking     3      209 to 279               749
+gates        3      176 to 204, stops early  579
+calibration  3      128 to 169               449
+rail         9      35 to 73                 411
+ac           3      90 to 113                303
+model        3      61 to 70                 192
+power        1      117                      117
+flow         1      113                      113
+noise        1      53                       53
 ============ ====== ======================== ==============
 
-The benches take 31387 s of run time, which the spec group of ``signoff run`` finished in
-3999 s on 8 cores. The four planted faults took 630 s after it, and ``signoff/ddcc.toml``
+The benches take 22515 s of run time, which the spec group of ``signoff run`` finished in
+2884 s on 8 cores. The four planted faults took 587 s after it, and ``signoff/ddcc.toml``
 (extraction, DRC, LVS, follower bench and its fault) about 5 minutes before it. The cutoff
-bench holds 45 % of the run time, in 14 runs of up to 1331 s. The calibration and model
-benches on the model add 1102 s of run time, about 2.3 minutes on 8 cores, and their two
-faults rerun those benches among the 630 s of the faults.
+bench holds 39 % of the run time, in 14 runs of up to 722 s. The loop bench runs nine AC
+analyses a run (three codes, two for the follower in both modes and one for the CMFB loop),
+where it ran four before the in-phase row, and each analysis spends most of its time in the
+operating point, so it takes about 19 % of the run time. The calibration and model benches
+on the model add 641 s of run time, and their two faults rerun those benches among the
+587 s of the faults.
 
-The whole run is over the specification's aim of 30 minutes. On a machine with 4 cores the
-same run time would need about 131 minutes for the spec group alone, past the 120-minute
-limit of CI, so the next change to the benches must shorten the cutoff runs before any
-row is added.
+The machine of this run was faster than that of the earlier run of revision ec95d7c, which
+took 31387 s of run time with the loop bench at 3103 s. The whole run is over the
+specification's aim of 30 minutes. On a machine with 4 cores the same run time would need
+about 94 minutes for the spec group alone, which with the faults and the DDCC's
+configuration comes close to the 120-minute limit of CI, so the next change to the benches must shorten the cutoff runs
+before any row is added.
 
 Runs outside CI
 ---------------

@@ -19,8 +19,8 @@ and all four integrators share.
 ## Results
 
 The figures below come from `signoff run signoff/taifilt.toml` and `signoff run signoff/ddcc.toml`
-in the clean-clone CI run (`.ci/run`, which calls `make test`) of revision ec95d7c on 8 cores,
-which ended with SIGNOFF PASS for the DDCC and SIGNOFF OPEN for the filter in 4880 s. The DDCC is
+in the clean-clone CI run (`.ci/run`, which calls `make test`) of revision e053784 on 8 cores,
+which ended with SIGNOFF PASS for the DDCC and SIGNOFF OPEN for the filter in 3744 s. The DDCC is
 drawn, and every filter bench runs on its extracted netlist (source "extracted"). The bias
 block, trim banks, replica, threshold divider and comparator are simulated from their
 schematics with estimated wire loads. The model rows (source "model") fit the Verilog-A model of
@@ -33,33 +33,35 @@ with the reason.
 
 | row | limit | figure | where | source | state |
 |---|---|---|---|---|---|
-| cutoff_typical | 141 to 159 Hz | 149.9 Hz, code 10 | tt | extracted | met |
-| cutoff | 141 to 159 Hz | 149.9 (tt, code 10), 130.1 (slow, code 0), 177.6 Hz (fast, code 31) | all | extracted | pending, out of reach (seven records in doc/attempts) |
-| cutoff_mismatch | 141 to 159 Hz | 148.4 to 153.3 Hz, 8 samples | tt | extracted | met |
-| cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 152.0 (tt), 63.7 (slow), 191.0 Hz (fast) | all | extracted | printed |
-| dc_gain | -3 to 0 dB | -0.55 (tt), -0.57 (slow), -0.73 dB (fast) | all | extracted | met |
-| thd | 1 % | 0.052 and 0.022 % (tt), 0.035 and 0.010 % (slow), 0.36 and 0.51 % (fast) | all, 0.55 and 0.9 V | extracted | met |
-| noise | 150 uV | 175.1 uV (A1 107, A2 47, B1 116, B2 58); a trial that was taken back for the replica tracking read 145.5 uV | tt | extracted (.noise estimate) | pending |
-| phase_margin | 55 deg | 65.7 (slow) to 82.6 deg (fast) | all, stages 1 to 4, codes 0 and 31 | extracted | met |
+| cutoff_typical | 141 to 159 Hz | 149.8 Hz, code 10 | tt | extracted | met |
+| cutoff | 141 to 159 Hz | 149.8 (tt, code 10), 130.1 (slow, code 0), 177.1 Hz (fast, code 31) | all | extracted | pending, out of reach (seven records in doc/attempts) |
+| cutoff_mismatch | 141 to 159 Hz | 148.5 to 150.5 Hz, 8 samples | tt | extracted | met |
+| cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 151.8 (tt), 63.7 (slow), 190.5 Hz (fast) | all | extracted | printed |
+| dc_gain | -3 to 0 dB | -0.55 (tt), -0.57 (slow), -0.72 dB (fast) | all | extracted | met |
+| thd | 1 % | 0.051 and 0.022 % (tt), 0.034 and 0.010 % (slow), 0.36 and 0.52 % (fast) | all, 0.55 and 0.9 V | extracted | met |
+| noise | 150 uV | 175.2 uV (A1 107, A2 47, B1 116, B2 58); a trial that was taken back for the replica tracking read 145.5 uV | tt | extracted (.noise estimate) | pending |
+| phase_margin | 55 deg | 75.5 (tt) to 84.3 deg (fast), halves in antiphase | all, stages 1 to 4, codes 0, 10 and 31 | extracted | met |
+| phase_margin_common | 55 deg | 70.8 (tt) to 75.7 deg (fast), halves in phase | same | extracted | met |
 | cmfb_phase_margin | 55 deg | 81.9 to 90.1 deg | same | extracted | met |
-| rail_phase_margin | 55 deg | 67.9 (tt), 74.3 (slow), 61.9 deg (fast) | all | extracted load | met |
+| rail_phase_margin | 55 deg | 67.3 (tt), 73.6 (slow), 62.2 deg (fast) | all | extracted load | met |
 | classab_iq_p, classab_iq_n | 0.5 to 2, nominal 39.2 nA | 0.97 (tt), 0.57 (slow), 1.23 (fast) | all, stages 1 to 4 | extracted | met |
-| classab mismatch rows | 0.5 to 2 | 0.87 to 1.04 | tt, 8 samples | extracted | met |
+| classab mismatch rows | 0.5 to 2 | 0.87 to 1.12 | tt, 8 samples | extracted | met |
 | power | 1.0 uW | 0.778 uW | tt | extracted | met |
-| startup | 10 ms | 1.40 (tt), 1.10 (slow), 5.88 ms (fast) | all | extracted | met |
+| startup | 10 ms | 1.36 (tt), 1.02 (slow), 6.06 ms (fast) | all | extracted | met |
 | powerup_gain (own row) | -3 to 0 dB | -0.16 to -0.79 dB at codes 0, 16, 31 | all | extracted | met |
-| butterworth_shape (own row) | 1 dB | 1.86 (tt), 2.05 (slow), 2.67 dB (fast) | all | extracted | pending |
-| stopband_attenuation (own row) | 70 dB | 74.7 (tt), 72.2 (slow), 83.0 dB (fast) | all | extracted | met |
-| replica_tracking (own row) | +/-1.5 % | -0.58 to +0.22 % (tt), -0.20 to +0.15 % (slow), -0.84 to -0.01 % (fast) | all | extracted | met |
-| startup_mismatch (own row) | 10 ms | 0.95 ms (sample 1); samples 2 to 4 not settled, 12 ms with 6.1 to 7.9 mV left | tt, 4 samples | extracted | pending |
-| rail_phase_margin_supply (own row) | 55 deg | 61.9 (fast, 0.9 V) to 74.3 deg (slow, 0.55 V) | all, 0.55 and 0.9 V | extracted load | met |
-| cal_cycles, cal_code | 224 cycles, +/-1 code | 178 cycles, code error 0 at tt (code 10), slow (0) and fast (31); the filter model at the code found reads 151.4, 130.4 and 180.7 Hz | all | model, search co-simulated | met |
-| model_agreement | -3 to +3 % | +0.95 (tt), +0.63 (slow), +0.03 % (fast), code 10 | all | model against extracted | met |
+| butterworth_shape (own row) | 1 dB | 1.81 (tt), 2.05 (slow), 3.08 dB (fast) | all | extracted | pending |
+| stopband_attenuation (own row) | 70 dB | 76.0 (tt), 74.0 (slow), 84.2 dB (fast) | all | extracted | met |
+| replica_tracking (own row) | +/-1.5 % | -0.57 to +0.15 % (tt), -0.21 to +0.14 % (slow), -1.09 to -0.04 % (fast) | all | extracted | met |
+| startup_mismatch (own row) | 10 ms | 1.37 and 3.27 ms (samples 2 and 3); samples 1 and 4 not settled, 12 ms with 7.5 and 9.9 mV left | tt, 4 samples | extracted | pending |
+| rail_phase_margin_supply (own row) | 55 deg | 62.2 (fast, 0.9 V) to 73.6 deg (slow, 0.55 V) | all, 0.55 and 0.9 V | extracted load | met |
+| cal_cycles, cal_code | 224 cycles, +/-1 code | 178 cycles, code error 0 at tt (code 10), slow (0) and fast (31); the filter model at the code found reads 151.5, 130.5 and 180.6 Hz | all | model, search co-simulated | met |
+| model_agreement | -3 to +3 % | +1.04 (tt), +0.65 (slow), +0.30 % (fast), code 10 | all | model against extracted | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns | tt | RTL in Icarus | met |
 | setup and hold slack, slow and fast | 0 ns | setup 18310 ns, hold 0.322 (slow) and 0.078 ns (fast) | kit libraries | routed logic | met |
 | route_drc, route_antenna | 0 | 0, 0 | - | routed logic | met |
 | gates_cycles, gates_code (own rows) | 224 cycles, +/-1 code | not measured: ngspice stops 30 to 70 ns into a clock or reset edge in the standard cells, after ten recorded solver changes | all | routed logic on transistors | pending |
-| ddcc_phase_margin (ddcc) | 55 deg | 57.44 (slow) to 73.98 deg (fast) | tt, slow, fast | extracted | met |
+| ddcc_phase_margin (ddcc) | 55 deg | 77.03 (tt) to 80.71 deg (fast), halves in antiphase | tt, slow, fast | extracted | met |
+| ddcc_phase_margin_common (ddcc, own row) | 55 deg | 66.35 (tt) to 72.00 deg (fast), halves in phase | tt, slow, fast | extracted | met |
 | DRC, LVS, own rule rows (ddcc) | 0 errors, match, 0 | 0, match, 0 and 0 | - | layout | met |
 
 With reltol 1e-4 most slow runs on the extracted DDCC ended without a DC operating point;
@@ -90,7 +92,7 @@ Verilog, OpenVAF for the Verilog-A models, tclsh, gnuplot, and KLayout, Magic an
 
 `make` builds the logic for co-simulation, runs the whole circuit at typical (calibration, then
 the filter at the code found), prints the code and the cutoff, and writes a Bode plot to
-`build/plots/response_tt.png`. Its simulation is the cutoff bench's tt run, which took 1169 s in
+`build/plots/response_tt.png`. Its simulation is the cutoff bench's tt run, which took 699 s in
 the CI run above with all 8 cores busy. It was not timed alone on this revision.
 
 `make test` runs the measurement, rule-script and logic tests and then `signoff run` on each configuration in
