@@ -16,9 +16,13 @@ proc table {name} {
     return [measure::read_columns [run_file $name]]
 }
 
-proc margin_of {name} {
+# Print a loop's margin and its unity-gain frequency under the given figure names
+proc report_margin {name figure unity} {
     set columns [table $name]
-    return [measure::phase_margin [dict get $columns frequency] [dict get $columns mag_db] [dict get $columns phase_deg]]
+    lassign [measure::phase_margin [dict get $columns frequency] [dict get $columns mag_db] [dict get $columns phase_deg]] \
+        margin crossing
+    puts "$figure = [format %.2f $margin]"
+    puts "$unity = [format %.4g $crossing]"
 }
 
 switch -- [lindex $argv 0] {
@@ -29,31 +33,19 @@ switch -- [lindex $argv 0] {
     }
     loop {
         foreach code {0 10 31} {
-            lassign [margin_of loop_differential_$code] margin crossing
-            puts "pm_deg = [format %.2f $margin]"
-            puts "follower_unity_hz_code$code = [format %.4g $crossing]"
-            lassign [margin_of loop_common_$code] margin crossing
-            puts "pm_common_deg = [format %.2f $margin]"
-            puts "common_unity_hz_code$code = [format %.4g $crossing]"
-            lassign [margin_of loop_cmfb_$code] margin crossing
-            puts "cmfb_pm_deg = [format %.2f $margin]"
-            puts "cmfb_unity_hz_code$code = [format %.4g $crossing]"
+            report_margin loop_differential_$code pm_deg follower_unity_hz_code$code
+            report_margin loop_common_$code pm_common_deg common_unity_hz_code$code
+            report_margin loop_cmfb_$code cmfb_pm_deg cmfb_unity_hz_code$code
         }
     }
     follower {
         foreach code {0 31} {
-            lassign [margin_of follower_differential_$code] margin crossing
-            puts "pm_deg = [format %.2f $margin]"
-            puts "unity_hz_code$code = [format %.4g $crossing]"
-            lassign [margin_of follower_common_$code] margin crossing
-            puts "pm_common_deg = [format %.2f $margin]"
-            puts "common_unity_hz_code$code = [format %.4g $crossing]"
+            report_margin follower_differential_$code pm_deg unity_hz_code$code
+            report_margin follower_common_$code pm_common_deg common_unity_hz_code$code
         }
     }
     rail {
-        lassign [margin_of rail.dat] margin crossing
-        puts "pm_deg = [format %.2f $margin]"
-        puts "rail_unity_hz = [format %.4g $crossing]"
+        report_margin rail.dat pm_deg rail_unity_hz
     }
     noise {
         set groups {a1 *.xfilter.xa.xd1.* a2 *.xfilter.xa.xd2.* b1 *.xfilter.xb.xd1.* b2 *.xfilter.xb.xd2.*
