@@ -39,7 +39,7 @@ proc datasheet::read_rows {config} {
             if {![dict exists $row kind]} {
                 continue
             }
-            if {[regexp {^(name|about|unit)\s*=\s*"([^"]*)"} $line -> key value]} {
+            if {[regexp {^(name|about|unit|figure)\s*=\s*"([^"]*)"} $line -> key value]} {
                 dict set row $key $value
             } elseif {[regexp {^(min|max)\s*=\s*(\S+)} $line -> key value]} {
                 if {![string is double -strict $value]} {
@@ -52,6 +52,48 @@ proc datasheet::read_rows {config} {
         }
     }
     return $rows
+}
+
+# Map each deck bench of a configuration to its deck
+proc datasheet::read_decks {config} {
+    if {![file exists $config]} {
+        error "datasheet: $config is missing"
+    }
+    set handle [open $config]
+    set lines [split [read $handle] \n]
+    close $handle
+    set decks {}
+    set bench {}
+    foreach line [concat $lines {[[end]]}] {
+        if {[regexp {^\[} $line]} {
+            if {[dict exists $bench name] && [dict exists $bench deck]} {
+                dict set decks [dict get $bench name] [dict get $bench deck]
+            }
+            set bench [expr {$line eq {[[bench]]} ? {kind bench} : {}}]
+            continue
+        }
+        if {[dict exists $bench kind] && [regexp {^(name|deck)\s*=\s*"([^"]*)"} $line -> key value]} {
+            dict set bench $key $value
+        }
+    }
+    return $decks
+}
+
+# Give the trim code that a deck holds at every corner, or nothing where it sets none or alters it
+proc datasheet::held_code {deck} {
+    if {![file exists $deck]} {
+        error "datasheet: $deck is missing"
+    }
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^\s*alterparam\s+trim_code} $text]} {
+        return ""
+    }
+    if {[regexp -line {^\.param\s+trim_code\s*=\s*(\d+)\s*$} $text -> code]} {
+        return $code
+    }
+    return ""
 }
 
 # Read row, where, value, unit and netlist from a values table
@@ -109,8 +151,9 @@ proc datasheet::number {value} {
     return [format %.4g $value]
 }
 
-# Name the corners, conditions and samples that a row's figures cover
-proc datasheet::conditions {entries} {
+# Name the corners, held code, conditions and samples that a row's figures cover
+# A code that the sign-off run sets over the deck's own (each trim_code) is not held.
+proc datasheet::conditions {entries {code ""}} {
     set corners {}
     set conditions {}
     set samples 0
@@ -129,6 +172,9 @@ proc datasheet::conditions {entries} {
         }
     }
     set text [join $corners ", "]
+    if {$code ne "" && [lsearch -exact $conditions trim_code] < 0} {
+        append text ", code $code"
+    }
     if {[llength $conditions] > 0} {
         append text ", each " [join $conditions " and "]
     }
@@ -181,6 +227,7 @@ proc datasheet::write {revision output pairs} {
     set missing {}
     foreach {config values} $pairs {
         set figures [read_values $values]
+        set decks [read_decks $config]
         foreach row [read_rows $config] {
             set name [dict get $row name]
             set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
@@ -195,7 +242,14 @@ proc datasheet::write {revision output pairs} {
             lassign [span $entries] least typical greatest
             set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
             lappend lines "   * - $about"
-            lappend lines "     - [conditions $entries]"
+            set code ""
+            if {[dict exists $row figure]} {
+                set bench [lindex [split [dict get $row figure] .] 0]
+                if {[dict exists $decks $bench]} {
+                    set code [held_code [dict get $decks $bench]]
+                }
+            }
+            lappend lines "     - [conditions $entries $code]"
             lappend lines "     - $least$unit"
             lappend lines "     - $typical$unit"
             lappend lines "     - $greatest$unit"

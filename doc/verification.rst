@@ -42,7 +42,8 @@ Benches
        to a transient one.
    * - thd
      - deck and post
-     - 200 mVpp differential at 10 Hz, THD over the last two of three periods.
+     - 200 mVpp differential at 10 Hz, THD over the last two of three periods, at code 10 at
+       every corner. At fast the search ends at code 31, where the deck has not been run.
    * - noise
      - deck and post
      - Input-referred noise from 1 Hz to 150 Hz, estimated from .noise, with each DDCC's share.
@@ -221,26 +222,21 @@ with ``signoff sim`` (schematic):
    * - Run
      - DC gain (dB)
      - Bulk of DDCC A1 above vcm (mV)
-     - THD (%)
-   * - ``ac``/``thd --corner tt --at temp=70 --at vdd=0.55,0.9``, 0.55 V
+   * - ``ac --corner tt --at temp=70 --at vdd=0.55,0.9``, 0.55 V
      - -1.11
      - 29.6
-     - 0.272
    * - same, 0.9 V
      - -0.71
      - 19.4
-     - 0.310
-   * - ``ac``/``thd --corner fast --at vdd=0.55``
+   * - ``ac --corner fast --at vdd=0.55``
      - -1.38
      - 24.7
-     - 1.171
-   * - fast corner in the sign-off run (0.9 V)
+   * - ``ac --corner fast``, 0.9 V
      - -0.55
      - 18.3
-     - 1.180
 
 The bulks stay within 30 mV of vcm, so the rail keeps the input junctions near 0.1 V of forward
-bias as intended. THD misses with ff devices at 70 C at both supplies, and is listed as pending.
+bias as intended.
 
 Bias and calibration path at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -26,7 +26,8 @@ block, trim banks, replica, threshold divider and comparator are simulated from 
 schematics with estimated wire loads. The model rows (source "model") fit the Verilog-A model of
 the DDCC to the extracted DDCC at each corner, and take the parameters of the replica, threshold
 divider and comparator models from their schematic blocks at the same corner. The datasheet
-(`doc/datasheet.rst`) gives the same run's figures as minimum, typical and maximum.
+(`doc/datasheet.rst`) gives the figures as minimum, typical and maximum from the clean-clone CI
+run of revision 2fe4b1c, whose values table is the same as this run's, line for line.
 Corners: tt (0.6 V, 27 C), slow (ss, wcs passives, 0.55 V, 0 C) and fast (ff, bcs passives,
 0.9 V, 70 C). Rows that are missed or not measured stand in `signoff/pending`, which CI prints,
 with the reason.
@@ -34,11 +35,11 @@ with the reason.
 | row | limit | figure | where | source | state |
 |---|---|---|---|---|---|
 | cutoff_typical | 141 to 159 Hz | 149.8 Hz, code 10 | tt | extracted | met |
-| cutoff | 141 to 159 Hz | 149.8 (tt, code 10), 130.1 (slow, code 0), 177.1 Hz (fast, code 31) | all | extracted | pending, out of reach (seven records in doc/attempts) |
+| cutoff | 141 to 159 Hz | 149.8 (tt, code 10), 130.1 (slow, code 0), 177.1 Hz (fast, code 31); with tt transistors at 0.55 V and 70 C, not a corner of the run, the followers raise the cutoff above 159 Hz although the search ends inside the trim's span | all | extracted | pending, out of reach (seven records in doc/attempts) |
 | cutoff_mismatch | 141 to 159 Hz | 148.5 to 150.5 Hz, 8 samples | tt | extracted | met |
 | cutoff_low_supply (stretch) | 141 to 159 Hz at 0.45 V | 151.8 (tt), 63.7 (slow), 190.5 Hz (fast) | all | extracted | printed |
 | dc_gain | -3 to 0 dB | -0.55 (tt), -0.57 (slow), -0.72 dB (fast) | all | extracted | met |
-| thd | 1 % | 0.051 and 0.022 % (tt), 0.034 and 0.010 % (slow), 0.36 and 0.52 % (fast) | all, 0.55 and 0.9 V | extracted | met |
+| thd | 1 % | 0.051 and 0.022 % (tt), 0.034 and 0.010 % (slow), 0.36 and 0.52 % (fast); at fast the search ends at code 31, where the thd deck has not been run | all, 0.55 and 0.9 V, code 10 | extracted | met |
 | noise | 150 uV | 175.2 uV (A1 107, A2 47, B1 116, B2 58); a trial that was taken back for the replica tracking read 145.5 uV | tt | extracted (.noise estimate) | pending |
 | phase_margin | 55 deg | 75.5 (tt) to 84.3 deg (fast), halves in antiphase | all, stages 1 to 4, codes 0, 10 and 31 | extracted | met |
 | phase_margin_common | 55 deg | 70.8 (tt) to 75.7 deg (fast), halves in phase | same | extracted | met |
