@@ -3,51 +3,62 @@
 
 namespace eval datasheet {}
 
+# Read a whole file, which must exist
+proc datasheet::read_text {path} {
+    if {![file exists $path]} {
+        error "datasheet: $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Give the lines of each section of a TOML text whose header is the given one
+proc datasheet::sections {text header} {
+    set sections {}
+    set lines {}
+    set inside 0
+    foreach line [concat [split $text \n] {[[end]]}] {
+        if {[regexp {^\[} $line]} {
+            if {$inside} {
+                lappend sections $lines
+            }
+            set lines {}
+            set inside [expr {$line eq $header}]
+        } elseif {$inside} {
+            lappend lines $line
+        }
+    }
+    return $sections
+}
+
 # Read the [[spec]] rows of a configuration and of the files that it includes
 proc datasheet::read_rows {config} {
     set rows {}
     set files [list $config]
-    if {![file exists $config]} {
-        error "datasheet: $config is missing"
-    }
-    set handle [open $config]
-    foreach line [split [read $handle] \n] {
+    foreach line [split [read_text $config] \n] {
         if {[regexp {^include\s*=\s*"([^"]+)"} $line -> path]} {
             lappend files $path
         }
     }
-    close $handle
     foreach path [lreverse $files] {
-        if {![file exists $path]} {
-            error "datasheet: $path is missing"
-        }
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        set row {}
-        foreach line [concat [split $text \n] {[[end]]}] {
-            if {[regexp {^\[} $line]} {
-                if {[dict exists $row name]} {
-                    lappend rows $row
+        foreach lines [sections [read_text $path] {[[spec]]}] {
+            set row {kind spec}
+            foreach line $lines {
+                if {[regexp {^(name|about|unit|figure)\s*=\s*"([^"]*)"} $line -> key value]} {
+                    dict set row $key $value
+                } elseif {[regexp {^(min|max)\s*=\s*(\S+)} $line -> key value]} {
+                    if {![string is double -strict $value]} {
+                        error "datasheet: $path: $key of [dict get $row name] is not a number: $value"
+                    }
+                    dict set row $key $value
+                } elseif {[regexp {^stretch\s*=\s*true} $line]} {
+                    dict set row stretch 1
                 }
-                set row {}
-                if {$line eq {[[spec]]}} {
-                    dict set row kind spec
-                }
-                continue
             }
-            if {![dict exists $row kind]} {
-                continue
-            }
-            if {[regexp {^(name|about|unit|figure)\s*=\s*"([^"]*)"} $line -> key value]} {
-                dict set row $key $value
-            } elseif {[regexp {^(min|max)\s*=\s*(\S+)} $line -> key value]} {
-                if {![string is double -strict $value]} {
-                    error "datasheet: $path: $key of [dict get $row name] is not a number: $value"
-                }
-                dict set row $key $value
-            } elseif {[regexp {^stretch\s*=\s*true} $line]} {
-                dict set row stretch 1
+            if {[dict exists $row name]} {
+                lappend rows $row
             }
         }
     }
@@ -56,24 +67,16 @@ proc datasheet::read_rows {config} {
 
 # Map each deck bench of a configuration to its deck
 proc datasheet::read_decks {config} {
-    if {![file exists $config]} {
-        error "datasheet: $config is missing"
-    }
-    set handle [open $config]
-    set lines [split [read $handle] \n]
-    close $handle
     set decks {}
-    set bench {}
-    foreach line [concat $lines {[[end]]}] {
-        if {[regexp {^\[} $line]} {
-            if {[dict exists $bench name] && [dict exists $bench deck]} {
-                dict set decks [dict get $bench name] [dict get $bench deck]
+    foreach lines [sections [read_text $config] {[[bench]]}] {
+        set bench {}
+        foreach line $lines {
+            if {[regexp {^(name|deck)\s*=\s*"([^"]*)"} $line -> key value]} {
+                dict set bench $key $value
             }
-            set bench [expr {$line eq {[[bench]]} ? {kind bench} : {}}]
-            continue
         }
-        if {[dict exists $bench kind] && [regexp {^(name|deck)\s*=\s*"([^"]*)"} $line -> key value]} {
-            dict set bench $key $value
+        if {[dict exists $bench name] && [dict exists $bench deck]} {
+            dict set decks [dict get $bench name] [dict get $bench deck]
         }
     }
     return $decks
@@ -81,12 +84,7 @@ proc datasheet::read_decks {config} {
 
 # Give the trim code that a deck holds at every corner, or nothing where it sets none or alters it
 proc datasheet::held_code {deck} {
-    if {![file exists $deck]} {
-        error "datasheet: $deck is missing"
-    }
-    set handle [open $deck]
-    set text [read $handle]
-    close $handle
+    set text [read_text $deck]
     if {[regexp -line {^\s*alterparam\s+trim_code} $text]} {
         return ""
     }
@@ -98,12 +96,7 @@ proc datasheet::held_code {deck} {
 
 # Read row, where, value, unit and netlist from a values table
 proc datasheet::read_values {path} {
-    if {![file exists $path]} {
-        error "datasheet: $path is missing"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "datasheet: $path does not start with the values header"
     }
